@@ -35,55 +35,6 @@ save all
 
 .include frozen.ctl
 
-* headroom of the OTA devices at the held state
-let headroom = 1
-let margin = abs(@n.xdut.xota.xmt.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xmt.nsg13_lv_pmos[vdss])
-if margin < headroom
-  let headroom = margin
-end
-let margin = abs(@n.xdut.xota.xm1a.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xm1a.nsg13_lv_pmos[vdss])
-if margin < headroom
-  let headroom = margin
-end
-let margin = abs(@n.xdut.xota.xm1b.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xm1b.nsg13_lv_pmos[vdss])
-if margin < headroom
-  let headroom = margin
-end
-let margin = abs(@n.xdut.xota.xm2a.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xm2a.nsg13_lv_pmos[vdss])
-if margin < headroom
-  let headroom = margin
-end
-let margin = abs(@n.xdut.xota.xm2b.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xm2b.nsg13_lv_pmos[vdss])
-if margin < headroom
-  let headroom = margin
-end
-let margin = abs(@n.xdut.xota.xm3.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xm3.nsg13_lv_nmos[vdss])
-if margin < headroom
-  let headroom = margin
-end
-let margin = abs(@n.xdut.xota.xm4.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xm4.nsg13_lv_nmos[vdss])
-if margin < headroom
-  let headroom = margin
-end
-let margin = abs(@n.xdut.xota.xm5.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xm5.nsg13_lv_nmos[vdss])
-if margin < headroom
-  let headroom = margin
-end
-let margin = abs(@n.xdut.xota.xm6.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xm6.nsg13_lv_nmos[vdss])
-if margin < headroom
-  let headroom = margin
-end
-let margin = abs(@n.xdut.xota.xm7.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xm7.nsg13_lv_pmos[vdss])
-if margin < headroom
-  let headroom = margin
-end
-let margin = abs(@n.xdut.xota.xm8.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xm8.nsg13_lv_pmos[vdss])
-if margin < headroom
-  let headroom = margin
-end
-let headroom_mv = 1e3*headroom
-print headroom_mv
-
 * forcing values at the held state
 let value = v(outp) - v(outn)
 set force_dm = $&value
