@@ -1,24 +1,25 @@
 * frozen hold: charge keepers on the floating nodes (see frozen.ctl)
 
-* Charge keepers, 1 Gohm each, so they carry no signal above 10 kHz. The OTA
-* inputs follow the differential voltage across the hold capacitors, and each
-* CTRL node follows the common mode that its network senses. This closes the
-* loops at dc as the switched capacitors do. The input common mode is pinned,
-* since following the output there would close a loop that the circuit lacks.
+* Charge keepers, 1 Gohm each and noiseless (bench elements), so they carry no
+* signal above 10 kHz and add nothing to .noise. The OTA inputs follow the
+* differential voltage across the hold capacitors, and each CTRL node follows
+* the common mode that its network senses. This closes the loops at dc as the
+* switched capacitors do. The input common mode is pinned, since following the
+* output there would close a loop that the circuit lacks.
 ekeep1 keep1 off1 xdut.botn xdut.botp 0.5
 voff1 off1 0 0.3
-rkeep1 keep1 xdut.ota_inp 1G
+rkeep1 keep1 xdut.ota_inp 1G noisy=0
 ekeep2 keep2 off2 xdut.botp xdut.botn 0.5
 voff2 off2 0 0.3
-rkeep2 keep2 xdut.ota_inn 1G
+rkeep2 keep2 xdut.ota_inn 1G noisy=0
 ekeep3a keep3a off3 xdut.xota.x1 0 0.5
 ekeep3 keep3 keep3a xdut.xota.x2 0 0.5
 voff3 off3 0 -0.04
-rkeep3 keep3 xdut.xota.ctrl1 1G
+rkeep3 keep3 xdut.xota.ctrl1 1G noisy=0
 ekeep4a keep4a off4 outp 0 0.5
 ekeep4 keep4 keep4a outn 0 0.5
 voff4 off4 0 0.03
-rkeep4 keep4 xdut.xota.ctrl2 1G
+rkeep4 keep4 xdut.xota.ctrl2 1G noisy=0
 
 * differential output forcing, open until its resistor drops; the common mode stays free
 rfdm outp fdm 1T
