@@ -35,20 +35,30 @@ alter @vphi2[pulse] = [ $&high $&high 0 1n 1n 1 2 ]
 alter @vphi2b[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vhold[pulse] = [ $&high $&high 0 1n 1n 1 2 ]
 
-* Gate leakage drops a few mV across each keeper, and the loops turn that into
-* an offset of what they sense. Each offset is trimmed until the sensed
-* voltages of the frozen state meet the transient's.
-repeat 4
+* Gate leakage drops up to a few hundred mV across each keeper at ff_hot, and
+* the loops turn that into an offset of what they sense. Each offset is trimmed
+* until the sensed voltages of the frozen state meet the transient's within
+* 10 uV. The stage-1 and stage-2 common modes pull on each other, so this takes
+* up to about 15 steps.
+set trim_steps = 0
+repeat 40
   op
-  let shift = ($held_vod - v(outp) + v(outn))/2 + $held_vic - (v(xdut.ota_inp) + v(xdut.ota_inn))/2
-  let value = @voff1[dc] + shift
+  let miss_vod = v(outp) - v(outn) - $held_vod
+  let miss_vic = (v(xdut.ota_inp) + v(xdut.ota_inn))/2 - $held_vic
+  let miss_vxc = (v(xdut.xota.x1) + v(xdut.xota.x2))/2 - $held_vxc
+  let miss_voc = (v(outp) + v(outn))/2 - $held_voc
+  if abs(miss_vod) < 1e-5 & abs(miss_vic) < 1e-5 & abs(miss_vxc) < 1e-5 & abs(miss_voc) < 1e-5
+    break
+  end
+  let value = $trim_steps + 1
+  set trim_steps = $&value
+  let value = @voff1[dc] - miss_vod/2 - miss_vic
   alter voff1 dc = $&value
-  let shift = -($held_vod - v(outp) + v(outn))/2 + $held_vic - (v(xdut.ota_inp) + v(xdut.ota_inn))/2
-  let value = @voff2[dc] + shift
+  let value = @voff2[dc] + miss_vod/2 - miss_vic
   alter voff2 dc = $&value
-  let value = @voff3[dc] + (v(xdut.xota.x1) + v(xdut.xota.x2))/2 - $held_vxc
+  let value = @voff3[dc] + miss_vxc
   alter voff3 dc = $&value
-  let value = @voff4[dc] + (v(outp) + v(outn))/2 - $held_voc
+  let value = @voff4[dc] + miss_voc
   alter voff4 dc = $&value
 end
 op
@@ -56,5 +66,6 @@ op
 * the frozen state against the transient
 let frozen_vod_mv = 1e3*(v(outp) - v(outn) - $held_vod)
 let frozen_voc_mv = 1e3*((v(outp) + v(outn))/2 - $held_voc)
+echo "trim_steps = $trim_steps"
 print frozen_vod_mv frozen_voc_mv
 

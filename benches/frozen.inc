@@ -21,6 +21,11 @@ ekeep4 keep4 keep4a outn 0 0.5
 voff4 off4 0 0.03
 rkeep4 keep4 xdut.xota.ctrl2 1G noisy=0
 
-* differential output forcing, open until its resistor drops; the common mode stays free
-rfdm outp fdm 1T
+* Differential output forcing, open until its capacitor grows. It is ac only,
+* so every forced run keeps the frozen operating point.
+cfdm outp fdm 1e-21
 vfdm fdm outn dc 0 ac 0
+
+* The frozen .op starts from the designed hold state, since from zero it
+* finds no solution at the corners without ngspice's transient fallback.
+.nodeset v(outp)=0.6 v(outn)=0.6 v(xdut.xota.ctrl1)=0.41 v(xdut.xota.ctrl2)=0.63 v(xdut.ota_inp)=0.3 v(xdut.ota_inn)=0.3

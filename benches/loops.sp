@@ -20,32 +20,21 @@ iex2n 0 outn dc 0 ac 0
 iexs1 0 xdut.xbias.d1 dc 0 ac 0
 iexs2 0 xdut.xbias.d2 dc 0 ac 0
 
-* forcing at each break, open until its resistor drops
-rfc1 xdut.xota.ctrl1 fc1 1T
-rfc2 xdut.xota.ctrl2 fc2 1T
-rfb1 xdut.vb1 fb1 1T
-rfb2 xdut.vb2 fb2 1T
-vfc1 fc1 0 dc 0.4 ac 0
-vfc2 fc2 0 dc 0.6 ac 0
-vfb1 fb1 0 dc 0.4 ac 0
-vfb2 fb2 0 dc 0.6 ac 0
+* ac forcing at each break, open until its capacitor grows
+cfc1 xdut.xota.ctrl1 fc1 1e-21
+cfc2 xdut.xota.ctrl2 fc2 1e-21
+cfb1 xdut.vb1 fb1 1e-21
+cfb2 xdut.vb2 fb2 1e-21
+vfc1 fc1 0 dc 0 ac 0
+vfc2 fc2 0 dc 0 ac 0
+vfb1 fb1 0 dc 0 ac 0
+vfb2 fb2 0 dc 0 ac 0
 
 .control
 save all
 
 .include frozen.ctl
 
-* forcing values at the held state
-let value = v(outp) - v(outn)
-set force_dm = $&value
-let value = v(xdut.xota.ctrl1)
-set force_c1 = $&value
-let value = v(xdut.xota.ctrl2)
-set force_c2 = $&value
-let value = v(xdut.vb1)
-set force_b1 = $&value
-let value = v(xdut.vb2)
-set force_b2 = $&value
 set wr_singlescale
 set wr_vecnames
 
@@ -71,41 +60,36 @@ alter @iexs1[acmag] = 0
 alter @iexs2[acmag] = 0
 
 * differential loop, output difference forced
-alter vfdm dc = $force_dm
 alter @vfdm[acmag] = 1
-alter rfdm = 1m
+alter cfdm = 1
 ac dec 20 10k 10g
 wrdata loops_dm.dat v(xdut.ota_inp) v(xdut.ota_inn) v(outp) v(outn)
-alter rfdm = 1T
+alter cfdm = 1e-21
 
 * stage-1 common-mode loop, CTRL1 forced
-alter vfc1 dc = $force_c1
 alter @vfc1[acmag] = 1
-alter rfc1 = 1m
+alter cfc1 = 1
 ac dec 20 10k 10g
 wrdata loops_cm1.dat v(xdut.xota.x1) v(xdut.xota.x2) v(xdut.xota.ctrl1)
-alter rfc1 = 1T
+alter cfc1 = 1e-21
 
 * stage-2 common-mode loop, CTRL2 forced
-alter vfc2 dc = $force_c2
 alter @vfc2[acmag] = 1
-alter rfc2 = 1m
+alter cfc2 = 1
 ac dec 20 10k 10g
 wrdata loops_cm2.dat v(outp) v(outn) v(xdut.xota.ctrl2)
-alter rfc2 = 1T
+alter cfc2 = 1e-21
 
 * servo loops, each output forced
-alter vfb1 dc = $force_b1
 alter @vfb1[acmag] = 1
-alter rfb1 = 1m
+alter cfb1 = 1
 ac dec 20 10k 10g
 wrdata loops_servo1.dat v(xdut.xbias.d1) v(xdut.vb1)
-alter rfb1 = 1T
-alter vfb2 dc = $force_b2
+alter cfb1 = 1e-21
 alter @vfb2[acmag] = 1
-alter rfb2 = 1m
+alter cfb2 = 1
 ac dec 20 10k 10g
 wrdata loops_servo2.dat v(xdut.xbias.d2) v(xdut.vb2)
-alter rfb2 = 1T
+alter cfb2 = 1e-21
 .endc
 .end

@@ -14,8 +14,6 @@ vcref cref 0 dc 0 ac 0
 
 .control
 .include frozen.ctl
-let value = v(outp) - v(outn)
-set force_dm = $&value
 
 * output noise of the frozen hold; .noise gives no sampled noise, so kT/C is added after
 echo "noise: a .noise estimate of the frozen hold, plus kT/C in the post script"
@@ -24,9 +22,8 @@ let onoise_uv = 1e6*onoise_total
 print onoise_uv
 
 * Cp from the feedback factor CH/(CH + Cp), with the outputs forced differentially
-alter vfdm dc = $force_dm
 alter @vfdm[acmag] = 1
-alter rfdm = 1m
+alter cfdm = 1
 alter @vcref[acmag] = 1
 ac lin 1 1meg 1meg
 let beta = real((v(xdut.ota_inn) - v(xdut.ota_inp))/(v(outp) - v(outn)))

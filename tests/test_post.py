@@ -9,7 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from richold.post import main
+from richold import MeasurementError
+from richold.post import check_frozen_state, main
 
 from signals import EDGE, PERIOD, VDD, pulse_knots
 
@@ -117,7 +118,10 @@ def test_settle_record_that_stops_early_fails(tmp_path, monkeypatch, capsys):
 
 # noise
 
-LOG = "Circuit: noise bench\n\nNo. of Data Rows : 201\nonoise_uv = 2.000000e+02\ncp_ff = 8.800000e+01\n"
+LOG = (
+    "Circuit: noise bench\n\nfrozen_vod_mv = 4.5e-04\nfrozen_voc_mv = -3.2e-03\n"
+    "No. of Data Rows : 201\nonoise_uv = 2.000000e+02\ncp_ff = 8.800000e+01\n"
+)
 
 
 def test_noise_known_answer(tmp_path, monkeypatch, capsys):
@@ -136,6 +140,11 @@ def test_noise_known_answer(tmp_path, monkeypatch, capsys):
         LOG.replace("8.800000e+01", "failed"),
         LOG.replace("2.000000e+02", "nan"),
         LOG + "cp_ff = 9.000000e+01\n",
+        LOG.replace("frozen_voc_mv = -3.2e-03\n", ""),
+        LOG.replace("frozen_voc_mv = -3.2e-03", "frozen_voc_mv = -1.2"),
+        LOG.replace("frozen_voc_mv = -3.2e-03", "frozen_voc_mv = 1.2"),
+        LOG.replace("frozen_vod_mv = 4.5e-04", "frozen_vod_mv = -1.2"),
+        LOG.replace("frozen_vod_mv = 4.5e-04", "frozen_vod_mv = 1.2"),
         "",
     ],
 )
@@ -144,6 +153,17 @@ def test_noise_with_bad_log_fails(tmp_path, monkeypatch, capsys, log):
     code, figures = run("noise", monkeypatch, capsys, tmp_path, SIGNOFF_TEMP="27")
     assert code == 1
     assert figures == {}
+
+
+@pytest.mark.parametrize("vod, voc", [("0.9", "-0.9"), ("-0.9", "0.9")])
+def test_frozen_state_within_a_millivolt_passes(vod, voc):
+    check_frozen_state(f"frozen_vod_mv = {vod}\nfrozen_voc_mv = {voc}\n")
+
+
+@pytest.mark.parametrize("vod, voc", [("0.2", "-1.1"), ("-1.1", "0.2"), ("0.2", "1.1"), ("1.1", "0.2")])
+def test_frozen_state_off_by_a_millivolt_fails(vod, voc):
+    with pytest.raises(MeasurementError):
+        check_frozen_state(f"frozen_vod_mv = {vod}\nfrozen_voc_mv = {voc}\n")
 
 
 @pytest.mark.parametrize("temperature", [None, "", "warm", "-300"])

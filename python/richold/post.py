@@ -23,6 +23,10 @@ FUNCTION_SAMPLES = 8
 COMMON_MODE_REFERENCE = 0.6
 OTA_INPUT_WINDOW = 10e-9
 
+# The frozen hold must sit on the transient's hold state, or its loop and
+# noise figures belong to another operating point.
+FROZEN_MISS_MV = 1.0
+
 # The end of track is read this far ahead of the phi2 crossing, so the flip
 # switches have not started to conduct yet but the gap after phi1 has begun.
 TRACK_END_LEAD = 0.5e-9
@@ -138,12 +142,24 @@ def settle_figures(directory):
     return [("settle_ns", 1e9 * settle)]
 
 
-def noise_figures(directory):
+def read_log(directory):
     path = directory / "run.log"
     try:
-        text = path.read_text(errors="replace")
+        return path.read_text(errors="replace")
     except OSError as error:
         raise MeasurementError(f"{path}: cannot read ({error.strerror})") from error
+
+
+def check_frozen_state(text):
+    for name in ("frozen_vod_mv", "frozen_voc_mv"):
+        value = log_number(text, name)
+        if abs(value) > FROZEN_MISS_MV:
+            raise MeasurementError(f"{name} = {value:.3f}: the frozen hold misses the transient by over {FROZEN_MISS_MV} mV")
+
+
+def noise_figures(directory):
+    text = read_log(directory)
+    check_frozen_state(text)
 
     onoise_uv = log_number(text, "onoise_uv")
     cp_ff = log_number(text, "cp_ff")
@@ -157,6 +173,8 @@ def noise_figures(directory):
 
 
 def loops_figures(directory):
+    check_frozen_state(read_log(directory))
+
     names = ["v(xdut.ota_inp)", "v(xdut.ota_inn)", "v(outp)", "v(outn)", "v(xdut.xota.x1)", "v(xdut.xota.x2)",
              "v(xdut.xota.ctrl1)", "v(xdut.xota.ctrl2)", "v(xdut.xbias.d1)", "v(xdut.xbias.d2)", "v(xdut.vb1)", "v(xdut.vb2)"]
     frequency, closed = read_ac(directory / "loops_closed.dat", names)
