@@ -6,7 +6,6 @@
 vinpsrc inp_src 0 {vincm}
 vinnsrc inn_src 0 {vincm}
 .include core.inc
-.include designed.inc
 
 .include frozen.inc
 

@@ -5,7 +5,6 @@
 vinpsrc inp_src 0 {vincm} ac 1
 vinnsrc inn_src 0 {vincm}
 .include core.inc
-.include designed.inc
 .include frozen.inc
 
 * a hold capacitor of the same size, for CH at this corner
