@@ -27,7 +27,25 @@ VCM1 comes from a diode at the stage-2 NMOS current density, and the servo drive
 ### Pins on floating nodes fought gate leakage
 - Failure: 1 Tohm pins on the OTA inputs could not hold them; the inputs sat at 0.79 V against 0.30 V wanted, because gate leakage of the input pair is comparable with 6 Gohm. Pins of 1 Gohm with secant trimming converged at tt, but at ss_cold in the fast range the output common mode of the frozen state came out at 0.97 V against about 0.6 V in the transient, and the CM2 gain read 11.9 dB.
 - Cause: with the CTRL nodes pinned, the common-mode loops are open at dc, so 0.1 mV on CTRL1 moves the output common mode by about 100 mV.
-- Fix: charge keepers close every loop at dc as the switched capacitors do. The OTA inputs follow the differential voltage across the hold capacitors and the CTRL nodes follow the sensed common mode, each through 1 Gohm, and each keeper offset is trimmed until the frozen state meets the transient. The frozen state now lies within 0.03 mV of the transient (``frozen_voc_mv``). A first keeper on each OTA input that followed the whole output made a loop through the input common mode that the circuit lacks, and turned the CM1 loop gain negative; the keepers now follow only the differential part.
+- Fix: charge keepers close every loop at dc as the switched capacitors do. The OTA inputs follow the differential voltage across the hold capacitors and the CTRL nodes follow the sensed common mode, each through 1 Gohm, and each keeper offset is trimmed until the frozen state meets the transient. An earlier version of this note said the frozen state lay within 0.03 mV of the transient. That held at tt only, and the output difference missed by 17.9 mV at ff_hot in the slow range (see the next entry). A first keeper on each OTA input that followed the whole output made a loop through the input common mode that the circuit lacks, and turned the CM1 loop gain negative; the keepers now follow only the differential part.
+
+### Frozen hold missed the transient
+- Failure: the fixed number of trim steps left the frozen output difference 17.9 mV off the transient at ff_hot in the slow range, and at ss_cold in the fast range every operating-point method failed, so ngspice fell back to its transient op.
+- Cause: the stage-1 and stage-2 common modes pull on each other, so a fixed count of secant steps ends short at the hot corners. The .ic of the hold state applied at time zero, where the phases are in track, and at ss_cold no operating point satisfies both.
+- Fix: the trim repeats an operating point, at most 40 times, until the output difference and the three sensed common modes each lie within 10 uV of the transient, and prints the count (``trim_steps``). The forcing elements of loops and noise are capacitors of 1e-21 F that grow to 1 F only during the forced `.ac`, so the trimmed state is the one analysed. The phase sources start in track and loops and noise carry no .ic, so the transient starts from the circuit at rest in track. The post refuses a run whose ``frozen_vod_mv`` or ``frozen_voc_mv`` misses by more than 1 mV.
+
+| Corner | Range | trim_steps | frozen_vod_mv | frozen_voc_mv |
+|---|---|---|---|---|
+| tt | fast | 4 | -0.00002 | -0.0021 |
+| tt | slow | 5 | -0.0010 | -0.0056 |
+| ss_cold | fast | 4 | -0.0005 | 0.0012 |
+| ss_cold | slow | 3 | -0.000002 | -0.0032 |
+| ss_hot | fast | 5 | 0.0004 | -0.0013 |
+| ss_hot | slow | 5 | -0.000007 | -0.0049 |
+| ff_hot | fast | 9 | -0.0005 | -0.0081 |
+| ff_hot | slow | 9 | 0.0010 | -0.0042 |
+
+Figures from loops at commit b909093 (`signoff sim signoff/sampler.toml loops --corner C --at slow=S`, schematic), with no transient-op fallback in any run log.
 
 ### Co-simulation missed an early reset release
 - Failure: with rst_n released at 3 ns, before the first clock edge, every co-simulated phase stayed at 0 for the whole run.
