@@ -141,6 +141,36 @@ def test_no_complete_sample_fails():
         measure(record)
 
 
+# offset, gain error and the rest
+
+def sample_inputs(periods):
+    return input_wave(SAMPLE_FALL + PERIOD * np.arange(periods))
+
+
+@pytest.mark.parametrize("offset, gain_error", [(2e-3, 0.01), (-5e-3, -0.002)])
+def test_error_split_gives_back_a_straight_line(offset, gain_error):
+    errors = offset + gain_error * sample_inputs(8)
+    fit_offset, fit_gain_error, rest = measure(sampler_record(errors, [0.0] * 8)).error_split()
+    assert fit_offset == pytest.approx(offset, abs=1e-7)
+    assert fit_gain_error == pytest.approx(gain_error, abs=1e-6)
+    assert rest == pytest.approx(0.0, abs=1e-7)
+
+
+def test_error_split_leaves_a_bump_in_the_rest():
+    inputs = sample_inputs(8)
+    errors = 1e-3 + 0.005 * inputs
+    errors[3] += 4e-3
+    offset, gain_error, rest = measure(sampler_record(errors, [0.0] * 8)).error_split()
+    assert 1e-3 < rest < 4e-3
+    assert abs(offset - 1e-3) < 4e-3
+
+
+def test_error_split_needs_three_samples():
+    samples = measure(sampler_record([1e-3, 2e-3], [0.0, 0.0]))
+    with pytest.raises(MeasurementError, match="no gain"):
+        samples.error_split()
+
+
 # function bench figures
 
 FUNCTION_NAMES = ["phi1e", "phi2", "hold", "vid", "vod", "voc", "vina", "vinb"]
@@ -182,6 +212,8 @@ def test_function_figures(tmp_path, monkeypatch, capsys, low_a, low_b):
     assert float(figures["cm_track_mv"]) == pytest.approx(7.0, abs=1e-3)
     assert float(figures["ota_in_min_mv"]) == pytest.approx(220.0, abs=1e-3)
     assert float(figures["hold_lead_ns"]) == pytest.approx(10.0, abs=1e-3)
+    for name in ("offset_mv", "gain_error_pct", "rest_mv"):
+        assert np.isfinite(float(figures[name]))
 
 
 def test_hold_lead_fails_when_phi2_falls_first(tmp_path, monkeypatch, capsys):

@@ -113,8 +113,13 @@ def function_figures(directory):
     # the flip switches must still be closed when the ADC samples
     hold_lead = float(np.min(hold_leads(t, phi2, threshold, samples)))
 
+    offset, gain_error, rest = samples.error_split()
+
     return [
         ("error_mv", 1e3 * samples.worst_error),
+        ("offset_mv", 1e3 * offset),
+        ("gain_error_pct", 1e2 * gain_error),
+        ("rest_mv", 1e3 * rest),
         ("vocm_err_mv", 1e3 * samples.worst_common_mode_error),
         ("cm_track_mv", 1e3 * cm_track),
         ("ota_in_min_mv", 1e3 * ota_in_min),

@@ -36,6 +36,14 @@ class HeldSamples:
     def worst_common_mode_error(self):
         return worst_magnitude(self.common_mode_errors)
 
+    def error_split(self):
+        """Offset, gain error and the worst rest of a straight-line fit of outputs on inputs."""
+        if len(self) < 3 or np.ptp(self.inputs) == 0:
+            raise MeasurementError(f"{len(self)} samples over one input value give no gain")
+        slope, offset = np.polyfit(self.inputs, self.outputs, 1)
+        rest = self.outputs - (slope * self.inputs + offset)
+        return offset, slope - 1, worst_magnitude(rest)
+
     def last(self, count):
         """The last count samples, failing if the record holds fewer."""
         if len(self) < count:
