@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 export TMPDIR := /tmp
 
-.PHONY: all build rtl gates test pytest signoff sim sweeps crossings clean
+.PHONY: all build rtl gates test pytest signoff sim sweeps crossings seeds clean
 
 all: build
 
@@ -54,6 +54,10 @@ crossings: build
 	  xargs -P 2 -L 1 sh -c '$(SIGNOFF) sim -j 1 --samples 0 --out $(BUILD)/crossings/$$0.$$1.$$2 sweeps/crossings.toml $$0 --corner $$1 --at slow=$$2 > $(BUILD)/crossings/$$0.$$1.$$2.txt 2>&1'; \
 	  status=$$?; cat $(BUILD)/crossings/*.txt | grep -v '^Not a sign-off' > $(BUILD)/crossings.txt; \
 	  echo 'rows not met:'; grep '^row' $(BUILD)/crossings.txt | grep -v ', met ' || true; exit $$status
+
+# the ten mismatch seeds of function at three corners, outside CI
+seeds: build
+	$(SIGNOFF) sim -j 2 --samples 10 --out $(BUILD)/seeds signoff/sampler.toml function --corner tt,ss_cold,ff_hot --at slow=0
 
 clean:
 	rm -rf $(BUILD)
