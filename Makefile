@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 export TMPDIR := /tmp
 
-.PHONY: all build rtl gates test pytest signoff sim sweeps clean
+.PHONY: all build rtl gates layout test pytest signoff sim sweeps clean
 
 all: build
 
@@ -25,6 +25,13 @@ $(BUILD)/phase_gen_gates.json: rtl/phase_gen.sv scripts/synth_phase_gen.tcl
 
 $(BUILD)/phase_gen_gates.spice: $(BUILD)/phase_gen_gates.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< $@
+
+# the drawn OTA core; the PCells load only in klayout itself, with the kit on KLAYOUT_PATH
+layout: $(BUILD)/gds/ota.gds
+
+$(BUILD)/gds/ota.gds: layout/ota.py
+	mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=$@ -r layout/ota.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

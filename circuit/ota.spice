@@ -37,15 +37,4 @@ XS1 x1 x2 PHI2B PHI2 VDD VSS tgate wn=4u wp=4u
 XCM1 VDD VSS x1 x2 ctrl1 VCM1 VB1 PHI1 PHI1B PHI2 PHI2B sccmfb
 XCM2 VDD VSS OUTP OUTN ctrl2 VCM VB2 PHI1 PHI1B PHI2 PHI2B sccmfb
 
-* estimated wire loads
-XWX1 x1 VSS cparasitic c=10f
-XWX2 x2 VSS cparasitic c=10f
-XWOP OUTP VSS cparasitic c=20f
-XWON OUTN VSS cparasitic c=20f
-XWIP INP VSS cparasitic c=5f
-XWIN INN VSS cparasitic c=5f
-XWC1 ctrl1 VSS cparasitic c=5f
-XWC2 ctrl2 VSS cparasitic c=5f
-XWT tail VSS cparasitic c=10f
-
 .ends ota
