@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 export TMPDIR := /tmp
 
-.PHONY: all build rtl gates layout test pytest signoff sim sweeps clean
+.PHONY: all build rtl gates layout rules test pytest signoff sim sweeps clean
 
 all: build
 
@@ -32,6 +32,10 @@ layout: $(BUILD)/gds/ota.gds
 $(BUILD)/gds/ota.gds: layout/ota.py
 	mkdir -p $(BUILD)/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=$@ -r layout/ota.py
+
+# latch-up tie distance and wide-line spacing, measured apart from the kit's deck
+rules: $(BUILD)/gds/ota.gds
+	$(PYTHON) layout/rules.py $<
 
 pytest:
 	$(PYTHON) -m pytest -q tests
