@@ -49,25 +49,35 @@ set force_b2 = $&value
 set wr_singlescale
 set wr_vecnames
 
-* closed loops, one excitation before each break
+* Closed loops, each excited on its own before its break. Excited together, the
+* differential signal is so much larger than the common-mode ones that the slightest
+* asymmetry of an extracted layout turns it into a false common-mode input.
+alter @iexdn[acphase] = 180
 alter @iexdp[acmag] = 1
 alter @iexdn[acmag] = 1
-alter @iexdn[acphase] = 180
-alter @iex1p[acmag] = 1
-alter @iex1n[acmag] = 1
-alter @iex2p[acmag] = 1
-alter @iex2n[acmag] = 1
-alter @iexs1[acmag] = 1
-alter @iexs2[acmag] = 1
 ac dec 20 10k 10g
-wrdata loops_closed.dat v(xdut.ota_inp) v(xdut.ota_inn) v(outp) v(outn) v(xdut.xota.x1) v(xdut.xota.x2) v(xdut.xota.ctrl1) v(xdut.xota.ctrl2) v(xdut.xbias.d1) v(xdut.xbias.d2) v(xdut.vb1) v(xdut.vb2)
+wrdata loops_closed_dm.dat v(xdut.ota_inp) v(xdut.ota_inn) v(outp) v(outn) v(xdut.xota.x1) v(xdut.xota.x2) v(xdut.xota.ctrl1) v(xdut.xota.ctrl2) v(xdut.xbias.d1) v(xdut.xbias.d2) v(xdut.vb1) v(xdut.vb2)
 alter @iexdp[acmag] = 0
 alter @iexdn[acmag] = 0
+alter @iex1p[acmag] = 1
+alter @iex1n[acmag] = 1
+ac dec 20 10k 10g
+wrdata loops_closed_cm1.dat v(xdut.ota_inp) v(xdut.ota_inn) v(outp) v(outn) v(xdut.xota.x1) v(xdut.xota.x2) v(xdut.xota.ctrl1) v(xdut.xota.ctrl2) v(xdut.xbias.d1) v(xdut.xbias.d2) v(xdut.vb1) v(xdut.vb2)
 alter @iex1p[acmag] = 0
 alter @iex1n[acmag] = 0
+alter @iex2p[acmag] = 1
+alter @iex2n[acmag] = 1
+ac dec 20 10k 10g
+wrdata loops_closed_cm2.dat v(xdut.ota_inp) v(xdut.ota_inn) v(outp) v(outn) v(xdut.xota.x1) v(xdut.xota.x2) v(xdut.xota.ctrl1) v(xdut.xota.ctrl2) v(xdut.xbias.d1) v(xdut.xbias.d2) v(xdut.vb1) v(xdut.vb2)
 alter @iex2p[acmag] = 0
 alter @iex2n[acmag] = 0
+alter @iexs1[acmag] = 1
+ac dec 20 10k 10g
+wrdata loops_closed_servo1.dat v(xdut.ota_inp) v(xdut.ota_inn) v(outp) v(outn) v(xdut.xota.x1) v(xdut.xota.x2) v(xdut.xota.ctrl1) v(xdut.xota.ctrl2) v(xdut.xbias.d1) v(xdut.xbias.d2) v(xdut.vb1) v(xdut.vb2)
 alter @iexs1[acmag] = 0
+alter @iexs2[acmag] = 1
+ac dec 20 10k 10g
+wrdata loops_closed_servo2.dat v(xdut.ota_inp) v(xdut.ota_inn) v(outp) v(outn) v(xdut.xota.x1) v(xdut.xota.x2) v(xdut.xota.ctrl1) v(xdut.xota.ctrl2) v(xdut.xbias.d1) v(xdut.xbias.d2) v(xdut.vb1) v(xdut.vb2)
 alter @iexs2[acmag] = 0
 
 * differential loop, output difference forced

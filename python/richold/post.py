@@ -159,25 +159,34 @@ def noise_figures(directory):
 def loops_figures(directory):
     names = ["v(xdut.ota_inp)", "v(xdut.ota_inn)", "v(outp)", "v(outn)", "v(xdut.xota.x1)", "v(xdut.xota.x2)",
              "v(xdut.xota.ctrl1)", "v(xdut.xota.ctrl2)", "v(xdut.xbias.d1)", "v(xdut.xbias.d2)", "v(xdut.vb1)", "v(xdut.vb2)"]
-    frequency, closed = read_ac(directory / "loops_closed.dat", names)
-    inp, inn, outp, outn, x1, x2, ctrl1, ctrl2, d1, d2, vb1, vb2 = closed
+    frequency, _ = read_ac(directory / "loops_closed_dm.dat", names)
 
-    def forced(file, wanted):
+    def matching(file, wanted):
         other, values = read_ac(directory / file, wanted)
         if other.shape != frequency.shape or np.any(other != frequency):
-            raise MeasurementError(f"{file} has other frequencies than loops_closed.dat")
+            raise MeasurementError(f"{file} has other frequencies than loops_closed_dm.dat")
         return values
 
-    dm_inp, dm_inn, dm_outp, dm_outn = forced("loops_dm.dat", names[0:4])
-    cm1_x1, cm1_x2, cm1_ctrl = forced("loops_cm1.dat", names[4:6] + names[6:7])
-    cm2_outp, cm2_outn, cm2_ctrl = forced("loops_cm2.dat", names[2:4] + names[7:8])
-    servo1_d, servo1_b = forced("loops_servo1.dat", [names[8], names[10]])
-    servo2_d, servo2_b = forced("loops_servo2.dat", [names[9], names[11]])
+    # each loop's closed run has its own excitation
+    inp, inn, outp, outn = matching("loops_closed_dm.dat", names)[0:4]
+    x1, x2, ctrl1 = matching("loops_closed_cm1.dat", names)[4:7]
+    closed = matching("loops_closed_cm2.dat", names)
+    cm_outp, cm_outn, ctrl2 = closed[2], closed[3], closed[7]
+    closed = matching("loops_closed_servo1.dat", names)
+    d1, vb1 = closed[8], closed[10]
+    closed = matching("loops_closed_servo2.dat", names)
+    d2, vb2 = closed[9], closed[11]
+
+    dm_inp, dm_inn, dm_outp, dm_outn = matching("loops_dm.dat", names[0:4])
+    cm1_x1, cm1_x2, cm1_ctrl = matching("loops_cm1.dat", names[4:6] + names[6:7])
+    cm2_outp, cm2_outn, cm2_ctrl = matching("loops_cm2.dat", names[2:4] + names[7:8])
+    servo1_d, servo1_b = matching("loops_servo1.dat", [names[8], names[10]])
+    servo2_d, servo2_b = matching("loops_servo2.dat", [names[9], names[11]])
 
     loops = {
         "dm": return_ratio(outp - outn, inp - inn, dm_inp - dm_inn, dm_outp - dm_outn),
         "cm1": return_ratio(ctrl1, (x1 + x2) / 2, (cm1_x1 + cm1_x2) / 2, cm1_ctrl),
-        "cm2": return_ratio(ctrl2, (outp + outn) / 2, (cm2_outp + cm2_outn) / 2, cm2_ctrl),
+        "cm2": return_ratio(ctrl2, (cm_outp + cm_outn) / 2, (cm2_outp + cm2_outn) / 2, cm2_ctrl),
         "servo1": return_ratio(vb1, d1, servo1_d, servo1_b),
         "servo2": return_ratio(vb2, d2, servo2_d, servo2_b),
     }
