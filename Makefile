@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 all: build
 
-build: rtl gates
+build: rtl gates layout
 
 rtl: $(BUILD)/phase_gen.vvp
 

@@ -543,8 +543,9 @@ for net, rows in LONG.items():
             via3(x, switch_levels[name])
             levels.append(switch_levels[name])
         levels += [level for n, tx, level in cap_tabs if n == name and abs(tx - x) < 1e-6]
-        pin = name if name in ("OUTP", "OUTN") else None
-        column(name, x, min(levels), max(levels), pin=pin)
+        # the core's own nets are labelled too, so probes still find them when LVS fails
+        labelled = name in ("OUTP", "OUTN", "x1", "x2") or name in ("ctrl1", "ctrl2") and sign < 0
+        column(name, x, min(levels), max(levels), pin=name if labelled else None)
 
 # switch-only nets: one column each, on the left
 for k, net in enumerate(["VCM1", "VB1", "VCM", "VB2"]):
