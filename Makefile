@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 export TMPDIR := /tmp
 
-.PHONY: all build rtl gates layout rules test pytest signoff sim sweeps clean
+.PHONY: all build rtl gates layout rules picture test pytest signoff sim sweeps clean
 
 all: build
 
@@ -36,6 +36,10 @@ $(BUILD)/gds/ota.gds: layout/ota.py
 # latch-up tie distance and wide-line spacing, measured apart from the kit's deck
 rules: $(BUILD)/gds/ota.gds
 	$(PYTHON) layout/rules.py $<
+
+# picture of the drawn core for the docs, committed with this target's script
+picture: $(BUILD)/gds/ota.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/ota_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
