@@ -98,3 +98,119 @@ Figures from the whole run of commit 287ce04 on a clean clone. None of these cas
 - DR9: the flip of a full-scale sample still moves an OTA input by about 0.28 V. The end-of-track common mode is read 0.5 ns before phi2 rises, where the outputs are now shorted but CMFB2 holds only C2.
 - The held-sample error over the ten mismatch seeds at tt (no row judges it) reaches 6.1 mV at seed 3, against 3.6 mV without mismatch; the offset of the input pair adds to it.
 - The open-loop gain has no row, and the held-sample error and SFDR rows are met with it.
+
+## Drawn core
+
+The OTA with both SC-CMFB networks is drawn by layout/ota.py, a klayout.db script that places IHP's PCells (library SG13_dev) one at a time at coordinates computed from the size table at its top, and wires them on Metal1 to Metal4. `make layout` writes build/gds/ota.gds, and `make picture` draws doc/ota_layout.png from it with scripts/layout_png.py.
+
+![Drawn OTA core](ota_layout.png)
+
+### Floorplan
+
+The cell is 69.0 um wide and 135.2 um tall (9331.5 um2) and is mirror-symmetric about x = 0. From the bottom up:
+
+| Region | y (um) | Contents |
+|---|---|---|
+| input well | -2.0 to 15.3 | input quad in two rows, its own NWell and ntap ring |
+| VDD well | 19.3 to 34.6 | tail MT, then the stage-2 loads M7 and M8 interdigitated (ABBA), ntap ring |
+| NMOS block | 36.1 to 63.9 | ptap ring around M5 and M6 interdigitated, then MZ1, M3 and M4 interdigitated, MZ2, then the CMFB switches (NMOS row, PMOS row in an NWell strip tied to VDD) with the stage-1 short on the axis |
+| MIM field | 66.4 to 132.7 | C2 and C1 of the stage-1 network, the same for stage 2, then Cc, each pair mirror-placed |
+
+The quad rows are XM1A XM2A XM2B XM1B over XM2B XM1B XM1A XM2A, so both sides share one centroid, with a dummy finger at each row end whose gate, source and drain sit on tail. The schematic ties the input pair's bulk to tail, so the quad has an NWell of its own rather than sharing the VDD well, and the two wells keep enough PWell between them for the kit's nBuLay rule (NBL.c).
+
+Each row carries its nets on Metal2 tracks over the active, and each net rises on a Metal4 column to the switch block's Metal3 tracks and the capacitor tabs. The MIM bottom plates are on Metal5 and the top plates on TopMetal1, both brought down to Metal4 on tabs. The phase nets come in on four columns at the left edge of the NMOS block, and the two halves of PHI1 and PHI1B meet on Metal3 straps. The OTA inputs are 8.3 um columns that reach only the quad. CTRL1 is two 17.7 um columns from the M3 and M4 gates to the stage-1 C2 tabs, joined by a 19 um Metal3 track through the switches. CTRL2 is longer, because the stage-2 loads sit in the VDD well below the NMOS block: two 48.8 um columns from the M7 and M8 gates to the stage-2 C2 tabs and a 31 um Metal3 track. Swapping the two network rows of the MIM field would take about 17 um off each CTRL2 column at the cost of CTRL1, which we have not tried, since the CM2 loop gain keeps its margin (see below).
+
+Every port is labelled on metal in the top cell with the schematic's name. x1, x2, ctrl1 and ctrl2 are labelled too, so that a bench probe such as xdut.xota.x1 still finds its net when LVS fails and the extracted names come from the labels.
+
+### Sizes
+
+| Device | Schematic | Drawn as |
+|---|---|---|
+| MT | 50u/1u, ng 10 | one PCell of 10 fingers |
+| XM1A, XM1B, XM2A, XM2B | 12u/0.3u, ng 2 each | two single-finger PCells each, one in each quad row |
+| M3, M4 | 6u/1u, ng 2 | two single-finger PCells each, interdigitated |
+| M5, M6 | 18u/0.5u, ng 4 | two PCells of 2 fingers each, interdigitated |
+| M7, M8 | 45u/0.35u, ng 10 | five PCells of 2 fingers each, interdigitated |
+| MZ1, MZ2 | 10u/0.5u, ng 2 | one PCell each |
+| CMFB switches | 2u and 2u at 0.13u | one NMOS and one PMOS PCell each |
+| stage-1 short | 4u and 4u at 0.13u | one NMOS and one PMOS PCell on the axis |
+| Cc | 32.66u x 32.66u | one cmim a side |
+| C1, C2 | 12.65u and 5.66u square | one cmim each, four of each |
+
+The estimated wire loads are gone from circuit/ota.spice, because extraction now gives them.
+
+### Checks
+
+| Check | Result | Run |
+|---|---|---|
+| DRC, the kit's KLayout deck | zero errors | `signoff run signoff/ota.toml --only drc,lvs,pex`, commit 61946aa |
+| LVS, Magic and netgen | circuits match uniquely, 71 devices and 31 nets | same run |
+| PEX, capacitance only | 314 capacitors | same run, and `signoff extract signoff/ota.toml ota` |
+| LU.b and wide-line spacing | zero violations | `make rules`, commit 61946aa |
+
+Antenna rules are not run by the deck, and density rules run only on cells with density set, which the core is not.
+
+### Extracted capacitance
+
+Each figure is the sum of every extracted capacitor on the net, coupling included, read from build/extracted/ota.spice of `signoff extract signoff/ota.toml ota` at commit 61946aa. Device capacitance is not in it.
+
+| Net | Wiring | Largest parts |
+|---|---|---|
+| ctrl1 | 25.2 fF | ctrl2 6.1, VSS 5.6 |
+| ctrl2 | 43.3 fF | VDD 10.2, ctrl1 6.1, OUTN 5.6, OUTP 3.9 |
+| x1 | 36.7 fF | VSS 7.9, OUTP 6.1, tail 5.4 |
+| x2 | 34.7 fF | VSS 6.2, OUTN 5.4, tail 5.2 |
+| INP | 6.2 fF | tail 3.1, INN 1.4 |
+| INN | 6.5 fF | tail 3.7, INP 1.4 |
+| OUTP | 42.7 fF | VSS 14.1, x1 6.1, VDD 4.9 |
+| OUTN | 42.6 fF | VSS 14.2, ctrl2 5.6, x2 5.4 |
+
+The schematic's estimates were 5 fF on each CTRL net and each input, 10 fF on x1 and x2 and 20 fF on each output. CTRL2 carries 43 fF beside the 96 fF of its two C2, and where its columns run next to those of CTRL1 the two networks are coupled by 6 fF.
+
+### Schematic against extracted
+
+Figures from `signoff sim signoff/sampler.toml BENCH --corner C` (extracted, ota's layout key set) and the same with `--schematic`, all at commit 61946aa, one ngspice run at a time. The schematic here is circuit/ota.spice without its former wire loads. The function figures at tt on the extracted core come from commit f33fd65, whose layout and function bench are the same.
+
+| Figure | Corner, range | Schematic | Extracted |
+|---|---|---|---|
+| dm_pm_deg | tt, 5 MS/s | 80.46 | 79.48 |
+| dm_pm_deg | tt, 1.25 MS/s | 82.10 | 81.35 |
+| dm_pm_deg | ss_cold, 5 MS/s | 84.84 | 83.99 |
+| dm_pm_deg | ss_cold, 1.25 MS/s | 81.89 | 81.23 |
+| dm_pm_deg | ss_hot, 5 MS/s | 82.94 | 81.94 |
+| dm_pm_deg | ss_hot, 1.25 MS/s | 81.57 | 80.85 |
+| dm_pm_deg | ff_hot, 5 MS/s | 79.75 | 78.62 |
+| dm_pm_deg | ff_hot, 1.25 MS/s | 82.15 | 81.34 |
+| cm2_gain_db | tt, 5 MS/s | 23.63 | 24.92 |
+| cm2_gain_db | tt, 1.25 MS/s | 24.11 | 25.26 |
+| cm2_gain_db | ss_cold, 5 MS/s | 24.87 | 26.36 |
+| cm2_gain_db | ss_cold, 1.25 MS/s | 25.02 | 26.26 |
+| cm2_gain_db | ss_hot, 5 MS/s | 23.96 | 25.07 |
+| cm2_gain_db | ss_hot, 1.25 MS/s | 23.90 | 24.76 |
+| cm2_gain_db | ff_hot, 5 MS/s | 23.11 | 24.38 |
+| cm2_gain_db | ff_hot, 1.25 MS/s | 23.76 | 24.94 |
+| cm1_pm_deg, worst | ss_cold, 5 MS/s | 92.01 | 91.33 |
+| cm2_pm_deg, worst | ss_cold, 5 MS/s | 114.71 | 114.30 |
+| servo_pm_deg, worst | ss_cold, 5 MS/s | 55.44 | 55.53 |
+| ol_gain_db | tt, 5 MS/s | 51.32 | 51.38 |
+| noise_uv | tt | 268.6 | 263.5 |
+| noise_uv | ss_cold | 248.4 | 243.1 |
+| noise_uv | ss_hot | 291.8 | 286.6 |
+| noise_uv | ff_hot | 301.9 | 295.1 |
+| cp_ff | ff_hot | 237.0 | 214.9 |
+| error_mv | tt, 5 MS/s | 3.58 | 3.49 |
+| error_mv | ff_hot, 5 MS/s | 4.13 | 4.00 |
+| vocm_err_mv | tt, 5 MS/s | 2.64 | 4.14 |
+| vocm_err_mv | ss_cold, 5 MS/s | 4.84 | 5.32 |
+| vocm_err_mv | ff_hot, 5 MS/s | 2.08 | 3.67 |
+| vocm_err_mv, ten seeds | tt, 5 MS/s | not run | 8.17 (seed 6) |
+| cm_track_mv | ff_hot, 1.25 MS/s | 46.4 | 43.3 |
+| ota_in_min_mv | ss_cold, 5 MS/s | -27.0 | -3.0 |
+
+Every loops and noise run trimmed its frozen state to within 0.01 mV of the transient, and no run was voided by an ngspice error. The differential phase margin loses about 1 deg after extraction. The CM2 loop gain reads 0.9 to 1.5 dB higher on the extracted core, although CTRL2 gained 38 fF over the old estimate, and noise and Cp read lower. The extracted devices are single PCell fingers with the junction areas that Magic measures, while the schematic gives each device its fingers and estimated areas, so we expect the difference in the device models and junctions rather than in the wiring. That cause was not isolated by a run. The schematic misses the noise row at ff_hot by 1.9 uV once its wire loads are gone, while the extracted core, which the row judges, meets it with 4.9 uV to spare.
+
+The signoff/ota.toml configuration gives ota_dm_phase_margin on the extracted core, with tgate, bias and load as the deck's own subcircuits: 78.61 deg at ff_hot, 5 MS/s, the worst of the four corners and both ranges (`signoff sim signoff/ota.toml loops --corner C --at slow=S`, commit 61946aa).
+
+### Planted faults
+
+The stage-2 reference fault (XCM2 takes VCM1 as its reference) patches circuit/ota.spice and layout/ota.py alike and rebuilds the GDS, so LVS stays clean on the patched copy and its extracted core carries the slip, with VCM left as a bare stub. The layout fault names the last finger of the upper quad row XM2B instead of XM1B, which straps it to INN and x2. LVS finds the input pair at 18 um against 30 um (`signoff run signoff/ota.toml --only faults`, commit 9ec19cb, caught by lvs).
