@@ -143,10 +143,10 @@ The estimated wire loads are gone from circuit/ota.spice, because extraction now
 
 | Check | Result | Run |
 |---|---|---|
-| DRC, the kit's KLayout deck | zero errors | `signoff run signoff/ota.toml --only drc,lvs,pex`, commit 61946aa |
+| DRC, the kit's KLayout deck | zero errors | `signoff run signoff/ota.toml --only drc,lvs,pex`, commit dcd7fff |
 | LVS, Magic and netgen | circuits match uniquely, 71 devices and 31 nets | same run |
 | PEX, capacitance only | 314 capacitors | same run, and `signoff extract signoff/ota.toml ota` |
-| LU.b and wide-line spacing | zero violations | `make rules`, commit 61946aa |
+| LU.b and wide-line spacing | zero violations | `make rules`, commit dcd7fff |
 
 Antenna rules are not run by the deck, and density rules run only on cells with density set, which the core is not.
 
@@ -211,6 +211,22 @@ Every loops and noise run trimmed its frozen state to within 0.01 mV of the tran
 
 The signoff/ota.toml configuration gives ota_dm_phase_margin on the extracted core, with tgate, bias and load as the deck's own subcircuits: 78.61 deg at ff_hot, 5 MS/s, the worst of the four corners and both ranges (`signoff sim signoff/ota.toml loops --corner C --at slow=S`, commit 61946aa).
 
+### Other rows on the extracted core
+
+The faults check of `signoff run -j 2 signoff/sampler.toml --only faults` at commit 61946aa first simulates every row on the clean copy, here with the extracted core. Its worst figures:
+
+| Row | Limit | Worst, extracted | Where |
+|---|---|---|---|
+| Settling to 0.05%, 5 MS/s | at most 70 ns | 49.2 ns | ss_hot |
+| Settling to 0.05%, 1.25 MS/s | at most 300 ns | 144.6 ns | ss_hot |
+| SFDR at 11/64 fs | at least 62 dBc | 64.8 dBc | ss_cold |
+| Output common mode, ten mismatch seeds | within 20 mV | 8.2 mV | tt, seed 6 |
+| Supply power at 5 MS/s | at most 1.4 mW | 0.85 mW | tt |
+| Supply power at 1.25 MS/s (stretch) | below 0.4 mW | 0.27 mW | tt |
+| Start-up | at most 20 periods | 5 periods | ss_cold, 5 MS/s |
+
+No row judges the held-sample error over the mismatch seeds, which reaches 7.97 mV at seed 2 on the extracted core (3.49 mV without mismatch).
+
 ### Planted faults
 
-The stage-2 reference fault (XCM2 takes VCM1 as its reference) patches circuit/ota.spice and layout/ota.py alike and rebuilds the GDS, so LVS stays clean on the patched copy and its extracted core carries the slip, with VCM left as a bare stub. The layout fault names the last finger of the upper quad row XM2B instead of XM1B, which straps it to INN and x2. LVS finds the input pair at 18 um against 30 um (`signoff run signoff/ota.toml --only faults`, commit 9ec19cb, caught by lvs).
+The stage-2 reference fault (XCM2 takes VCM1 as its reference) patches circuit/ota.spice and layout/ota.py alike and rebuilds the GDS, so LVS stays clean on the patched copy and its extracted core carries the slip, with VCM left as a bare stub. The same faults check caught it on output_cm with the extracted core, at 78.6 to 187.4 mV over the four corners (worst at ff_hot). The layout fault names the last finger of the upper quad row XM2B instead of XM1B, which straps it to INN and x2. LVS finds the input pair at 18 um against 30 um (`signoff run signoff/ota.toml --only faults`, commit 9ec19cb, caught by lvs).
