@@ -118,7 +118,7 @@ The cell is 69.0 um wide and 135.2 um tall (9331.5 um2) and is mirror-symmetric 
 
 The quad rows are XM1A XM2A XM2B XM1B over XM2B XM1B XM1A XM2A, so both sides share one centroid, with a dummy finger at each row end whose gate, source and drain sit on tail. The schematic ties the input pair's bulk to tail, so the quad has an NWell of its own rather than sharing the VDD well, and the two wells keep enough PWell between them for the kit's nBuLay rule (NBL.c).
 
-Each row carries its nets on Metal2 tracks over the active, and each net rises on a Metal4 column to the switch block's Metal3 tracks and the capacitor tabs. The MIM bottom plates are on Metal5 and the top plates on TopMetal1, both brought down to Metal4 on tabs. The phase nets come in on four columns at the left edge of the NMOS block, and the two halves of PHI1 and PHI1B meet on Metal3 straps. The OTA inputs are 8.3 um columns that reach only the quad. CTRL1 is two 17.7 um columns from the M3 and M4 gates to the stage-1 C2 tabs, joined by a 19 um Metal3 track through the switches. CTRL2 is longer, because the stage-2 loads sit in the VDD well below the NMOS block: two 48.8 um columns from the M7 and M8 gates to the stage-2 C2 tabs and a 31 um Metal3 track. Swapping the two network rows of the MIM field would take about 17 um off each CTRL2 column at the cost of CTRL1, which we have not tried, since the CM2 loop gain keeps its margin (see below).
+Each row carries its nets on Metal2 tracks over the active, and each net rises on a Metal4 column to the switch block's Metal3 tracks and the capacitor tabs. The MIM bottom plates are on Metal5 and the top plates on TopMetal1, both brought down to Metal4 on tabs. The phase nets come in on four columns at the left of the switch rows, and the two halves of PHI1 and PHI1B meet on Metal3 straps. The OTA inputs are 8.3 um columns that reach only the quad. CTRL1 is two 17.7 um columns from the M3 and M4 gates to the stage-1 C2 tabs, joined by a 19 um Metal3 track through the switches. CTRL2 is longer, because the stage-2 loads sit in the VDD well below the NMOS block: two 48.8 um columns from the M7 and M8 gates to the stage-2 C2 tabs and a 31 um Metal3 track. Swapping the two network rows of the MIM field would take about 17 um off each CTRL2 column at the cost of CTRL1, which we have not tried, since the CM2 loop gain keeps its margin (see below).
 
 Every port is labelled on metal in the top cell with the schematic's name. x1, x2, ctrl1 and ctrl2 are labelled too, so that a bench probe such as xdut.xota.x1 still finds its net when LVS fails and the extracted names come from the labels.
 
@@ -213,7 +213,7 @@ The signoff/ota.toml configuration gives ota_dm_phase_margin on the extracted co
 
 ### Other rows on the extracted core
 
-The faults check of `signoff run -j 2 signoff/sampler.toml --only faults` at commit 61946aa first simulates every row on the clean copy, here with the extracted core. Its worst figures:
+The faults check of `signoff run -j 2 signoff/sampler.toml --only faults` at commit 61946aa also simulates every row on a clean copy, here with the extracted core. Its worst figures:
 
 | Row | Limit | Worst, extracted | Where |
 |---|---|---|---|
