@@ -5,11 +5,11 @@ SIGNOFF ?= signoff
 BUILD := build
 export TMPDIR := /tmp
 
-.PHONY: all build rtl gates test pytest signoff sim sweeps crossings seeds clean
+.PHONY: all build rtl gates layout rules picture test pytest signoff sim sweeps crossings seeds clean
 
 all: build
 
-build: rtl gates
+build: rtl gates layout
 
 rtl: $(BUILD)/phase_gen.vvp
 
@@ -25,6 +25,21 @@ $(BUILD)/phase_gen_gates.json: rtl/phase_gen.sv scripts/synth_phase_gen.tcl
 
 $(BUILD)/phase_gen_gates.spice: $(BUILD)/phase_gen_gates.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< $@
+
+# the drawn OTA core; the PCells load only in klayout itself, with the kit on KLAYOUT_PATH
+layout: $(BUILD)/gds/ota.gds
+
+$(BUILD)/gds/ota.gds: layout/ota.py
+	mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=$@ -r layout/ota.py
+
+# latch-up tie distance and wide-line spacing, measured apart from the kit's deck
+rules: $(BUILD)/gds/ota.gds
+	$(PYTHON) layout/rules.py $<
+
+# picture of the drawn core for the docs, committed with this target's script
+picture: $(BUILD)/gds/ota.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/ota_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
