@@ -31,7 +31,7 @@ def grid(stop, step, knots):
 
 def run(kind, monkeypatch, capsys, directory, **environment):
     monkeypatch.setenv("SIGNOFF_DIR", str(directory))
-    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_FBIN"):
         monkeypatch.delenv(name, raising=False)
     for name, value in environment.items():
         monkeypatch.setenv(name, value)
@@ -43,10 +43,10 @@ def run(kind, monkeypatch, capsys, directory, **environment):
 
 # sfdr
 
-def sfdr_record(directory, edges):
+def sfdr_record(directory, edges, fbin=11, logged="1.1000000000e+01"):
     # Six early samples carry a large offset, so only the last 64 give the known answer.
     n = np.arange(edges) - (edges - 64)
-    phase = 2 * np.pi * 11 * n / 64 + 0.2
+    phase = 2 * np.pi * fbin * n / 64 + 0.2
     samples = 0.6 * np.sin(phase) + 0.6 * 10 ** (-66 / 20) * np.sin(3 * phase) + 0.6 * 10 ** (-72 / 20) * np.sin(5 * phase)
     samples[: edges - 64] += 0.3
 
@@ -56,6 +56,7 @@ def sfdr_record(directory, edges):
     hold = np.interp(t, knots, levels)
     vod = np.interp(t, hold_times, samples)
     write_wrdata(directory / "sfdr.dat", ["hold", "vod"], [t, hold, vod])
+    (directory / "run.log").write_text(f"Circuit: sfdr\n\nfbin = {logged}\nNo. of Data Rows : 9999\n")
 
 
 def test_sfdr_known_answer(tmp_path, monkeypatch, capsys):
@@ -64,6 +65,37 @@ def test_sfdr_known_answer(tmp_path, monkeypatch, capsys):
     assert code == 0
     assert figures["sfdr_dbc"] == pytest.approx(66.0, abs=0.01)
     assert figures["sndr_db"] == pytest.approx(-10 * np.log10(10 ** (-6.6) + 10 ** (-7.2)), abs=0.01)
+
+
+@pytest.mark.parametrize("swept", [None, "31.0"])
+def test_sfdr_at_another_bin(tmp_path, monkeypatch, capsys, swept):
+    # Bin 31 folds its third harmonic to bin 29 and its fifth to bin 27.
+    sfdr_record(tmp_path, 66, fbin=31, logged="3.1000000000e+01")
+    environment = {"SIGNOFF_VDD": "1.2"} if swept is None else {"SIGNOFF_VDD": "1.2", "SIGNOFF_FBIN": swept}
+    code, figures = run("sfdr", monkeypatch, capsys, tmp_path, **environment)
+    assert code == 0
+    assert figures["sfdr_dbc"] == pytest.approx(66.0, abs=0.01)
+
+
+@pytest.mark.parametrize(
+    "logged, swept",
+    [
+        ("1.1000000000e+01", "31.0"),
+        ("1.2000000000e+01", None),
+        ("3.3000000000e+01", None),
+        ("11.5", None),
+        ("eleven", None),
+        (None, None),
+    ],
+)
+def test_sfdr_with_wrong_bin_fails(tmp_path, monkeypatch, capsys, logged, swept):
+    sfdr_record(tmp_path, 66, logged=logged)
+    if logged is None:
+        (tmp_path / "run.log").write_text("Circuit: sfdr\n")
+    environment = {"SIGNOFF_VDD": "1.2"} if swept is None else {"SIGNOFF_VDD": "1.2", "SIGNOFF_FBIN": swept}
+    code, figures = run("sfdr", monkeypatch, capsys, tmp_path, **environment)
+    assert code == 1
+    assert figures == {}
 
 
 def test_sfdr_with_too_few_edges_fails(tmp_path, monkeypatch, capsys):

@@ -18,7 +18,6 @@ from richold.spectrum import sfdr_dbc, sndr_db
 from richold.waveform import crossings, minimum_between, read_wrdata, value_at, worst_magnitude
 
 RECORD_LENGTH = 64
-SIGNAL_BIN = 11
 FUNCTION_SAMPLES = 8
 COMMON_MODE_REFERENCE = 0.6
 OTA_INPUT_WINDOW = 10e-9
@@ -76,7 +75,24 @@ def log_number(text, name):
     return value
 
 
+def signal_bin(directory):
+    """The input bin that the deck printed, checked against a swept $SIGNOFF_FBIN."""
+    path = directory / "run.log"
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from error
+
+    value = log_number(text, "fbin")
+    if value != round(value) or round(value) % 2 != 1 or not 1 <= value < RECORD_LENGTH / 2:
+        raise MeasurementError(f"fbin = {value:g} is no odd bin under {RECORD_LENGTH // 2}")
+    if os.environ.get("SIGNOFF_FBIN") is not None and environment_number("SIGNOFF_FBIN") != value:
+        raise MeasurementError(f"run.log gives fbin = {value:g} but $SIGNOFF_FBIN is {os.environ['SIGNOFF_FBIN']}")
+    return int(round(value))
+
+
 def sfdr_figures(directory):
+    fbin = signal_bin(directory)
     t, hold, vod = read_wrdata(directory / "sfdr.dat", ["hold", "vod"])
     edges = crossings(t, hold, digital_threshold(), rising=False)
     if edges.size < RECORD_LENGTH:
@@ -84,8 +100,8 @@ def sfdr_figures(directory):
 
     record = value_at(t, vod, edges[-RECORD_LENGTH:])
     return [
-        ("sfdr_dbc", sfdr_dbc(record, SIGNAL_BIN)),
-        ("sndr_db", sndr_db(record, SIGNAL_BIN)),
+        ("sfdr_dbc", sfdr_dbc(record, fbin)),
+        ("sndr_db", sndr_db(record, fbin)),
     ]
 
 
