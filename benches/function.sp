@@ -13,6 +13,7 @@ vinnsrc inn_src 0 sin({vincm} -0.3 {fin} 0 0 30)
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xdut.p1e) v(xdut.p2) v(hold_adc) v(xdut.ota_inp) v(xdut.ota_inn) v(vdd)
+save v(xdut.xota.x1) v(xdut.xota.x2)
 
 * two samples to settle and eight measured, and half a sample more for the last phi2 falling edge
 let input = @vinpsrc[sin]
@@ -26,8 +27,9 @@ let vod = v(outp) - v(outn)
 let voc = (v(outp) + v(outn))/2
 let vina = v(xdut.ota_inp)
 let vinb = v(xdut.ota_inn)
+let vx = v(xdut.xota.x1) - v(xdut.xota.x2)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata function.dat phi1e phi2 hold vid vod voc vina vinb
+wrdata function.dat phi1e phi2 hold vid vod voc vina vinb vx
 .endc

@@ -4,7 +4,7 @@
 .include clock.inc
 .include phases_cosim.inc
 
-* 1.2 Vpp differential at fbin/64 fs; fbin must be odd, so every sample of the record lands on its own phase
+* 1.2 Vpp differential at fbin/64 fs, fbin odd so that the 64 samples take 64 different phases
 .param fbin = 11
 .param fin = {fbin/(64*tsample)}
 vinpsrc inp_src 0 sin({vincm} 0.3 {fin} 0 0 30)

@@ -25,7 +25,15 @@ def input_wave(t):
     return 0.6 * np.sin(2 * np.pi * (3 / 16) * (1 / PERIOD) * t + 0.4)
 
 
-def sampler_record(errors, cm_hold, cm_track=None, dips=()):
+def merged(t, *pieces):
+    """Linear interpolation through the knots of every (times, values) piece."""
+    times = np.concatenate([np.asarray(times, dtype=float) for times, _ in pieces])
+    values = np.concatenate([np.asarray(values, dtype=float) for _, values in pieces])
+    order = np.argsort(times)
+    return np.interp(t, times[order], values[order])
+
+
+def sampler_record(errors, cm_hold, cm_track=None, dips=(), vod_track=None, vx_track=None):
     """Clocks and node voltages of len(errors) sample periods with known answers."""
     periods = len(errors)
     phi1e_knots, phi1e_levels = pulse_knots(0.0, SAMPLE_FALL, periods)
@@ -43,21 +51,25 @@ def sampler_record(errors, cm_hold, cm_track=None, dips=()):
     phi1e = np.interp(t, phi1e_knots, phi1e_levels)
     hold = np.interp(t, hold_knots, hold_levels)
     vid = input_wave(t)
-    vod = np.interp(t, hold_times, input_wave(sample_times) + np.asarray(errors))
-    if cm_track is None:
-        voc = np.interp(t, hold_times, CM + np.asarray(cm_hold))
+    vod_hold = (hold_times, input_wave(sample_times) + np.asarray(errors))
+    vod = merged(t, vod_hold) if vod_track is None else merged(t, vod_hold, (track_times, vod_track))
+    voc_hold = (hold_times, CM + np.asarray(cm_hold))
+    voc = merged(t, voc_hold) if cm_track is None else merged(t, voc_hold, (track_times, CM + np.asarray(cm_track)))
+
+    # stage-1 difference, known at the end of track and 0.2 V from the phi2 rising edge on
+    if vx_track is None:
+        vx = np.zeros_like(t)
     else:
-        cm_knots = np.concatenate([track_times, hold_times])
-        cm_values = np.concatenate([CM + np.asarray(cm_track), CM + np.asarray(cm_hold)])
-        order = np.argsort(cm_knots)
-        voc = np.interp(t, cm_knots[order], cm_values[order])
+        hold_rises = HOLD_RISE + PERIOD * np.arange(periods)
+        vx = merged(t, (track_times, vx_track), (hold_rises, np.full(periods, 0.2)), (hold_times, np.full(periods, 0.2)))
 
     vina = np.full_like(t, 0.3)
     vinb = np.full_like(t, 0.3)
     for node, time, level in dips:
         wave = vina if node == "a" else vinb
         wave -= np.interp(t, [time - 1e-9, time, time + 1e-9], [0.0, 0.3 - level, 0.0])
-    return dict(t=t, phi1e=phi1e, phi2=np.interp(t, phi2_knots, phi2_levels), hold=hold, vid=vid, vod=vod, voc=voc, vina=vina, vinb=vinb)
+    phi2 = np.interp(t, phi2_knots, phi2_levels)
+    return dict(t=t, phi1e=phi1e, phi2=phi2, hold=hold, vid=vid, vod=vod, voc=voc, vina=vina, vinb=vinb, vx=vx)
 
 
 ERRORS = [1e-3, -3e-3, 2e-3, 0.5e-3]
@@ -143,8 +155,8 @@ def test_no_complete_sample_fails():
 
 # function bench figures
 
-FUNCTION_NAMES = ["phi1e", "phi2", "hold", "vid", "vod", "voc", "vina", "vinb"]
-FUNCTION_KEYS = ["phi1e", "phi2", "hold", "vid", "vod", "voc", "vina", "vinb"]
+FUNCTION_NAMES = ["phi1e", "phi2", "hold", "vid", "vod", "voc", "vina", "vinb", "vx"]
+FUNCTION_KEYS = ["phi1e", "phi2", "hold", "vid", "vod", "voc", "vina", "vinb", "vx"]
 
 
 def write_wrdata(path, names, columns):
@@ -182,6 +194,33 @@ def test_function_figures(tmp_path, monkeypatch, capsys, low_a, low_b):
     assert float(figures["cm_track_mv"]) == pytest.approx(7.0, abs=1e-3)
     assert float(figures["ota_in_min_mv"]) == pytest.approx(220.0, abs=1e-3)
     assert float(figures["hold_lead_ns"]) == pytest.approx(10.0, abs=1e-3)
+
+
+# The worst of each track-end list sits in the last eight samples, once positive
+# and once negative, while the first two samples carry larger values.
+VOD_TRACK = [0.3, -0.3, 2e-3, -1e-3, 4e-3, 0.5e-3, -9e-3, 3e-3, 1e-3, -2e-3]
+VX_TRACK = [-0.1, 0.1, 1e-3, 5e-3, -2e-3, 0.0, 3e-3, -1e-3, 2e-3, 1e-3]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_track_end_figures_in_both_orders(tmp_path, monkeypatch, capsys, order):
+    vod_track = VOD_TRACK[:2] + VOD_TRACK[2:][::order]
+    vx_track = VX_TRACK[:2] + [-value for value in VX_TRACK[2:][::order]]
+    record = sampler_record([1e-3] * 10, [0.0] * 10, vod_track=vod_track, vx_track=vx_track)
+    code, figures = run_function(tmp_path, monkeypatch, capsys, record)
+    assert code == 0
+    assert float(figures["track_vod_mv"]) == pytest.approx(9.0, abs=1e-3)
+    assert float(figures["track_vx_mv"]) == pytest.approx(5.0, abs=1e-3)
+
+
+def test_function_without_stage1_difference_fails(tmp_path, monkeypatch, capsys):
+    record = sampler_record([1e-3] * 10, [0.0] * 10)
+    names = FUNCTION_NAMES[:-1]
+    write_wrdata(tmp_path / "function.dat", names, [record["t"]] + [record[key] for key in names])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert main(["function"]) == 1
+    assert capsys.readouterr().out == ""
 
 
 def test_hold_lead_fails_when_phi2_falls_first(tmp_path, monkeypatch, capsys):

@@ -106,17 +106,19 @@ def sfdr_figures(directory):
 
 
 def function_figures(directory):
-    names = ["phi1e", "phi2", "hold", "vid", "vod", "voc", "vina", "vinb"]
-    t, phi1e, phi2, hold, vid, vod, voc, vina, vinb = read_wrdata(directory / "function.dat", names)
+    names = ["phi1e", "phi2", "hold", "vid", "vod", "voc", "vina", "vinb", "vx"]
+    t, phi1e, phi2, hold, vid, vod, voc, vina, vinb, vx = read_wrdata(directory / "function.dat", names)
     threshold = digital_threshold()
 
     samples = held_samples(t, phi1e, hold, vid, vod, voc, threshold, COMMON_MODE_REFERENCE)
     samples = samples.last(FUNCTION_SAMPLES)
     starts = hold_starts(t, phi2, threshold, samples)
 
-    # common mode at the end of track
-    track_end = value_at(t, voc, starts - TRACK_END_LEAD)
-    cm_track = worst_magnitude(track_end - COMMON_MODE_REFERENCE)
+    # output and stage-1 state at the end of track
+    track_end = starts - TRACK_END_LEAD
+    cm_track = worst_magnitude(value_at(t, voc, track_end) - COMMON_MODE_REFERENCE)
+    track_vod = worst_magnitude(value_at(t, vod, track_end))
+    track_vx = worst_magnitude(value_at(t, vx, track_end))
 
     # OTA inputs at the start of hold
     ota_input = np.minimum(vina, vinb)
@@ -129,6 +131,8 @@ def function_figures(directory):
         ("error_mv", 1e3 * samples.worst_error),
         ("vocm_err_mv", 1e3 * samples.worst_common_mode_error),
         ("cm_track_mv", 1e3 * cm_track),
+        ("track_vod_mv", 1e3 * track_vod),
+        ("track_vx_mv", 1e3 * track_vx),
         ("ota_in_min_mv", 1e3 * ota_in_min),
         ("hold_lead_ns", 1e9 * hold_lead),
     ]
