@@ -4,8 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 export TMPDIR := /tmp
+SHELL := /bin/bash
 
-.PHONY: all build rtl gates test pytest signoff sim sweeps clean
+.PHONY: all build rtl gates test pytest signoff sim sweeps sfdr-sweep clean
 
 all: build
 
@@ -42,6 +43,21 @@ sim: build
 
 sweeps:
 	cd sweeps && for deck in *.sp; do ngspice -b $$deck > $${deck%.sp}.log; done
+
+# SFDR against input frequency over the first Nyquist zone, 5 MS/s, outside CI.
+# Every corner runs even when one misses, and the target fails if any run did.
+SFDR_CORNERS ?= tt ss_cold
+SFDR_BINS ?= 3,7,11,19,23,27,31
+
+sfdr-sweep: build
+	@mkdir -p $(BUILD)/sfdr_sweep
+	@{ echo "sfdr at bins $(SFDR_BINS) of 64, 5 MS/s, schematic, tree $$(git describe --always --dirty)"; \
+	  status=0; \
+	  for corner in $(SFDR_CORNERS); do \
+	    $(SIGNOFF) sim signoff/sampler.toml sfdr -j 2 --corner $$corner --at fbin=$(SFDR_BINS) \
+	      --out $(BUILD)/sfdr_sweep/$$corner || status=1; \
+	  done; \
+	  exit $$status; } 2>&1 | tee sweeps/sfdr_sweep.log; exit $${PIPESTATUS[0]}
 
 clean:
 	rm -rf $(BUILD)

@@ -1,5 +1,6 @@
 * the IP with its next stage
 .include ../circuit/tgate.spice
+.include ../circuit/bootswitch.spice
 .include ../circuit/sccmfb.spice
 .include ../circuit/ota.spice
 .include ../circuit/bias.spice

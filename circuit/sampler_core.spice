@@ -11,11 +11,9 @@ XB5 p2 PHI2 VDD VSS sg13g2_buf_16
 XB6 p2b PHI2B VDD VSS sg13g2_buf_16
 XB7 HOLD HOLDD VDD VSS sg13g2_buf_4
 
-* bottom-plate sampling; 60u a device gives 56 ohm at tt and about 760 ohm at ss_cold mid-scale
-XMNP botp p1 INP VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
-XMPP botp p1b INP INP sg13_lv_pmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
-XMNN botn p1 INN VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
-XMPN botn p1b INN INN sg13_lv_pmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+* bottom-plate sampling through bootstrapped NMOS switches, whose Ron stays flat over the swing
+XSIP INP botp p1 p1b VDD VSS bootswitch
+XSIN INN botn p1 p1b VDD VSS bootswitch
 
 * hold capacitors, 0.5 pF at cap_typ, top plate on the OTA input
 XCHP ota_inn botp cap_cmim w=18.205u l=18.205u

@@ -1,0 +1,28 @@
+* Bootstrapped NMOS input switch, on while CLK is high
+
+.subckt bootswitch IN OUT CLK CLKB VDD VSS
+
+* main switch, about 40 ohm at ss_cold with its gate one boosted supply above IN
+XMS OUT gate IN VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+
+* boost capacitor, 1 pF against about 0.25 pF on the gate node, so the gate sits about 0.9 V above IN
+XCB top bottom cap_cmim w=25.75u l=25.75u
+
+* precharge while CLK is low: top to VDD, bottom to VSS
+XMPC top gate VDD top sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNC bottom CLKB VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* gate pull-down, split so that no device sees more than VDD
+XMNP gate VDD pull VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNO pull CLKB VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* boost: the bottom plate follows IN and the top plate drives the gate
+XMNB bottom gate IN VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMPT gate steer top top sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* steering node of XMPT: VDD while CLK is low, the bottom plate while it is high
+XMPX steer CLK VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNX steer CLK bottom VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNG steer gate bottom VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+.ends bootswitch
