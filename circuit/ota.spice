@@ -30,8 +30,10 @@ XCCP zp OUTP cap_cmim w=32.66u l=32.66u
 XCCN zn OUTN cap_cmim w=32.66u l=32.66u
 
 * Stage-1 output short, on whenever phi2 is low. Held through the gap, it keeps
-* the open-loop OTA from drifting before the flip.
-XS1 x1 x2 PHI2B PHI2 VDD VSS tgate wn=4u wp=4u
+* the open-loop OTA from drifting before the flip. After phi1e the floating
+* inputs carry the input's last movement, so 20u is needed to keep x1 - x2
+* under 10 mV at ss_cold, where the short sits near threshold at VCM1.
+XS1 x1 x2 PHI2B PHI2 VDD VSS tgate wn=20u wp=20u ng=4
 
 * common-mode feedback, stage 1 to VCM1 and stage 2 to VCM
 XCM1 VDD VSS x1 x2 ctrl1 VCM1 VB1 PHI1 PHI1B PHI2 PHI2B sccmfb

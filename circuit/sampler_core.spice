@@ -28,8 +28,9 @@ XSFP botp OUTP p2 p2b VDD VSS tgate wn=40u wp=40u ng=8
 XSFN botn OUTN p2 p2b VDD VSS tgate wn=40u wp=40u ng=8
 
 * Output short, on whenever phi2 is low, so the outputs also stay at their
-* common mode through the gap before hold; a few kohm is plenty
-XSO OUTP OUTN p2b p2 VDD VSS tgate wn=10u wp=10u ng=2
+* common mode through the gap before hold. It takes the stage-2 current that
+* the residue on x1 - x2 drives, so 30u keeps OUTP - OUTN under 20 mV at ss_cold.
+XSO OUTP OUTN p2b p2 VDD VSS tgate wn=30u wp=30u ng=6
 
 XOTA VDD VSS ota_inp ota_inn OUTP OUTN bp vb1 vcm1 vb2 vrz VCM p1 p1b p2 p2b ota
 XBIAS VDD VSS IBIAS SLOW VCM bp vb1 vcm1 vb2 vrz bias
