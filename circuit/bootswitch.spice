@@ -3,7 +3,7 @@
 .subckt bootswitch IN OUT CLK CLKB VDD VSS
 
 * main switch, about 40 ohm at ss_cold with its gate one boosted supply above IN
-XMS OUT gate IN VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+XMS OUT gate IN VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * boost capacitor, 1 pF against about 0.25 pF on the gate node, so the gate sits about 0.9 V above IN
 XCB top bottom cap_cmim w=25.75u l=25.75u
