@@ -5,7 +5,7 @@
 * main switch, 46 to 56 ohm over 0.3 to 0.9 V at ss_cold; 20u keeps its turn-off charge small
 XMS OUT gate IN VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
-* boost capacitor, 1 pF against about 0.25 pF on the gate node, so the gate sits about 0.9 V above IN
+* boost capacitor, 1 pF, several times the gate node, so the gate sits 1.05 V above IN at ss_cold
 XCB top bottom cap_cmim w=25.75u l=25.75u
 
 * precharge while CLK is low: top to VDD, bottom to VSS

@@ -98,3 +98,84 @@ Figures from the whole run of commit 287ce04 on a clean clone. None of these cas
 - DR9: the flip of a full-scale sample still moves an OTA input by about 0.28 V. The end-of-track common mode is read 0.5 ns before phi2 rises, where the outputs are now shorted but CMFB2 holds only C2.
 - The held-sample error over the ten mismatch seeds at tt (no row judges it) reaches 6.1 mV at seed 3, against 3.6 mV without mismatch; the offset of the input pair adds to it.
 - The open-loop gain has no row, and the held-sample error and SFDR rows are met with it.
+
+## Sampling switch and shorts
+
+Each input now samples through a bootstrapped NMOS switch (circuit/bootswitch.spice) in place of the 60u transmission gate. While phi1 is low, the boost capacitor charges to VDD and the switch gate is held at VSS. When phi1 rises, the bottom plate of the boost capacitor is connected to the input and its top plate to the gate, so the gate rides a fixed step above the input and Ron hardly moves with the signal. The sampling instant is still the falling edge of phi1e at the top plates, and the input switch opens one master period later, as before.
+
+| Device | Size | Reason |
+|---|---|---|
+| XMS, main switch | 20u/0.13u, four fingers | flat Ron over the swing; 60u gave the same SFDR within 0.4 dB at bin 27 and three times the turn-off charge on the OTA inputs |
+| XCB, boost capacitor | cap_cmim 25.75u square, 1 pF | several times the gate node, so the gate sits about one supply above the input |
+| XMPC, precharge of the top plate | PMOS 4u, well on the top plate | recharges 1 pF in the 100 ns off phase; its well follows the top plate above VDD |
+| XMNC, precharge of the bottom plate | NMOS 4u | the same |
+| XMNP and XMNO, gate pull-down | NMOS 4u each, XMNP gate at VDD | split, so that neither sees more than VDD while the gate is boosted |
+| XMNB, bottom plate to the input | NMOS 10u, gate boosted | carries the charge that lifts the bottom plate to the input at the start of track |
+| XMPT, top plate to the gate | PMOS 10u, well on the top plate | drives the gate node in a few hundred ps |
+| XMPX, XMNX and XMNG, steering node of XMPT | 2u each | hold XMPT off in the off phase and at the bottom-plate level in track |
+
+The Ron and the gate boost of the switch over the input range at three corners are in sweeps/ron_bootswitch.log, written by sweeps/ron_bootswitch.sp.
+
+Note that the switch gate reaches VDD plus the input, about 2.0 V at the top of the swing, so the gate-to-bulk voltage of XMS and XMNB exceeds VDD while the channel is on. No terminal pair other than these sees more than VDD. The nwells of XMPC and XMPT sit on the boost capacitor's top plate and must be drawn apart from every other well.
+
+### Split of the SFDR loss at ss_cold
+The loss was split by changing one cause at a time and by running each variant at two input frequencies, since a tracking error grows with frequency while charge injection and the OTA do not. Every run below is sfdr at ss_cold, 5 MS/s, on the schematic.
+
+| Variant | Commit | bin 11 | bin 27 | bin 31 |
+|---|---|---|---|---|
+| 60u TG, PMOS well on VDD (first cut) | 07e2aeb | 64.6 dBc (whole run of 287ce04) | 56.9 dBc | not run |
+| 60u TG, each PMOS well on its input | 5164679 | 70.9 dBc | 63.8 dBc | not run |
+| bootstrapped NMOS, 60u | 3e67e8b | not run | 81.7 dBc | not run |
+| bootstrapped NMOS, 20u, wider shorts | 50e8515 | 82.6 dBc | 81.4 dBc | 83.7 dBc |
+
+The first cut loses 7.7 dB from bin 11 to bin 27, which is the 7.8 dB that a spur growing with frequency would lose. Nearly all of its loss is therefore the tracking lag, whose time constant Ron CH moves with the signal because the TG at ss_cold rises from 14 ohm at 0.3 V to 381 ohm at 0.6 V (120u, sweeps/ron_tgate.log). Tying each PMOS well to its input removes the PMOS body effect and gains 6 to 7 dB at both frequencies, so the body effect carries about half of the mid-scale Ron. It still falls 7 dB short of the design target of 68 dBc near fs/2, because the NMOS body effect and the low gate drive at mid-scale remain. Its nwell would also hang on the input and would have to be drawn as two separate wells. The bootstrapped switch removes the gate drive from the problem and gains 25 dB at bin 27.
+
+With the bootstrapped switch the SFDR no longer falls with frequency (82.1 dBc at bin 3, 81.4 dBc at bin 27), so what is left comes from charge injection, the phi1e edge and the OTA, together near 81 dBc. The split of one record between the sampling and the hold is below. sweeps/sfdr_split.py reruns the deck of an sfdr run with the hold-capacitor nodes saved, and reads the same 64 samples at four points. Both rows are sfdr at ss_cold, bin 27, 5 MS/s.
+
+| Point of the record | First cut (07e2aeb) | Bootstrapped switch (50e8515) |
+|---|---|---|
+| input pins at the phi1e fall | 68.5 dBc | 97.3 dBc |
+| across the hold capacitors 1 ns after the phi1e fall | 57.9 dBc | 97.3 dBc |
+| across the hold capacitors 1 ns before the phi2 rise | 59.3 dBc | 72.3 dBc |
+| held output at the HOLD fall | 56.9 dBc | 81.4 dBc |
+
+In the first cut the loss is already complete at the sampling instant, and even the input pins carry a 68.5 dBc spur, because the TG draws a distorted current through the 50 ohm source. With the bootstrapped switch the sample is clean to 97 dBc, so the signal-dependent phi1e edge and the tracking are out of the picture. The capacitor voltage before the flip reads 72.3 dBc because the input switch's turn-off charge moves the bottom plates. The hold transfers the charge on the top plates, which that step does not change, and the held output reads 81.4 dBc. What limits the SFDR now lies in the hold, in the OTA and the flip, and was not split further.
+
+### SFDR against input frequency
+
+`make sfdr-sweep` runs sfdr at bins 3, 7, 11, 19, 23, 27 and 31 of the 64-point record at 5 MS/s (fin from 0.23 to 2.42 MHz) and writes sweeps/sfdr_sweep.log. It runs tt and ss_cold unless SFDR_CORNERS names others. The table is from `make sfdr-sweep SFDR_CORNERS="tt ss_cold ss_hot ff_hot"` on commit 50e8515, on the schematic. The design targets are 68 dBc at bin 11 and 62 dBc at every bin.
+
+| Corner | bin 3 | bin 7 | bin 11 | bin 19 | bin 23 | bin 27 | bin 31 |
+|---|---|---|---|---|---|---|---|
+| tt | 84.6 | 90.3 | 89.1 | 84.0 | 82.2 | 82.8 | 85.1 |
+| ss_cold | 82.1 | 83.6 | 82.6 | 81.4 | 80.7 | 81.4 | 83.7 |
+| ss_hot | 77.8 | 80.0 | 78.7 | 76.6 | 75.9 | 76.1 | 77.2 |
+| ff_hot | 80.4 | 80.7 | 82.0 | 81.7 | 80.7 | 81.1 | 83.3 |
+
+All figures are in dBc. The worst is 75.9 dBc at ss_hot, bin 23, which leaves 13.9 dB over the 62 dBc target near fs/2 and 10.7 dB over the 68 dBc target at bin 11. The curves are flat, so what remains is no longer tracking. The remainder at ss_hot, about 5 dB under the other corners, was not split by cause.
+
+### Shorts at the end of track
+
+The output short (XSO) and the stage-1 short (XS1) are on whenever phi2 is low, so every hold should start with OUTP - OUTN and x1 - x2 near zero. function prints both differences 0.5 ns before phi2 rises (``track_vod_mv`` and ``track_vx_mv``), and each must stay within 20 mV at every corner and in both ranges.
+
+After phi2 falls the outputs decay from the last sample within about 60 ns, even with the first-cut shorts. The residue at the end of track builds up later. Once phi1e opens, the OTA inputs float on the top plates and follow the input through CH for the 12.5 ns until phi1 opens, and the input switch adds its own turn-off step. Stage 1 then sees a differential input for the rest of the gap and drives a current into XS1, and the stage-2 current that x1 - x2 sets flows through XSO. At ss_cold both shorts sit near threshold (XS1 at VCM1 and XSO at 0.6 V), so the first-cut 4u and 10u TGs let the residue grow.
+
+| Attempt | Commit | XS1, XSO | track_vod_mv, ss_cold fast | track_vx_mv, ss_cold fast | worst elsewhere (vod, vx) |
+|---|---|---|---|---|---|
+| 1 | 3e67e8b | 4u, 10u TG | 73.9 | 25.0 | 11.0, 6.2 at ss_cold slow; other corners not run |
+| 2 | 8b60fe1 | 20u, 30u TG | 13.0 | 8.8 | 1.1, 3.4 at ss_hot fast |
+| 3 | 50e8515 | 20u, 30u TG, 20u input switch | 13.4 | 9.0 | see below |
+
+Attempts 1 and 2 used the 60u bootstrapped switch. Every figure is from function with mismatch off, on the schematic. Attempt 3 is the design, and the table below gives its figures at every corner and in both ranges (function, commit 50e8515).
+
+| Figure | Wanted | tt fast | tt slow | ss_cold fast | ss_cold slow | ss_hot fast | ss_hot slow | ff_hot fast | ff_hot slow |
+|---|---|---|---|---|---|---|---|---|---|
+| ``track_vod_mv`` | within 20 mV | 0.3 | 0.0 | 13.4 | 0.9 | 1.0 | 0.1 | 0.1 | 0.0 |
+| ``track_vx_mv`` | within 20 mV | 1.8 | 0.4 | 9.0 | 1.2 | 3.0 | 0.5 | 0.9 | 0.3 |
+| ``error_mv`` | at most 6 mV | 2.8 | 2.2 | 2.7 | 1.9 | 3.2 | 2.4 | 3.3 | 2.6 |
+| ``cm_track_mv`` (DR9) | within 20 mV | 22.7 | 31.0 | 17.3 | 17.8 | 19.0 | 20.0 | 37.8 | 50.7 |
+| ``ota_in_min_mv`` (DR9) | above 50 mV | 8.4 | -7.3 | 21.7 | -1.4 | 19.6 | 1.6 | 3.0 | -15.4 |
+
+The shorts now meet the 20 mV case at every corner, with the least margin at ss_cold in the fast range. The 20u TGs add their junctions to x1, x2 and the outputs, so the loop figures were run again at tt (loops on the netlist of commit 50e8515): the differential phase margin reads 80.5 deg and the CM2 loop gain 23.6 dB, both in line with the first cut. The other corners of loops were not run again.
+
+The two DR9 cases moved. With the 60u bootstrapped switch its turn-off charge pulled the OTA inputs to -55 mV at tt and -81 mV at tt in the slow range, which is why the switch is now 20u (8.4 and -7.3 mV, and 21.7 mV at ss_cold against -22.4 mV in the first cut). The common mode at the end of track reads higher than in the first cut at tt (22.7 against 16.6 mV) and at ff_hot (37.8 and 50.7 against 34.1 mV), which we have not traced yet. Neither case is a row of the specification, and both stay listed.
