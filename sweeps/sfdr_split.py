@@ -1,13 +1,7 @@
-"""Split the SFDR of one sfdr run between the input switch and the hold.
-
-Reruns the deck of a finished `signoff sim ... sfdr` run with the hold-capacitor
-nodes saved, then prints the SFDR of the input at the sampling instant, of the
-voltage across the hold capacitors just after phi1e opens and just before phi2
-closes, and of the held output.
+"""SFDR of one sfdr run at the sampling instant, before the flip and at the output.
 
     PYTHONPATH=python python3 sweeps/sfdr_split.py build/runs/NAME/spec/sfdr/CORNER_fbin_27.0_slow_0
 """
-
 import os
 import re
 import shutil
