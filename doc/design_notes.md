@@ -176,6 +176,20 @@ Attempts 1 and 2 used the 60u bootstrapped switch. Every figure is from function
 | ``cm_track_mv`` (DR9) | within 20 mV | 22.7 | 31.0 | 17.3 | 17.8 | 19.0 | 20.0 | 37.8 | 50.7 |
 | ``ota_in_min_mv`` (DR9) | above 50 mV | 8.4 | -7.3 | 21.7 | -1.4 | 19.6 | 1.6 | 3.0 | -15.4 |
 
-The shorts now meet the 20 mV case at every corner, with the least margin at ss_cold in the fast range. The 20u TGs add their junctions to x1, x2 and the outputs, so the loop figures were run again at tt (loops on the netlist of commit 50e8515): the differential phase margin reads 80.5 deg and the CM2 loop gain 23.6 dB, both in line with the first cut. The other corners of loops were not run again.
+The shorts now meet the 20 mV case at every corner, with the least margin at ss_cold in the fast range.
+
+### Effect on the other rows
+
+The wider shorts add their junctions to x1, x2 and the outputs, and the bootstrapped switch changes the load on the bottom plates, so loops and noise were run again on the netlist of commit 50e8515, on the schematic.
+
+| Run | Figure | This design | Before |
+|---|---|---|---|
+| loops tt, both ranges | dm_pm_deg, cm2_gain_db | 80.5 deg, 23.6 dB | |
+| loops ss_cold, both ranges | dm_pm_deg, cm2_gain_db | 82.2 deg, 24.8 dB | |
+| loops ff_hot, both ranges | dm_pm_deg, cm2_gain_db | 79.7 deg, 23.1 dB | 78.6 deg, 23.1 dB (whole run of 287ce04) |
+| noise ff_hot, 5 MS/s | noise_uv | 302.9 uV | 301.9 uV (main at 3fa7ba5, schematic) |
+| noise ss_hot, 5 MS/s | noise_uv | 291.3 uV | |
+
+The noise row of 300 uV is missed at ff_hot on the schematic with or without this change. The wider XS1 adds about 4 fF to the Cp that the noise bench reads (240.7 against 237.0 fF), which costs 1.0 uV. The noise at tt and ss_cold, power and settle were not run again.
 
 The two DR9 cases moved. With the 60u bootstrapped switch its turn-off charge pulled the OTA inputs to -55 mV at tt and -81 mV at tt in the slow range, which is why the switch is now 20u (8.4 and -7.3 mV, and 21.7 mV at ss_cold against -22.4 mV in the first cut). The common mode at the end of track reads higher than in the first cut at tt (22.7 against 16.6 mV) and at ff_hot (37.8 and 50.7 against 34.1 mV), which we have not traced yet. Neither case is a row of the specification, and both stay listed.
