@@ -128,7 +128,7 @@ The loss was split by changing one cause at a time and by running each variant a
 | bootstrapped NMOS, 60u | 3e67e8b | not run | 81.7 dBc | not run |
 | bootstrapped NMOS, 20u, wider shorts | 50e8515 | 82.6 dBc | 81.4 dBc | 83.7 dBc |
 
-The first cut loses 7.7 dB from bin 11 to bin 27, which is the 7.8 dB that a spur growing with frequency would lose. Nearly all of its loss is therefore the tracking lag, whose time constant Ron CH moves with the signal because the TG at ss_cold rises from 14 ohm at 0.3 V to 381 ohm at 0.6 V (120u, sweeps/ron_tgate.log). Tying each PMOS well to its input removes the PMOS body effect and gains 6 to 7 dB at both frequencies, so the body effect carries about half of the mid-scale Ron. It still falls 7 dB short of the design target of 68 dBc near fs/2, because the NMOS body effect and the low gate drive at mid-scale remain. Its nwell would also hang on the input and would have to be drawn as two separate wells. The bootstrapped switch removes the gate drive from the problem and gains 25 dB at bin 27.
+The first cut loses 7.7 dB from bin 11 to bin 27, which is the 7.8 dB that a spur growing with frequency would lose. Nearly all of its loss is therefore the tracking lag, whose time constant Ron CH moves with the signal because the TG at ss_cold rises from 14 ohm at 0.3 V to 381 ohm at 0.6 V (120u, sweeps/ron_tgate.log). Tying each PMOS well to its input removes the PMOS body effect and gains 6 to 7 dB at both frequencies, so the body effect carries about half of the mid-scale Ron. It still falls 7 dB short of the design target of 68 dBc near fs/2, because the NMOS body effect and the low gate drive at mid-scale remain. Its nwell would also hang on the input and would have to be drawn as two separate wells. A wider TG was not simulated. Doubling it halves the mid-scale Ron (381 ohm for 120u against about 760 ohm for 60u at 0.6 V), which is worth about 6 dB at best, would leave about 1 dB over the 62 dBc target at bin 27 and doubles the junctions on the input and the bottom plates. The bootstrapped switch removes the gate drive from the problem and gains 25 dB at bin 27.
 
 With the bootstrapped switch the SFDR no longer falls with frequency (82.1 dBc at bin 3, 81.4 dBc at bin 27), so what is left comes from charge injection, the phi1e edge and the OTA, together near 81 dBc. The split of one record between the sampling and the hold is below. sweeps/sfdr_split.py reruns the deck of an sfdr run with the hold-capacitor nodes saved, and reads the same 64 samples at four points. Both rows are sfdr at ss_cold, bin 27, 5 MS/s.
 
@@ -190,6 +190,6 @@ The wider shorts add their junctions to x1, x2 and the outputs, and the bootstra
 | noise ff_hot, 5 MS/s | noise_uv | 302.9 uV | 301.9 uV (main at 3fa7ba5, schematic) |
 | noise ss_hot, 5 MS/s | noise_uv | 291.3 uV | |
 
-The noise row of 300 uV is missed at ff_hot on the schematic with or without this change. The wider XS1 adds about 4 fF to the Cp that the noise bench reads (240.7 against 237.0 fF), which costs 1.0 uV. The noise at tt and ss_cold, power and settle were not run again.
+The noise row of 300 uV is missed at ff_hot on the schematic with or without this change. The change adds about 4 fF to the Cp that the noise bench reads (240.7 against 237.0 fF) and costs 1.0 uV, which was not traced to a device. startup at ss_cold reads 5 and 4 periods in the two ranges, so the boost capacitors charge within the first periods. The noise at tt and ss_cold, power, settle and the sfdr bench in the slow range were not run again.
 
 The two DR9 cases moved. With the 60u bootstrapped switch its turn-off charge pulled the OTA inputs to -55 mV at tt and -81 mV at tt in the slow range, which is why the switch is now 20u (8.4 and -7.3 mV, and 21.7 mV at ss_cold against -22.4 mV in the first cut). The common mode at the end of track reads higher than in the first cut at tt (22.7 against 16.6 mV) and at ff_hot (37.8 and 50.7 against 34.1 mV), which we have not traced yet. Neither case is a row of the specification, and both stay listed.
