@@ -24,7 +24,7 @@
 
 * widths come from each instance, ng keeps fingers at 5u or less
 XMN B G A VSS sg13_lv_nmos w={wn} l=0.13u ng={ng} as={asn} ad={adn} ps={psn} pd={pdn}
-* equal to the NMOS in the sampler, which gave the lowest peak Ron per width at 0.6 V
+* equal to the NMOS, which gave the lowest peak Ron per width at 0.6 V
 XMP B GB A VDD sg13_lv_pmos w={wp} l=0.13u ng={ng} as={asp} ad={adp} ps={psp} pd={pdp}
 
 .ends tgate
