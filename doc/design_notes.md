@@ -111,12 +111,12 @@ Each input now samples through a bootstrapped NMOS switch (circuit/bootswitch.sp
 | XMNC, precharge of the bottom plate | NMOS 4u | the same |
 | XMNP and XMNO, gate pull-down | NMOS 4u each, XMNP gate at VDD | split, so that neither sees more than VDD while the gate is boosted |
 | XMNB, bottom plate to the input | NMOS 10u, gate boosted | carries the charge that lifts the bottom plate to the input at the start of track |
-| XMPT, top plate to the gate | PMOS 10u, well on the top plate | drives the gate node in a few hundred ps |
+| XMPT, top plate to the gate | PMOS 10u, well on the top plate | drives the gate node at the start of track, wide since it carries the whole gate charge |
 | XMPX, XMNX and XMNG, steering node of XMPT | 2u each | hold XMPT off in the off phase and at the bottom-plate level in track |
 
 The Ron and the gate boost of the switch over the input range at three corners are in sweeps/ron_bootswitch.log, written by sweeps/ron_bootswitch.sp.
 
-Note that the switch gate reaches VDD plus the input, about 2.0 V at the top of the swing, so the gate-to-bulk voltage of XMS and XMNB exceeds VDD while the channel is on. No terminal pair other than these sees more than VDD. The nwells of XMPC and XMPT sit on the boost capacitor's top plate and must be drawn apart from every other well.
+Note that the switch gate reaches VDD plus the input, about 2.0 V at the top of the swing, so the gate-to-bulk voltage of XMS and XMNB exceeds VDD while the channel is on. The other devices are arranged so that none should see more than VDD, which was not checked in simulation. The nwells of XMPC and XMPT sit on the boost capacitor's top plate and must be drawn apart from every other well.
 
 ### Split of the SFDR loss at ss_cold
 The loss was split by changing one cause at a time and by running each variant at two input frequencies, since a tracking error grows with frequency while charge injection and the OTA do not. Every run below is sfdr at ss_cold, 5 MS/s, on the schematic.
