@@ -11,9 +11,9 @@ XB5 p2 PHI2 VDD VSS sg13g2_buf_16
 XB6 p2b PHI2B VDD VSS sg13g2_buf_16
 XB7 HOLD HOLDD VDD VSS sg13g2_buf_4
 
-* bottom-plate sampling; 60u a device gives 56 ohm at tt and about 760 ohm at ss_cold mid-scale
-XSIP INP botp p1 p1b VDD VSS tgate wn=60u wp=60u ng=12
-XSIN INN botn p1 p1b VDD VSS tgate wn=60u wp=60u ng=12
+* bottom-plate sampling through bootstrapped NMOS switches, whose Ron stays flat over the swing
+XSIP INP botp p1 p1b VDD VSS bootswitch
+XSIN INN botn p1 p1b VDD VSS bootswitch
 
 * hold capacitors, 0.5 pF at cap_typ, top plate on the OTA input
 XCHP ota_inn botp cap_cmim w=18.205u l=18.205u
@@ -28,8 +28,9 @@ XSFP botp OUTP p2 p2b VDD VSS tgate wn=40u wp=40u ng=8
 XSFN botn OUTN p2 p2b VDD VSS tgate wn=40u wp=40u ng=8
 
 * Output short, on whenever phi2 is low, so the outputs also stay at their
-* common mode through the gap before hold; a few kohm is plenty
-XSO OUTP OUTN p2b p2 VDD VSS tgate wn=10u wp=10u ng=2
+* common mode through the gap before hold. It takes the stage-2 current that
+* the residue on x1 - x2 drives, so 30u keeps OUTP - OUTN under 20 mV at ss_cold.
+XSO OUTP OUTN p2b p2 VDD VSS tgate wn=30u wp=30u ng=6
 
 XOTA VDD VSS ota_inp ota_inn OUTP OUTN bp vb1 vcm1 vb2 vrz VCM p1 p1b p2 p2b ota
 XBIAS VDD VSS IBIAS SLOW VCM bp vb1 vcm1 vb2 vrz bias

@@ -18,7 +18,6 @@ from richold.spectrum import sfdr_dbc, sndr_db
 from richold.waveform import crossings, minimum_between, read_wrdata, value_at, worst_magnitude
 
 RECORD_LENGTH = 64
-SIGNAL_BIN = 11
 FUNCTION_SAMPLES = 8
 COMMON_MODE_REFERENCE = 0.6
 OTA_INPUT_WINDOW = 10e-9
@@ -80,7 +79,24 @@ def log_number(text, name):
     return value
 
 
+def signal_bin(directory):
+    """The input bin that the deck printed, checked against a swept $SIGNOFF_FBIN."""
+    path = directory / "run.log"
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from error
+
+    value = log_number(text, "fbin")
+    if value != round(value) or round(value) % 2 != 1 or not 1 <= value < RECORD_LENGTH / 2:
+        raise MeasurementError(f"fbin = {value:g} is no odd bin under {RECORD_LENGTH // 2}")
+    if os.environ.get("SIGNOFF_FBIN") is not None and environment_number("SIGNOFF_FBIN") != value:
+        raise MeasurementError(f"run.log gives fbin = {value:g} but $SIGNOFF_FBIN is {os.environ['SIGNOFF_FBIN']}")
+    return int(round(value))
+
+
 def sfdr_figures(directory):
+    fbin = signal_bin(directory)
     t, hold, vod = read_wrdata(directory / "sfdr.dat", ["hold", "vod"])
     edges = crossings(t, hold, digital_threshold(), rising=False)
     if edges.size < RECORD_LENGTH:
@@ -88,23 +104,25 @@ def sfdr_figures(directory):
 
     record = value_at(t, vod, edges[-RECORD_LENGTH:])
     return [
-        ("sfdr_dbc", sfdr_dbc(record, SIGNAL_BIN)),
-        ("sndr_db", sndr_db(record, SIGNAL_BIN)),
+        ("sfdr_dbc", sfdr_dbc(record, fbin)),
+        ("sndr_db", sndr_db(record, fbin)),
     ]
 
 
 def function_figures(directory):
-    names = ["phi1e", "phi2", "hold", "vid", "vod", "voc", "vina", "vinb"]
-    t, phi1e, phi2, hold, vid, vod, voc, vina, vinb = read_wrdata(directory / "function.dat", names)
+    names = ["phi1e", "phi2", "hold", "vid", "vod", "voc", "vina", "vinb", "vx"]
+    t, phi1e, phi2, hold, vid, vod, voc, vina, vinb, vx = read_wrdata(directory / "function.dat", names)
     threshold = digital_threshold()
 
     samples = held_samples(t, phi1e, hold, vid, vod, voc, threshold, COMMON_MODE_REFERENCE)
     samples = samples.last(FUNCTION_SAMPLES)
     starts = hold_starts(t, phi2, threshold, samples)
 
-    # common mode at the end of track
-    track_end = value_at(t, voc, starts - TRACK_END_LEAD)
-    cm_track = worst_magnitude(track_end - COMMON_MODE_REFERENCE)
+    # output and stage-1 state at the end of track
+    track_end = starts - TRACK_END_LEAD
+    cm_track = worst_magnitude(value_at(t, voc, track_end) - COMMON_MODE_REFERENCE)
+    track_vod = worst_magnitude(value_at(t, vod, track_end))
+    track_vx = worst_magnitude(value_at(t, vx, track_end))
 
     # OTA inputs at the start of hold
     ota_input = np.minimum(vina, vinb)
@@ -122,6 +140,8 @@ def function_figures(directory):
         ("rest_mv", 1e3 * rest),
         ("vocm_err_mv", 1e3 * samples.worst_common_mode_error),
         ("cm_track_mv", 1e3 * cm_track),
+        ("track_vod_mv", 1e3 * track_vod),
+        ("track_vx_mv", 1e3 * track_vx),
         ("ota_in_min_mv", 1e3 * ota_in_min),
         ("hold_lead_ns", 1e9 * hold_lead),
     ]
