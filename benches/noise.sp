@@ -13,15 +13,33 @@ xcref cref 0 cap_cmim w=18.205u l=18.205u
 vcref cref 0 dc 0 ac 0
 
 .control
+* The OTA inputs float from the fall of phi1e, when the top plates leave
+* VICM, to the fall of HOLD, when the ADC samples.
+let early = @vphi1e[pulse]
+let strobe = @vhold[pulse]
+let float_ns = 1e9*((strobe[2] + strobe[3] + strobe[5]) - (early[2] + early[3] + early[5]))
+print float_ns
+
 .include frozen.ctl
 let value = v(outp) - v(outn)
 set force_dm = $&value
+set wr_singlescale
+set wr_vecnames
 
-* output noise of the frozen hold; .noise gives no sampled noise, so kT/C is added after
+* output noise of the frozen hold, each contribution integrated from 1 kHz
 echo "noise: a .noise estimate of the frozen hold, plus kT/C in the post script"
-noise v(outp,outn) vinpsrc dec 20 1k 10g
+noise v(outp,outn) vinpsrc dec 20 1k 10g 1
 let onoise_uv = 1e6*onoise_total
 print onoise_uv
+print all > noise_split.txt
+
+* Gate and junction leakage into the floating OTA inputs makes a 1/f^2 output
+* spectrum, so its .noise integral grows as the lower bound falls. The post
+* script replaces it by the charge that the leakage puts on the node over the
+* floating time, and reads its level here, well above the keepers' corner.
+noise v(outp,outn) vinpsrc dec 1 10k 100k 1
+setplot previous
+wrdata noise_leakage.dat all
 
 * Cp from the feedback factor CH/(CH + Cp), with the outputs forced differentially
 alter vfdm dc = $force_dm
@@ -31,6 +49,7 @@ alter @vcref[acmag] = 1
 ac lin 1 1meg 1meg
 let beta = real((v(xdut.ota_inn) - v(xdut.ota_inp))/(v(outp) - v(outn)))
 let ch = abs(imag(i(vcref)))/(2*pi*1e6)
+let ch_ff = 1e15*ch
 let cp_ff = 1e15*ch*(1/beta - 1)
-print cp_ff
+print ch_ff cp_ff
 .endc

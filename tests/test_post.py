@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from richold.post import main
 
+from noise_case import CELLS, CH, expected_leak, write_noise_run
 from signals import EDGE, PERIOD, VDD, pulse_knots
 
 HOLD_RISE = 100e-9
@@ -117,30 +118,93 @@ def test_settle_record_that_stops_early_fails(tmp_path, monkeypatch, capsys):
 
 # noise
 
-LOG = "Circuit: noise bench\n\nNo. of Data Rows : 201\nonoise_uv = 2.000000e+02\ncp_ff = 8.800000e+01\n"
+def expected_ktc(temperature=300.0, cp=100e-15, ch=CH):
+    return 1e6 * np.sqrt(2 * 1.380649e-23 * temperature * (ch + cp)) / ch
 
 
 def test_noise_known_answer(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text(LOG)
+    write_noise_run(tmp_path)
     code, figures = run("noise", monkeypatch, capsys, tmp_path, SIGNOFF_TEMP="26.85")
     assert code == 0
-    assert figures["ktc_uv"] == pytest.approx(139.6, abs=0.05)
-    assert figures["noise_uv"] == pytest.approx(np.hypot(200.0, 139.584), abs=0.05)
+
+    # 0.5 pF and 100 fF at 300 K give 141.00 uV, twice the capacitance 99.7 uV
+    assert figures["ktc_uv"] == pytest.approx(141.00, abs=0.01)
+    assert figures["ktc_uv"] == pytest.approx(expected_ktc(), rel=1e-5)
+
+    # leakage leaves the band and comes back as charge over the floating time
+    leak = 1e6 * expected_leak()
+    band = [100, 120, 50, 8, 20, 10, 5, 1, 5]
+    assert figures["noise_leak_uv"] == pytest.approx(leak, rel=1e-5)
+    assert figures["noise_leak_band_uv"] == pytest.approx(np.sqrt(30**2 + 40**2 + 1), rel=1e-5)
+    assert figures["leak_pa"] == pytest.approx(50.0, rel=1e-5)
+    ota = np.sqrt(sum(value**2 for value in band) + leak**2)
+    assert figures["noise_ota_uv"] == pytest.approx(ota, rel=1e-5)
+    assert figures["noise_uv"] == pytest.approx(np.hypot(ota, expected_ktc()), rel=1e-5)
+
+    # the input pair keeps its channel and flicker noise, not its leakage
+    assert figures["noise_input_pair_uv"] == pytest.approx(np.hypot(100, 5), rel=1e-5)
+    assert figures["noise_load2_uv"] == pytest.approx(120, rel=1e-5)
+    assert figures["noise_switches_uv"] == pytest.approx(20, rel=1e-5)
+
+
+def test_noise_uses_the_corner_hold_capacitance(tmp_path, monkeypatch, capsys):
+    write_noise_run(tmp_path)
+    path = tmp_path / "run.log"
+    path.write_text(path.read_text().replace("ch_ff = 5.0000000000e+02", "ch_ff = 4.5000000000e+02"))
+    code, figures = run("noise", monkeypatch, capsys, tmp_path, SIGNOFF_TEMP="26.85")
+    assert code == 0
+    assert figures["ktc_uv"] == pytest.approx(150.00, abs=0.01)
+    assert figures["ktc_uv"] == pytest.approx(expected_ktc(ch=450e-15), rel=1e-5)
 
 
 @pytest.mark.parametrize(
-    "log",
+    "change",
     [
-        LOG.replace("cp_ff = 8.800000e+01\n", ""),
-        LOG.replace("onoise_uv = 2.000000e+02\n", ""),
-        LOG.replace("8.800000e+01", "failed"),
-        LOG.replace("2.000000e+02", "nan"),
-        LOG + "cp_ff = 9.000000e+01\n",
-        "",
+        ("cp_ff = 1.0000000000e+02\n", ""),
+        ("ch_ff = 5.0000000000e+02\n", ""),
+        ("float_ns = 1.0000000000e+02\n", ""),
+        ("onoise_uv = ", "onoise_uv = failed "),
+        ("cp_ff = 1.0000000000e+02", "cp_ff = nan"),
+        ("ch_ff = 5.0000000000e+02", "ch_ff = 0"),
+        ("Circuit", "onoise_uv = 3.0e+02\nCircuit"),
     ],
 )
-def test_noise_with_bad_log_fails(tmp_path, monkeypatch, capsys, log):
-    (tmp_path / "run.log").write_text(log)
+def test_noise_with_bad_log_fails(tmp_path, monkeypatch, capsys, change):
+    write_noise_run(tmp_path)
+    path = tmp_path / "run.log"
+    path.write_text(path.read_text().replace(*change))
+    code, figures = run("noise", monkeypatch, capsys, tmp_path, SIGNOFF_TEMP="27")
+    assert code == 1
+    assert figures == {}
+
+
+@pytest.mark.parametrize("name", ["noise_split.txt", "noise_leakage.dat", "cells.spice", "run.log"])
+def test_noise_without_a_file_fails(tmp_path, monkeypatch, capsys, name):
+    write_noise_run(tmp_path)
+    (tmp_path / name).unlink()
+    code, figures = run("noise", monkeypatch, capsys, tmp_path, SIGNOFF_TEMP="27")
+    assert code == 1
+    assert figures == {}
+
+
+def test_noise_with_white_leakage_fails(tmp_path, monkeypatch, capsys):
+    # a flat leakage density is no charge on a floating node
+    write_noise_run(tmp_path)
+    path = tmp_path / "noise_leakage.dat"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    rows = [line.split() for line in lines[1:]]
+    for column, name in enumerate(header):
+        if name.endswith(("_igs", "_igd", "_ibd")):
+            rows[1][column] = rows[0][column]
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    code, figures = run("noise", monkeypatch, capsys, tmp_path, SIGNOFF_TEMP="27")
+    assert code == 1
+    assert figures == {}
+
+
+def test_noise_with_a_core_device_missing_from_the_netlist_fails(tmp_path, monkeypatch, capsys):
+    write_noise_run(tmp_path, cells=CELLS.replace("XM7 OUTP ctrl2", "XM9 OUTP ctrl2"))
     code, figures = run("noise", monkeypatch, capsys, tmp_path, SIGNOFF_TEMP="27")
     assert code == 1
     assert figures == {}
@@ -148,7 +212,7 @@ def test_noise_with_bad_log_fails(tmp_path, monkeypatch, capsys, log):
 
 @pytest.mark.parametrize("temperature", [None, "", "warm", "-300"])
 def test_noise_with_bad_temperature_fails(tmp_path, monkeypatch, capsys, temperature):
-    (tmp_path / "run.log").write_text(LOG)
+    write_noise_run(tmp_path)
     environment = {} if temperature is None else {"SIGNOFF_TEMP": temperature}
     code, figures = run("noise", monkeypatch, capsys, tmp_path, **environment)
     assert code == 1

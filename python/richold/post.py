@@ -11,7 +11,20 @@ import numpy as np
 
 from richold import MeasurementError
 from richold.loopgain import db, margin, read_ac, return_ratio
-from richold.noise import HOLD_CAPACITANCE, kelvin, ktc_noise, total_noise
+from richold.netlist import transistors
+from richold.noise import (
+    CORE_BLOCKS,
+    core_block,
+    floating_charge_noise,
+    is_leakage,
+    kelvin,
+    ktc_noise,
+    leakage_current,
+    noise_blocks,
+    read_noise_spectra,
+    read_noise_summary,
+    total_noise,
+)
 from richold.samples import held_samples, hold_leads, hold_starts
 from richold.settling import settling_time
 from richold.spectrum import sfdr_dbc, sndr_db
@@ -22,6 +35,11 @@ SIGNAL_BIN = 11
 FUNCTION_SAMPLES = 8
 COMMON_MODE_REFERENCE = 0.6
 OTA_INPUT_WINDOW = 10e-9
+
+CORE_CELL = "ota"
+CORE_PATH = "xdut.xota"
+BIAS_PATH = "xdut.xbias"
+BLOCK_ORDER = [block for block, gates in CORE_BLOCKS] + ["core_other", "core_passive", "switches", "bias", "passive", "bench", "other"]
 
 # The end of track is read this far ahead of the phi2 crossing, so the flip
 # switches have not started to conduct yet but the gap after phi1 has begun.
@@ -138,6 +156,10 @@ def settle_figures(directory):
     return [("settle_ns", 1e9 * settle)]
 
 
+def block_order(block):
+    return BLOCK_ORDER.index(block)
+
+
 def noise_figures(directory):
     path = directory / "run.log"
     try:
@@ -146,14 +168,53 @@ def noise_figures(directory):
         raise MeasurementError(f"{path}: cannot read ({error.strerror})") from error
 
     onoise_uv = log_number(text, "onoise_uv")
+    ch_ff = log_number(text, "ch_ff")
     cp_ff = log_number(text, "cp_ff")
+    float_time = 1e-9 * log_number(text, "float_ns")
     temperature = kelvin(environment_number("SIGNOFF_TEMP"))
+    if ch_ff <= 0:
+        raise MeasurementError(f"run.log gives CH as {ch_ff} fF")
 
-    ktc_uv = 1e6 * ktc_noise(temperature, 1e-15 * cp_ff, HOLD_CAPACITANCE)
-    return [
+    total, sources = read_noise_summary(directory / "noise_split.txt")
+    if not np.isclose(1e6 * total, onoise_uv, rtol=1e-6):
+        raise MeasurementError(f"noise_split.txt gives {1e6 * total:.6g} uV, run.log {onoise_uv:.6g} uV")
+    frequency, spectra = read_noise_spectra(directory / "noise_leakage.dat")
+
+    # leakage on the floating OTA inputs, as charge over the floating time
+    leakage = [name for name in sources if is_leakage(name)]
+    if not leakage:
+        raise MeasurementError("noise_split.txt has no gate or junction leakage source")
+    missing = [name for name in leakage if name not in spectra]
+    if missing:
+        raise MeasurementError(f"noise_leakage.dat lacks {missing[0]}")
+    density = np.sqrt(sum(spectra[name] ** 2 for name in leakage))
+    leak_band = math.sqrt(sum(sources[name] ** 2 for name in leakage))
+    leak = floating_charge_noise(frequency, density, float_time)
+    leak_current = leakage_current(frequency[0], density[0], 1e-15 * ch_ff)
+
+    # split by block, leakage apart
+    netlist = directory / "cells.spice"
+    try:
+        cells = netlist.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{netlist}: cannot read ({error.strerror})") from error
+    core_devices = {device.path: core_block(device) for device in transistors(cells, CORE_CELL)}
+    others = {name: value for name, value in sources.items() if name not in leakage}
+    blocks = noise_blocks(others, core_devices, CORE_PATH, BIAS_PATH)
+
+    circuit = math.sqrt(sum(value**2 for value in others.values()) + leak**2)
+    ktc_uv = 1e6 * ktc_noise(temperature, 1e-15 * cp_ff, 1e-15 * ch_ff)
+    figures = [(f"noise_{block}_uv", 1e6 * blocks[block]) for block in sorted(blocks, key=block_order)]
+    figures += [
+        ("noise_leak_band_uv", 1e6 * leak_band),
+        ("noise_leak_uv", 1e6 * leak),
+        # shot current a side, into each OTA input
+        ("leak_pa", 1e12 * leak_current / 2),
+        ("noise_ota_uv", 1e6 * circuit),
         ("ktc_uv", ktc_uv),
-        ("noise_uv", total_noise(onoise_uv, ktc_uv)),
+        ("noise_uv", total_noise(1e6 * circuit, ktc_uv)),
     ]
+    return figures
 
 
 def loops_figures(directory):
