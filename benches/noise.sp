@@ -12,6 +12,10 @@ vinnsrc inn_src 0 {vincm}
 xcref cref 0 cap_cmim w=18.205u l=18.205u
 vcref cref 0 dc 0 ac 0
 
+* differential current into the OTA inputs, for their capacitance
+iexdp 0 xdut.ota_inp dc 0 ac 0
+iexdn 0 xdut.ota_inn dc 0 ac 0
+
 .control
 * The OTA inputs float from the fall of phi1e, when the top plates leave
 * VICM, to the fall of HOLD, when the ADC samples.
@@ -23,6 +27,8 @@ print float_ns
 .include frozen.ctl
 let value = v(outp) - v(outn)
 set force_dm = $&value
+let value = v(vdd)
+set high_level = $&value
 set wr_singlescale
 set wr_vecnames
 
@@ -41,15 +47,36 @@ noise v(outp,outn) vinpsrc dec 1 10k 100k 1
 setplot previous
 wrdata noise_leakage.dat all
 
-* Cp from the feedback factor CH/(CH + Cp), with the outputs forced differentially
+* The OTA input capacitance Cp of the kT/C term is the one at the sampling
+* instant, just after phi1e falls, when both shorts still hold the OTA. In hold
+* the input pair's Cgd follows the stage-1 gain, which depends on frequency, so
+* the hold figure (cp_hold_ff) only stands for the record.
 alter vfdm dc = $force_dm
-alter @vfdm[acmag] = 1
 alter rfdm = 1m
 alter @vcref[acmag] = 1
+alter @iexdp[acmag] = 1
+alter @iexdn[acmag] = 1
+alter @iexdn[acphase] = 180
 ac lin 1 1meg 1meg
-let beta = real((v(xdut.ota_inn) - v(xdut.ota_inp))/(v(outp) - v(outn)))
 let ch = abs(imag(i(vcref)))/(2*pi*1e6)
 let ch_ff = 1e15*ch
-let cp_ff = 1e15*ch*(1/beta - 1)
-print ch_ff cp_ff
+set ch_level = $&ch
+let side = 2/(v(xdut.ota_inp) - v(xdut.ota_inn))
+let cp_hold_ff = 1e15*(imag(side)/(2*pi*1e6) - ch)
+print ch_ff cp_hold_ff
+
+* sampling instant: phi1 high, phi1e and phi2 low, output forcing open
+alter vphi1 dc = $high_level
+alter vphi1b dc = 0
+alter vphi2 dc = 0
+alter vphi2b dc = $high_level
+alter vhold dc = 0
+alter rfdm = 1T
+alter @vinpsrc[acmag] = 0
+alter @vcref[acmag] = 0
+op
+ac lin 1 1meg 1meg
+let side = 2/(v(xdut.ota_inp) - v(xdut.ota_inn))
+let cp_ff = 1e15*(imag(side)/(2*pi*1e6) - $ch_level)
+print cp_ff
 .endc
