@@ -21,12 +21,10 @@ iexdn 0 xdut.ota_inn dc 0 ac 0
 * VICM, to the fall of HOLD, when the ADC samples.
 let early = @vphi1e[pulse]
 let strobe = @vhold[pulse]
-let float_ns = 1e9*((strobe[2] + strobe[3] + strobe[5]) - (early[2] + early[3] + early[5]))
+let float_ns = 1e9*((strobe[2] + strobe[3] + strobe[5]) - (early[2] + early[3]))
 print float_ns
 
 .include frozen.ctl
-let value = v(outp) - v(outn)
-set force_dm = $&value
 let value = v(vdd)
 set high_level = $&value
 set wr_singlescale
@@ -51,8 +49,8 @@ wrdata noise_leakage.dat all
 * instant, just after phi1e falls, when both shorts still hold the OTA. In hold
 * the input pair's Cgd follows the stage-1 gain, which depends on frequency, so
 * the hold figure (cp_hold_ff) only stands for the record.
-alter vfdm dc = $force_dm
-alter rfdm = 1m
+alter @vinpsrc[acmag] = 0
+alter cfdm = 1
 alter @vcref[acmag] = 1
 alter @iexdp[acmag] = 1
 alter @iexdn[acmag] = 1
@@ -66,13 +64,12 @@ let cp_hold_ff = 1e15*(imag(side)/(2*pi*1e6) - ch)
 print ch_ff cp_hold_ff
 
 * sampling instant: phi1 high, phi1e and phi2 low, output forcing open
-alter vphi1 dc = $high_level
-alter vphi1b dc = 0
-alter vphi2 dc = 0
-alter vphi2b dc = $high_level
-alter vhold dc = 0
-alter rfdm = 1T
-alter @vinpsrc[acmag] = 0
+alter @vphi1[pulse] = [ $high_level $high_level 0 1n 1n 1 2 ]
+alter @vphi1b[pulse] = [ 0 0 0 1n 1n 1 2 ]
+alter @vphi2[pulse] = [ 0 0 0 1n 1n 1 2 ]
+alter @vphi2b[pulse] = [ $high_level $high_level 0 1n 1n 1 2 ]
+alter @vhold[pulse] = [ 0 0 0 1n 1n 1 2 ]
+alter cfdm = 1e-21
 alter @vcref[acmag] = 0
 op
 ac lin 1 1meg 1meg

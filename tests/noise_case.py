@@ -90,6 +90,8 @@ def write_noise_run(directory, sources=SOURCES, cells=CELLS, leakage_scale=1.0, 
     (directory / "cells.spice").write_text(cells)
     (directory / "run.log").write_text(
         "Circuit: noise bench\n"
+        "frozen_vod_mv = 4.5e-04\n"
+        "frozen_voc_mv = -3.2e-03\n"
         f"float_ns = {1e9 * FLOAT_TIME:.10e}\n"
         f"onoise_uv = {1e6 * total:.10e}\n"
         f"ch_ff = {1e15 * CH:.10e}\n"

@@ -9,7 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from richold.post import main
+from richold import MeasurementError
+from richold.post import check_frozen_state, main
 
 from noise_case import CELLS, CH, expected_leak, write_noise_run
 from signals import EDGE, PERIOD, VDD, pulse_knots
@@ -167,12 +168,26 @@ def test_noise_uses_the_corner_hold_capacitance(tmp_path, monkeypatch, capsys):
         ("cp_ff = 1.0000000000e+02", "cp_ff = nan"),
         ("ch_ff = 5.0000000000e+02", "ch_ff = 0"),
         ("Circuit", "onoise_uv = 3.0e+02\nCircuit"),
+        ("Circuit", "cp_ff = 9.0e+01\nCircuit"),
+        ("frozen_voc_mv = -3.2e-03\n", ""),
+        ("frozen_voc_mv = -3.2e-03", "frozen_voc_mv = -1.2"),
+        ("frozen_voc_mv = -3.2e-03", "frozen_voc_mv = 1.2"),
+        ("frozen_vod_mv = 4.5e-04", "frozen_vod_mv = -1.2"),
+        ("frozen_vod_mv = 4.5e-04", "frozen_vod_mv = 1.2"),
     ],
 )
 def test_noise_with_bad_log_fails(tmp_path, monkeypatch, capsys, change):
     write_noise_run(tmp_path)
     path = tmp_path / "run.log"
     path.write_text(path.read_text().replace(*change))
+    code, figures = run("noise", monkeypatch, capsys, tmp_path, SIGNOFF_TEMP="27")
+    assert code == 1
+    assert figures == {}
+
+
+def test_noise_with_an_empty_log_fails(tmp_path, monkeypatch, capsys):
+    write_noise_run(tmp_path)
+    (tmp_path / "run.log").write_text("")
     code, figures = run("noise", monkeypatch, capsys, tmp_path, SIGNOFF_TEMP="27")
     assert code == 1
     assert figures == {}
@@ -208,6 +223,17 @@ def test_noise_with_a_core_device_missing_from_the_netlist_fails(tmp_path, monke
     code, figures = run("noise", monkeypatch, capsys, tmp_path, SIGNOFF_TEMP="27")
     assert code == 1
     assert figures == {}
+
+
+@pytest.mark.parametrize("vod, voc", [("0.9", "-0.9"), ("-0.9", "0.9")])
+def test_frozen_state_within_a_millivolt_passes(vod, voc):
+    check_frozen_state(f"frozen_vod_mv = {vod}\nfrozen_voc_mv = {voc}\n")
+
+
+@pytest.mark.parametrize("vod, voc", [("0.2", "-1.1"), ("-1.1", "0.2"), ("0.2", "1.1"), ("1.1", "0.2")])
+def test_frozen_state_off_by_a_millivolt_fails(vod, voc):
+    with pytest.raises(MeasurementError):
+        check_frozen_state(f"frozen_vod_mv = {vod}\nfrozen_voc_mv = {voc}\n")
 
 
 @pytest.mark.parametrize("temperature", [None, "", "warm", "-300"])
