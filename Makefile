@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 export TMPDIR := /tmp
 
-.PHONY: all build rtl gates test pytest signoff sim sweeps clean
+.PHONY: all build rtl gates test pytest signoff sim sweeps diagnostics clean
 
 all: build
 
@@ -42,6 +42,12 @@ sim: build
 
 sweeps:
 	cd sweeps && for deck in *.sp; do ngspice -b $$deck > $${deck%.sp}.log; done
+
+# OTA devices on the schematic, outside CI: every corner, then the VICM and
+# input common-mode ends at ff_hot and ss_cold
+diagnostics: build
+	$(SIGNOFF) sim sweeps/diagnostics.toml diag_devices --schematic -j 2 --corner tt,ss_cold,ss_hot,ff_hot --at slow=0,1 --out $(BUILD)/diagnostics/corners
+	$(SIGNOFF) sim sweeps/diagnostics.toml diag_devices --schematic -j 2 --corner ff_hot,ss_cold --at slow=0,1 --at vicm=0.25,0.32 --at vincm=0.55,0.65 --out $(BUILD)/diagnostics/crossings
 
 clean:
 	rm -rf $(BUILD)

@@ -187,3 +187,20 @@ def test_core_source_without_transistor_fails():
     sources = dict(SOURCES, **{"n.xdut.xota.xm99.nsg13_lv_nmos_idid": 1e-6})
     with pytest.raises(MeasurementError, match="xm99"):
         noise_blocks(sources, core, "xdut.xota", "xdut.xbias")
+
+
+def test_device_noise_adds_kinds_and_leaves_out_leakage():
+    from richold.noise import device_noise
+
+    sources = {
+        "n.xdut.xota.xm7.nsg13_lv_pmos_idid": 30e-6,
+        "n.xdut.xota.xm7.nsg13_lv_pmos_igig": 40e-6,
+        "n.xdut.xota.xm7.nsg13_lv_pmos_igs": 500e-6,
+        "n.xdut.xota.xm5.nsg13_lv_nmos_idid": 20e-6,
+        "r.xload.xc1.r1_thermal": 1e-6,
+    }
+    devices = device_noise(sources)
+    assert devices["xdut.xota.xm7"] == pytest.approx(50e-6, rel=1e-12)
+    assert devices["xdut.xota.xm5"] == pytest.approx(20e-6, rel=1e-12)
+    assert devices["xload.xc1.r1"] == pytest.approx(1e-6, rel=1e-12)
+    assert device_noise(sources, leave_out=())["xdut.xota.xm7"] == pytest.approx(np.sqrt(30**2 + 40**2 + 500**2) * 1e-6)

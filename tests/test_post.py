@@ -314,3 +314,35 @@ def test_command_with_unknown_kind_fails(tmp_path):
     result = command("power", tmp_path, SIGNOFF_VDD="1.2")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# device diagnostic
+
+def test_diag_devices_lists_devices_largest_first(tmp_path, monkeypatch, capsys):
+    total = write_noise_run(tmp_path)
+    code, figures = run("diag_devices", monkeypatch, capsys, tmp_path)
+    assert code == 0
+    names = list(figures)
+    assert names[0] == "noise_xm7_uv"
+    assert figures["noise_xm7_uv"] == pytest.approx(120, rel=1e-5)
+    assert figures["noise_xm1a_uv"] == pytest.approx(np.hypot(100, 5), rel=1e-5)
+    assert names.index("noise_xm1a_uv") == 1
+    assert figures["noise_xdut_xsfp_xmn_uv"] == pytest.approx(20, rel=1e-5)
+    assert total > 0
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        ("onoise_uv = ", "onoise_uv = 1"),
+        ("frozen_vod_mv = 4.5e-04", "frozen_vod_mv = 1.2"),
+        ("onoise_uv", "offset_uv"),
+    ],
+)
+def test_diag_devices_with_bad_log_fails(tmp_path, monkeypatch, capsys, change):
+    write_noise_run(tmp_path)
+    path = tmp_path / "run.log"
+    path.write_text(path.read_text().replace(*change))
+    code, figures = run("diag_devices", monkeypatch, capsys, tmp_path)
+    assert code == 1
+    assert figures == {}

@@ -237,3 +237,20 @@ def noise_blocks(sources, core_devices, core_path, bias_path):
             block = "switches"
         squares[block] = squares.get(block, 0.0) + value**2
     return {block: float(np.sqrt(value)) for block, value in squares.items()}
+
+
+# devices
+
+def device_noise(sources, leave_out=LEAKAGE_KINDS):
+    """Root sum of squares of each device's sources, leaving out the given kinds.
+
+    Leakage is left out by default, since on a floating node it is charge over
+    the floating time and not a band figure.
+    """
+    squares = {}
+    for name, value in sources.items():
+        device, kind = source_kind(name)
+        if kind in leave_out:
+            continue
+        squares[device] = squares.get(device, 0.0) + value**2
+    return {device: float(np.sqrt(value)) for device, value in squares.items()}

@@ -15,6 +15,7 @@ from richold.netlist import transistors
 from richold.noise import (
     CORE_BLOCKS,
     core_block,
+    device_noise,
     floating_charge_noise,
     is_leakage,
     kelvin,
@@ -290,6 +291,23 @@ def startup_figures(directory):
     return [("periods", first_good_sample(samples.errors, samples.common_mode_errors)), ("samples", len(samples.errors))]
 
 
+def diag_devices_figures(directory):
+    """Noise of each device of the frozen hold, largest first, for the diagnostic bench."""
+    text = read_log(directory)
+    check_frozen_state(text)
+    onoise_uv = log_number(text, "onoise_uv")
+    total, sources = read_noise_summary(directory / "noise_split.txt")
+    if not np.isclose(1e6 * total, onoise_uv, rtol=1e-6):
+        raise MeasurementError(f"noise_split.txt gives {1e6 * total:.6g} uV, run.log {onoise_uv:.6g} uV")
+
+    devices = device_noise(sources)
+    figures = []
+    for device in sorted(devices, key=lambda name: (-devices[name], name)):
+        label = device[len(CORE_PATH) + 1:] if device.startswith(CORE_PATH + ".") else device
+        figures.append((f"noise_{label.replace('.', '_')}_uv", 1e6 * devices[device]))
+    return figures
+
+
 KINDS = {
     "startup": startup_figures,
     "loops": loops_figures,
@@ -297,6 +315,7 @@ KINDS = {
     "function": function_figures,
     "settle": settle_figures,
     "noise": noise_figures,
+    "diag_devices": diag_devices_figures,
 }
 
 
