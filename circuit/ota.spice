@@ -15,19 +15,29 @@ XM2B x2 INN tail tail sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.4u 
 XM3 x1 ctrl1 VSS VSS sg13_lv_nmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
 XM4 x2 ctrl1 VSS VSS sg13_lv_nmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
 
-* stage-2 common source, 150 uA at gm/Id near 10
-XM5 OUTP x1 VSS VSS sg13_lv_nmos w=18u l=0.5u ng=4 as=4.77p ad=3.42p ps=29.1u pd=19.5u
-XM6 OUTN x2 VSS VSS sg13_lv_nmos w=18u l=0.5u ng=4 as=4.77p ad=3.42p ps=29.1u pd=19.5u
+* Stage-2 common source at 1 um, since gds5 sets the stage-2 gain and with it
+* the CM2 loop gain. Wide for gm/Id near 9, so that gm5 outweighs gm7 in the
+* output noise.
+XM5 OUTP x1 VSS VSS sg13_lv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+XM6 OUTN x2 VSS VSS sg13_lv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
 
-* stage-2 loads, short so their gates leave the CMFB divider above 0.7
-XM7 OUTP ctrl2 VDD VDD sg13_lv_pmos w=45u l=0.35u ng=10 as=9.9p ad=8.55p ps=58.4u pd=48.8u
-XM8 OUTN ctrl2 VDD VDD sg13_lv_pmos w=45u l=0.35u ng=10 as=9.9p ad=8.55p ps=58.4u pd=48.8u
+* Stage-2 loads at 0.3 um, where the CM2 loop gain peaks between their gate
+* load on CTRL2 and their gds.
+XM7 OUTP ctrl2 VDD VDD sg13_lv_pmos w=38.6u l=0.3u ng=10 as=8.492p ad=7.334p ps=50.72u pd=42.4u
+XM8 OUTN ctrl2 VDD VDD sg13_lv_pmos w=38.6u l=0.3u ng=10 as=8.492p ad=7.334p ps=50.72u pd=42.4u
 
-* Miller compensation, 1.6 pF for a loop UGF near 40 MHz, triode Rz near 1.3/gm2 from VRZ
-XMZ1 x1 VRZ zp VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-XMZ2 x2 VRZ zn VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-XCCP zp OUTP cap_cmim w=32.66u l=32.66u
-XCCN zn OUTN cap_cmim w=32.66u l=32.66u
+* Miller compensation. Cc of 1.8 pF trades stage-1 noise bandwidth against
+* settling. The triode Rz sits near 1/gm2 from VRZ, since more Rz only adds noise.
+XMZ1 x1 VRZ zp VSS sg13_lv_nmos w=15u l=0.5u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XMZ2 x2 VRZ zn VSS sg13_lv_nmos w=15u l=0.5u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XCCP zp OUTP cap_cmim w=34.64u l=34.64u
+XCCN zn OUTN cap_cmim w=34.64u l=34.64u
+
+* Differential output cap, 2 x 100 fF, which cuts the stage-2 noise bandwidth
+* beyond the loop's UGF. It is split with the plates swapped so that each output
+* sees one bottom plate, and it leaves the CM loop untouched.
+XCDA OUTP OUTN cap_cmim w=8.16u l=8.16u
+XCDB OUTN OUTP cap_cmim w=8.16u l=8.16u
 
 * Stage-1 output short, on whenever phi2 is low. Held through the gap, it keeps
 * the open-loop OTA from drifting before the flip.
