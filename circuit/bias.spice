@@ -19,15 +19,15 @@ XINV fast SLOW VDD VSS sg13g2_inv_1
 XMBP BP BP VDD VDD sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XCBP BP VDD cap_cmim w=18.26u l=18.26u
 
-* VCM1: a diode at the stage-2 NMOS current density, 16 uA into W/L 6.4 for
-* 120 uA a side in stage 2 (W/L 48)
-XMV1 VCM1 BP VDD VDD sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMV2 VCM1 VCM1 VSS VSS sg13_lv_nmos w=6.4u l=1u as=2.176p ad=2.176p ps=13.48u pd=13.48u
+* VCM1: a diode at the stage-2 NMOS current density, 20 uA into W/L 5 for
+* 120 uA a side in stage 2 (W/L 30)
+XMV1 VCM1 BP VDD VDD sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMV2 VCM1 VCM1 VSS VSS sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XCV1 VCM1 VSS cap_cmim w=18.26u l=18.26u
 
 * stage-2 half replica at half size; its drain d2 is held at VCM
 XMR2P d2 VB2 VDD VDD sg13_lv_pmos w=19.3u l=0.3u ng=5 as=4.246p ad=4.246p ps=25.36u pd=25.36u
-XMR2N d2 VCM1 VSS VSS sg13_lv_nmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMR2N d2 VCM1 VSS VSS sg13_lv_nmos w=15u l=1u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
 
 * servo 2: NMOS pair, output VB2; d2 on the diode side so a high d2 raises VB2
 XMA2T s2t IBIAS VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -50,8 +50,8 @@ XMA14 VB1 m1 VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCB1 VB1 VSS cap_cmim w=36.5u l=36.5u
 
 * Rz gate: a diode at the Rz density over a diode at the stage-2 density
-XMZP VRZ BP VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMZP VRZ BP VDD VDD sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMZ1 VRZ VRZ zs VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZ2 zs zs VSS VSS sg13_lv_nmos w=3.2u l=1u as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XMZ2 zs zs VSS VSS sg13_lv_nmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 .ends bias

@@ -16,10 +16,11 @@ XM3 x1 ctrl1 VSS VSS sg13_lv_nmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6
 XM4 x2 ctrl1 VSS VSS sg13_lv_nmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
 
 * Stage-2 common source at 1 um, since gds5 sets the stage-2 gain and with it
-* the CM2 loop gain. Wide for gm/Id near 9, so that gm5 outweighs gm7 in the
-* output noise.
-XM5 OUTP x1 VSS VSS sg13_lv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
-XM6 OUTN x2 VSS VSS sg13_lv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+* the CM2 loop gain. Its density sets VCM1, which must leave 50 mV of headroom
+* to the stage-1 loads at ff_hot in the slow range and to the input pair at
+* ff_hot with VICM at 0.25 V and the input common mode at 0.65 V.
+XM5 OUTP x1 VSS VSS sg13_lv_nmos w=30u l=1u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+XM6 OUTN x2 VSS VSS sg13_lv_nmos w=30u l=1u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
 
 * Stage-2 loads at 0.3 um, where the CM2 loop gain peaks between their gate
 * load on CTRL2 and their gds.
@@ -28,16 +29,16 @@ XM8 OUTN ctrl2 VDD VDD sg13_lv_pmos w=38.6u l=0.3u ng=10 as=8.492p ad=7.334p ps=
 
 * Miller compensation. Cc of 1.8 pF trades stage-1 noise bandwidth against
 * settling. The triode Rz sits near 1/gm2 from VRZ, since more Rz only adds noise.
-XMZ1 x1 VRZ zp VSS sg13_lv_nmos w=15u l=0.5u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
-XMZ2 x2 VRZ zn VSS sg13_lv_nmos w=15u l=0.5u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XMZ1 x1 VRZ zp VSS sg13_lv_nmos w=11u l=0.5u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u
+XMZ2 x2 VRZ zn VSS sg13_lv_nmos w=11u l=0.5u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u
 XCCP zp OUTP cap_cmim w=34.64u l=34.64u
 XCCN zn OUTN cap_cmim w=34.64u l=34.64u
 
-* Differential output cap, 2 x 100 fF, which cuts the stage-2 noise bandwidth
+* Differential output cap, 2 x 125 fF, which cuts the stage-2 noise bandwidth
 * beyond the loop's UGF. It is split with the plates swapped so that each output
 * sees one bottom plate, and it leaves the CM loop untouched.
-XCDA OUTP OUTN cap_cmim w=8.16u l=8.16u
-XCDB OUTN OUTP cap_cmim w=8.16u l=8.16u
+XCDA OUTP OUTN cap_cmim w=9.13u l=9.13u
+XCDB OUTN OUTP cap_cmim w=9.13u l=9.13u
 
 * Stage-1 output short, on whenever phi2 is low. Held through the gap, it keeps
 * the open-loop OTA from drifting before the flip.
