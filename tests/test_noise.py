@@ -204,3 +204,25 @@ def test_device_noise_adds_kinds_and_leaves_out_leakage():
     assert devices["xdut.xota.xm5"] == pytest.approx(20e-6, rel=1e-12)
     assert devices["xload.xc1.r1"] == pytest.approx(1e-6, rel=1e-12)
     assert device_noise(sources, leave_out=())["xdut.xota.xm7"] == pytest.approx(np.sqrt(30**2 + 40**2 + 500**2) * 1e-6)
+
+
+def test_blocks_follow_gate_nets_of_a_renumbered_core():
+    # an extracted core is flat, its devices renumbered, its own nets kept
+    extracted = """.subckt ota VDD VSS INP INN OUTP OUTN BP VB1 VCM1 VB2 VRZ VCM PHI1 PHI1B PHI2 PHI2B
+X0 OUTP ctrl2 VDD VDD sg13_lv_pmos w=38.6u l=0.3u
+X1 x1 INP tail tail sg13_lv_pmos w=12u l=0.3u
+X2 x1 VRZ zp VSS sg13_lv_nmos w=11u l=0.5u
+X3 xcm2_topp PHI2 OUTP VSS sg13_lv_nmos w=2u l=0.13u
+X4 OUTP x1 VSS VSS sg13_lv_nmos w=30u l=1u
+.ends ota
+"""
+    core = {device.path: core_block(device) for device in transistors(extracted, "ota")}
+    sources = {
+        "n.xdut.xota.x0.nsg13_lv_pmos_idid": 30e-6,
+        "n.xdut.xota.x1.nsg13_lv_pmos_idid": 40e-6,
+        "n.xdut.xota.x2.nsg13_lv_nmos_idid": 20e-6,
+        "n.xdut.xota.x3.nsg13_lv_nmos_idid": 5e-6,
+        "n.xdut.xota.x4.nsg13_lv_nmos_idid": 10e-6,
+    }
+    blocks = noise_blocks(sources, core, "xdut.xota", "xdut.xbias")
+    assert blocks == pytest.approx({"load2": 30e-6, "input_pair": 40e-6, "rz": 20e-6, "core_switches": 5e-6, "stage2": 10e-6})
