@@ -80,3 +80,168 @@ Figures from the whole run of commit 287ce04 on a clean clone. None of these cas
 - DR9: the flip of a full-scale sample still moves an OTA input by about 0.28 V. The end-of-track common mode is read 0.5 ns before phi2 rises, where the outputs are now shorted but CMFB2 holds only C2.
 - The held-sample error over the ten mismatch seeds at tt (no row judges it) reaches 6.1 mV at seed 3, against 3.6 mV without mismatch; the offset of the input pair adds to it.
 - The open-loop gain has no row, and the held-sample error and SFDR rows are met with it.
+
+## Noise and CM2 loop
+
+This section covers the hold noise, the stage-2 common-mode loop gain and the device diagnostic. Every figure is on the schematic (`signoff sim ... --schematic`). A run named "on d6acb95" was made on that commit with the sizes of its row written into the working tree. The chosen sizes are commit e290ad3, and the first sizes are those of commit 48bcac5.
+
+### How the noise figure is made
+
+The noise bench freezes the hold as the loops bench does and runs `.noise` from 1 kHz to 10 GHz on the differential output. The post script then treats three kinds of source apart from the rest.
+
+- The charge keepers of the frozen hold are bench elements and carry `noisy=0`, so they add nothing.
+- Gate and junction leakage into the OTA inputs gives a 1/f^2 output spectrum, because those nodes float in hold. Its `.noise` integral grows without bound as the lower frequency falls, while the real circuit resets the inputs every period. We read the leakage density at 10 kHz and 100 kHz, check that it falls as 1/f, turn it into a shot current I a side, and replace the band figure by the charge that I puts on the node over the floating time T. At the output that is sqrt(q I T)/CH for each side. T runs from the fall of phi1e to the fall of HOLD, 99.9 ns at 5 MS/s and 399.9 ns at 1.25 MS/s. Flicker noise keeps its 1 kHz bound.
+- The kT/C term uses the OTA input capacitance Cp at the sampling instant. phi1e has just opened, phi1 is still high, and both shorts still hold the OTA, so the input pair's Cgd sees no Miller gain. The bench sets that state, injects a differential ac current at the OTA inputs at 1 MHz and takes the node capacitance minus CH, with CH read from a copy of the hold capacitor at the same corner. The hold-state figure (`cp_hold_ff`) is printed for the record only, since there Cgd follows the stage-1 gain.
+
+The rest is split by block. Transistors of the OTA are placed by the net on their gate, which the extracted core keeps, and everything else by its instance path. The per-device split comes from the diagnostic bench below.
+
+Leakage and Cp of the chosen sizes (noise, commit e290ad3):
+
+| Corner, range | Leakage a side | Leakage, band figure | Leakage, charge figure | Cp at sampling | Cp in hold (record) |
+|---|---|---|---|---|---|
+| tt, 5 MS/s | 11.1 pA | 26.4 uV | 1.2 uV | 69.2 fF | 219.0 fF |
+| tt, 1.25 MS/s | 6.0 pA | 19.4 uV | 1.8 uV | 58.0 fF | 106.9 fF |
+| ss_cold, 5 MS/s | 3.1 pA | 12.7 uV | 0.6 uV | 71.9 fF | 219.0 fF |
+| ss_cold, 1.25 MS/s | 1.7 pA | 9.3 uV | 0.8 uV | 59.2 fF | 105.8 fF |
+| ss_hot, 5 MS/s | 4.6 pA | 15.5 uV | 0.7 uV | 67.9 fF | 186.3 fF |
+| ss_hot, 1.25 MS/s | 2.4 pA | 11.1 uV | 1.0 uV | 55.9 fF | 86.9 fF |
+| ff_hot, 5 MS/s | 39.3 pA | 55.0 uV | 2.5 uV | 70.7 fF | 220.6 fF |
+| ff_hot, 1.25 MS/s | 25.8 pA | 44.6 uV | 4.0 uV | 60.2 fF | 111.2 fF |
+
+Taken from the frozen hold, Cp read 241 fF at ff_hot and gave a kT/C term of 171 uV. The sampling-instant Cp on the first sizes was 72.7 fF, for 159.7 uV (noise, ff_hot, 5 MS/s, commit 48bcac5).
+
+### Where the noise came from
+
+On the first sizes the noise read 288.4 uV at ff_hot in the fast range (noise, commit 48bcac5), against the 270 uV that we want before the core is drawn. The split by device put the stage-2 loads first, then Rz, the stage-2 NMOS and the input devices (diag_devices, ff_hot, 5 MS/s, commit d6acb95):
+
+| Device, each of a pair | First sizes | Chosen sizes |
+|---|---|---|
+| M7, M8 (stage-2 loads) | 94.4 uV | 81.9 uV |
+| MZ1, MZ2 (Rz) | 72.8 uV | 51.9 uV |
+| M5, M6 (stage-2 NMOS) | 69.9 uV | 57.7 uV |
+| M1A to M2B (input pair, four devices) | 54.3 uV | 53.1 uV |
+| M3, M4 (stage-1 loads) | 44.7 uV | 43.6 uV |
+
+Leakage kinds are left out of these device figures. The chosen sizes are from diag_devices, ff_hot, 5 MS/s, commit e290ad3. About 42 uV of each stage-2 load's figure is induced gate noise.
+
+The output spectrum shows where this sits (noise, ff_hot, 5 MS/s, with step 1 of the table below). Stage 2 and Rz give almost nothing below the loop's UGF and most of their noise between 30 MHz and 1 GHz, where Cc closes stage 2 on itself and the output node alone sets the bandwidth. Their integral then goes as kT/C of the output node, times (gm5 + gm7)/gm5 for the devices and times Rz gm5 for Rz. The stage-1 noise sits below 100 MHz and falls with a larger Cc.
+
+So we sized at those terms. gm5 went up against gm7, Rz came down to about 1/gm5, and the outputs got a differential capacitor, which loads the differential output node and leaves the common mode alone. Cc went up from 1.6 to 1.8 pF for the stage-1 part, which settling could pay for once the output capacitor had brought the phase margin down toward the design target.
+
+### Why the CM2 loop gain was short
+
+The CM2 loop gain is gm7/(gds5 + gds7) times the divider at CTRL2. On the first sizes at ff_hot, gds5 was 72 uS against 29 uS for gds7, and the divider was about -1.8 dB. The stage-2 NMOS limits the gain through DIBL. Its gm/gds stays near 25 whatever its current density (7.9 times 3.1 V at 227 uA, and 10.2 times 2.4 V at two thirds of the density), so only length helps it, and 1 um gave about 29. The stage-2 loads have a best length where their gate load on CTRL2 and gds7 balance, which is 0.3 um. Lower stage-2 current added 0.3 to 0.4 dB for 3 deg of differential phase margin. C2 must stay under a tenth of the load and C1 near five times C2, so we left the divider's capacitors alone.
+
+### Sizes tried
+
+Figures at ff_hot, 5 MS/s (noise and loops, on d6acb95 with the sizes of each row). Every row keeps the bias block's replicas at the new sizes: the stage-2 half replica at half the width, and the VCM1 and Rz diodes at the stage-2 density and length.
+
+| Step | Change from the row above | noise_uv | OTA part | cm2_gain_db | dm_pm_deg |
+|---|---|---|---|---|---|
+| first sizes | M5 18u/0.5u, M7 45u/0.35u, MZ 10u/0.5u, Cc 1.6 pF | 288.4 | 240.1 | 23.10 | 79.1 |
+| 1 | M5 25.2u/0.7u, same density | 289.7 | 241.9 | 23.80 | 78.4 |
+| 2 | back to 0.5u, M5 27u at two thirds of the density, MZ 15u | 279.5 | 229.6 | 22.22 | 76.3 |
+| 3 | stage-2 current 0.75 times | 279.2 | 229.4 | 22.54 | 73.9 |
+| 4 | 2 x 75 fF across the outputs | 263.8 | 210.2 | 22.54 | 71.8 |
+| 5 | full stage-2 current again | 264.0 | 210.5 | 22.22 | 74.3 |
+| 6 | M5 43.2u/0.8u | 265.6 | 212.6 | 23.36 | 71.7 |
+| 7 | M5 48u/1u | 268.1 | 215.6 | 24.13 | 69.2 |
+| 8 | 2 x 100 fF across the outputs | 264.2 | 210.8 | 24.13 | 68.6 |
+| 9 | stage-2 current 0.75 times | 264.2 | 210.8 | 24.51 | 65.4 |
+| 10 | step 8 with Cc 2.0 pF | 257.3 | 202.0 | 24.10 | 73.4 |
+| 11 | step 8 with Cc 1.8 pF | 260.4 | 206.0 | 24.12 | 71.2 |
+| 12 | M7 57.9u/0.45u | 260.6 | 206.2 | 23.23 | 71.1 |
+| 13 | M7 38.6u/0.3u | 260.3 | 205.9 | 24.35 | 71.3 |
+| 14 | M7 32.15u/0.25u | 260.3 | 205.9 | 24.33 | 71.4 |
+| 15 | M7 30u/0.3u | 258.6 | 203.7 | 23.99 | 71.3 |
+| 16 (commit aae9f17) | step 13 with the stage-2 current 0.8 times | 260.2 | 205.9 | 24.64 | 69.0 |
+| 17 | M5 24u/1u at twice the density, VCM1 diode 4u/1u at 20 uA | 266.6 | 213.6 | 25.88 | 62.7 |
+| 18 | M5 30u/1u at 1.6 times the density, MZ 11u | 264.5 | 211.0 | 25.55 | 67.7 |
+| 19 (commit e290ad3) | 2 x 125 fF across the outputs | 260.8 | 206.4 | 25.55 | 67.0 |
+
+Settling at ss_hot, 5 MS/s, read 35.7 ns at step 8, 51.6 ns at step 10 and 43.8 ns at step 11 (settle, on d6acb95), so Cc stayed at 1.8 pF.
+
+Step 16 failed the 50 mV headroom rule. The longer and wider M5 runs at a lower density, so VCM1, which is the Vgs of a diode at that density, fell from 274 to 198 mV at ff_hot in the slow range. The stage-1 loads have their drains at VCM1 and kept only 34.6 mV (diag_devices, ff_hot, 1.25 MS/s, commit aae9f17). Raising the density puts VCM1 back up but takes headroom from the input pair, whose drains are also at VCM1, and the pair is tightest at ff_hot with VICM at 0.25 V and the input common mode at 0.65 V. Twice the density (step 17) left the pair 24.8 mV there. 1.6 times the density (step 18) leaves both sides over 50 mV, and its MZ of 11u puts Rz gm5 at 1.0 again (0.67 at step 17).
+
+| Device | Size | Reason |
+|---|---|---|
+| M5, M6 | 30u/1u, 6 fingers | gds5 sets the CM2 and differential gain; the density sets VCM1 for the headroom of the stage-1 loads and the input pair |
+| M7, M8 | 38.6u/0.3u, 10 fingers | best CM2 gain between the gate load on CTRL2 and gds7 |
+| MZ1, MZ2 | 11u/0.5u | Rz near 1/gm5, since a larger Rz adds noise and the phase margin has room |
+| Cc | 1.8 pF a side | stage-1 noise bandwidth against settling |
+| CDA, CDB | 125 fF each across the outputs, plates swapped | stage-2 noise bandwidth; the CM loop does not see them |
+| XMV1, XMV2 | 20u/1u into 5u/1u | VCM1 at the stage-2 density, 120 uA a side by design |
+| XMR2P, XMR2N | 19.3u/0.3u over 15u/1u | half replica of stage 2 |
+| XMZP, XMZ2 | 10u/1u into 2.5u/1u | Rz gate at the stage-2 density |
+
+The stage-2 current reads 156 uA a side at tt and 169 uA at ff_hot in the fast range, above the 120 uA of the design (diag_devices, commit e290ad3).
+
+### Figures of the chosen sizes
+
+Noise and loops at every corner and both ranges (commit e290ad3):
+
+| Corner | Range | noise_uv | OTA part | ktc_uv | cm2_gain_db | dm_pm_deg | servo_pm_deg | ol_gain_db |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5 MS/s | 227.1 | 180.8 | 137.4 | 25.87 | 68.8 | 57.9 | 52.7 |
+| tt | 1.25 MS/s | 221.4 | 174.8 | 136.0 | 26.42 | 69.8 | 55.0 | 54.1 |
+| ss_cold | 5 MS/s | 198.9 | 162.2 | 115.1 | 26.90 | 70.4 | 56.7 | 53.5 |
+| ss_cold | 1.25 MS/s | 190.7 | 153.0 | 113.9 | 27.30 | 69.5 | 55.3 | 55.4 |
+| ss_hot | 5 MS/s | 240.9 | 194.5 | 142.2 | 26.28 | 69.6 | 62.3 | 51.6 |
+| ss_hot | 1.25 MS/s | 234.4 | 187.4 | 140.8 | 26.22 | 69.1 | 58.7 | 52.6 |
+| ff_hot | 5 MS/s | 260.8 | 206.4 | 159.4 | 25.55 | 67.0 | 58.7 | 51.7 |
+| ff_hot | 1.25 MS/s | 254.7 | 199.9 | 157.8 | 26.19 | 69.4 | 53.5 | 53.1 |
+
+Against the first sizes (loops, commit d6acb95) the CM2 loop gain rose from 23.10 to 25.55 dB at ff_hot, from 23.58 to 25.87 dB at tt and from 24.75 to 26.90 dB at ss_cold, all at 5 MS/s. The kT/C term is now the largest part of the noise at every corner, and at ff_hot it is 159 uV because the fast passives give CH 450 fF. The servo phase margin fell from 63.5 to 53.5 deg at ff_hot in the slow range, because the larger stage-2 replica loads the servo's drain node. It keeps 8.5 deg over its 45 deg row.
+
+Other rows after the change (commit e290ad3):
+
+| Bench | Corner, range | Figures |
+|---|---|---|
+| settle | ss_hot, 5 MS/s | 49.7 ns |
+| settle | ss_cold, 5 MS/s | 50.6 ns |
+| settle | ss_hot, 1.25 MS/s | 129.0 ns |
+| settle | ss_cold, 1.25 MS/s | 120.8 ns |
+| sfdr | tt, 5 MS/s | 81.7 dBc |
+| sfdr | ss_cold, 5 MS/s | 64.4 dBc |
+| sfdr | ff_hot, 5 MS/s | 87.7 dBc |
+| function | tt, 5 MS/s | error 3.22 mV, output CM 3.14 mV |
+| function | tt, 5 MS/s, ten seeds | error 3.63 to 5.89 mV, output CM 0.81 to 6.93 mV |
+| function | ss_cold, 5 MS/s | error 2.95 mV, output CM 5.26 mV |
+| function | ff_hot, 5 MS/s | error 3.61 mV, output CM 3.59 mV |
+
+The SFDR at ss_cold is set by the sampling switch, not by the OTA, and the change moved it by less than 0.2 dB.
+
+### Device diagnostic
+
+benches/diag_devices.sp freezes the hold and prints, for every OTA device, its current, gm, gm/Id, gds, Vds, Vdsat, the margin Vds - Vdsat and Cgg. It also prints the smallest margin and the device that sets it (Rz is in triode by design and is left out), the stage-2 gap, and the noise of each device. The gap is the stage-2 NMOS current against what the PMOS load would carry with its gate at VB2 instead of CTRL2, from the load's own gm, read in the frozen hold. Device parameters are read by instance name, so the bench runs only on the schematic, from sweeps/diagnostics.toml, which sits outside signoff/ because CI does not run it. `make diagnostics` runs it at the four corners in both ranges, then at ff_hot and ss_cold with VICM at 0.25 and 0.32 V and the input common mode at 0.55 and 0.65 V, in both ranges.
+
+Smallest margin and the device that sets it (make diagnostics, commit e290ad3). Every run keeps 50 mV.
+
+| Corner | Range | VICM | Input CM | Margin | Set by | Stage-2 gap |
+|---|---|---|---|---|---|---|
+| tt | 5 MS/s | 0.30 V | 0.60 V | 205.6 mV | input pair | 1.11% |
+| tt | 1.25 MS/s | 0.30 V | 0.60 V | 164.4 mV | stage-1 load | 6.00% |
+| ss_cold | 5 MS/s | 0.30 V | 0.60 V | 175.5 mV | tail | 2.39% |
+| ss_cold | 1.25 MS/s | 0.30 V | 0.60 V | 264.8 mV | stage-1 load | 8.08% |
+| ss_hot | 5 MS/s | 0.30 V | 0.60 V | 172.6 mV | input pair | -1.40% |
+| ss_hot | 1.25 MS/s | 0.30 V | 0.60 V | 151.0 mV | stage-1 load | 5.00% |
+| ff_hot | 5 MS/s | 0.30 V | 0.60 V | 130.7 mV | stage-1 load | 2.74% |
+| ff_hot | 1.25 MS/s | 0.30 V | 0.60 V | 69.0 mV | stage-1 load | 6.75% |
+| ff_hot | 5 MS/s | 0.25 V | 0.55 V | 130.8 mV | stage-1 load | 2.68% |
+| ff_hot | 5 MS/s | 0.25 V | 0.65 V | 53.9 mV | input pair | 2.33% |
+| ff_hot | 5 MS/s | 0.32 V | 0.55 V | 130.8 mV | stage-1 load | 2.94% |
+| ff_hot | 5 MS/s | 0.32 V | 0.65 V | 123.1 mV | input pair | 2.67% |
+| ff_hot | 1.25 MS/s | 0.25 V | 0.55 V | 69.1 mV | stage-1 load | 6.63% |
+| ff_hot | 1.25 MS/s | 0.25 V | 0.65 V | 69.1 mV | stage-1 load | 6.41% |
+| ff_hot | 1.25 MS/s | 0.32 V | 0.55 V | 68.9 mV | stage-1 load | 7.00% |
+| ff_hot | 1.25 MS/s | 0.32 V | 0.65 V | 69.0 mV | stage-1 load | 6.74% |
+| ss_cold | 5 MS/s | 0.25 V | 0.55 V | 177.5 mV | tail | 2.29% |
+| ss_cold | 5 MS/s | 0.25 V | 0.65 V | 151.9 mV | input pair | 1.00% |
+| ss_cold | 5 MS/s | 0.32 V | 0.55 V | 108.3 mV | tail | 3.69% |
+| ss_cold | 5 MS/s | 0.32 V | 0.65 V | 203.0 mV | tail | 1.95% |
+| ss_cold | 1.25 MS/s | 0.25 V | 0.55 V | 264.8 mV | stage-1 load | 8.03% |
+| ss_cold | 1.25 MS/s | 0.25 V | 0.65 V | 196.2 mV | input pair | 6.98% |
+| ss_cold | 1.25 MS/s | 0.32 V | 0.55 V | 212.5 mV | tail | 8.55% |
+| ss_cold | 1.25 MS/s | 0.32 V | 0.65 V | 264.8 mV | stage-1 load | 7.80% |
+
+On the first sizes the same runs read 7.3 mV at ff_hot, 5 MS/s, VICM 0.25 V and input common mode 0.65 V, set by the input pair, and 112 mV at ff_hot in the slow range, set by the stage-1 loads (make diagnostics, commit d6acb95). The stage-2 NMOS, the stage-2 loads and the tail keep over 100 mV in every run. These margins are at mid-swing, where the frozen hold rests. The stage-2 gap in the frozen hold stays under 3% at 5 MS/s but reaches 6 to 9% in the slow range, where CTRL2 sits 3.4 to 4.7 mV above VB2.
