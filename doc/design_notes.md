@@ -245,3 +245,5 @@ Smallest margin and the device that sets it (make diagnostics, commit e290ad3). 
 | ss_cold | 1.25 MS/s | 0.32 V | 0.65 V | 264.8 mV | stage-1 load | 7.80% |
 
 On the first sizes the same runs read 7.3 mV at ff_hot, 5 MS/s, VICM 0.25 V and input common mode 0.65 V, set by the input pair, and 112 mV at ff_hot in the slow range, set by the stage-1 loads (make diagnostics, commit d6acb95). The stage-2 NMOS, the stage-2 loads and the tail keep over 100 mV in every run. These margins are at mid-swing, where the frozen hold rests. The stage-2 gap in the frozen hold stays under 3% at 5 MS/s but reaches 6 to 9% in the slow range, where CTRL2 sits 3.4 to 4.7 mV above VB2.
+
+At the tightest of these crossings (ff_hot, VICM 0.25 V, input common mode 0.65 V) the loops bench reads an open-loop gain of 49.4 dB, a CM2 loop gain of 25.24 dB and a differential phase margin of 67.8 deg at 5 MS/s, and 52.3 dB, 26.07 dB and 69.7 deg at 1.25 MS/s (loops, commit e290ad3).
