@@ -208,6 +208,8 @@ Other rows after the change (commit e290ad3):
 | function | tt, 5 MS/s, ten seeds | error 3.63 to 5.89 mV, output CM 0.81 to 6.93 mV |
 | function | ss_cold, 5 MS/s | error 2.95 mV, output CM 5.26 mV |
 | function | ff_hot, 5 MS/s | error 3.61 mV, output CM 3.59 mV |
+| startup | ss_cold and ff_hot, both ranges | 2 to 5 periods |
+| power | tt, 5 MS/s and 1.25 MS/s | 0.704 mW and 0.224 mW |
 
 The SFDR at ss_cold is set by the sampling switch, not by the OTA, and the change moved it by less than 0.2 dB.
 
