@@ -101,7 +101,7 @@ Figures from the whole run of commit 287ce04 on a clean clone. None of these cas
 
 ## Noise and CM2 loop
 
-This section covers the hold noise, the stage-2 common-mode loop gain and the device diagnostic. Every figure is on the schematic (`signoff sim ... --schematic`). A run named "on d6acb95" was made on that commit with the sizes of its row written into the working tree. The chosen sizes are commit e290ad3, and the first sizes are those of commit 48bcac5.
+This section covers the hold noise, the stage-2 common-mode loop gain and the device diagnostic. Every figure is on the schematic (`signoff sim ... --schematic`). A run named "on d6acb95" was made on that commit with the sizes of its row written into the working tree. The chosen sizes are commit e290ad3, and the first sizes are those of commit 48bcac5. Commit e5623b2 merges the frozen hold that starts from rest in track, and its runs are given where they were repeated.
 
 ### How the noise figure is made
 
@@ -113,20 +113,20 @@ The noise bench freezes the hold as the loops bench does and runs `.noise` from 
 
 The rest is split by block. Transistors of the OTA are placed by the net on their gate, which the extracted core keeps, and everything else by its instance path. The per-device split comes from the diagnostic bench below.
 
-Leakage and Cp of the chosen sizes (noise, commit e290ad3):
+Leakage and Cp of the chosen sizes (noise, commit e5623b2, which carries the sizes of e290ad3 and starts the frozen hold from rest in track):
 
 | Corner, range | Leakage a side | Leakage, band figure | Leakage, charge figure | Cp at sampling | Cp in hold (record) |
 |---|---|---|---|---|---|
-| tt, 5 MS/s | 11.1 pA | 26.4 uV | 1.2 uV | 69.2 fF | 219.0 fF |
-| tt, 1.25 MS/s | 6.0 pA | 19.4 uV | 1.8 uV | 58.0 fF | 106.9 fF |
-| ss_cold, 5 MS/s | 3.1 pA | 12.7 uV | 0.6 uV | 71.9 fF | 219.0 fF |
-| ss_cold, 1.25 MS/s | 1.7 pA | 9.3 uV | 0.8 uV | 59.2 fF | 105.8 fF |
+| tt, 5 MS/s | 11.1 pA | 26.4 uV | 1.2 uV | 69.2 fF | 218.9 fF |
+| tt, 1.25 MS/s | 5.9 pA | 19.3 uV | 1.7 uV | 57.9 fF | 106.6 fF |
+| ss_cold, 5 MS/s | 3.1 pA | 12.7 uV | 0.6 uV | 71.9 fF | 219.1 fF |
+| ss_cold, 1.25 MS/s | 1.6 pA | 9.3 uV | 0.8 uV | 59.2 fF | 105.6 fF |
 | ss_hot, 5 MS/s | 4.6 pA | 15.5 uV | 0.7 uV | 67.9 fF | 186.3 fF |
-| ss_hot, 1.25 MS/s | 2.4 pA | 11.1 uV | 1.0 uV | 55.9 fF | 86.9 fF |
-| ff_hot, 5 MS/s | 39.3 pA | 55.0 uV | 2.5 uV | 70.7 fF | 220.6 fF |
-| ff_hot, 1.25 MS/s | 25.8 pA | 44.6 uV | 4.0 uV | 60.2 fF | 111.2 fF |
+| ss_hot, 1.25 MS/s | 2.4 pA | 11.1 uV | 1.0 uV | 55.9 fF | 86.8 fF |
+| ff_hot, 5 MS/s | 39.5 pA | 55.2 uV | 2.5 uV | 70.8 fF | 220.5 fF |
+| ff_hot, 1.25 MS/s | 25.4 pA | 44.3 uV | 4.0 uV | 60.5 fF | 111.2 fF |
 
-Taken from the frozen hold, Cp read 241 fF at ff_hot and gave a kT/C term of 171 uV. The sampling-instant Cp on the first sizes was 72.7 fF, for 159.7 uV (noise, ff_hot, 5 MS/s, commit 48bcac5).
+On the first sizes the same injection in the frozen hold reads 230.4 fF at ff_hot, which with the corner's CH of 450 fF would make the kT/C term 182.2 uV. The sampling-instant Cp there is 72.7 fF, for 159.7 uV (noise, ff_hot, 5 MS/s, commit 48bcac5).
 
 ### Where the noise came from
 
@@ -196,20 +196,20 @@ The stage-2 current reads 156 uA a side at tt and 169 uA at ff_hot in the fast r
 
 ### Figures of the chosen sizes
 
-Noise and loops at every corner and both ranges (commit e290ad3):
+Noise and loops at every corner and both ranges (commit e5623b2):
 
 | Corner | Range | noise_uv | OTA part | ktc_uv | cm2_gain_db | dm_pm_deg | servo_pm_deg | ol_gain_db |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5 MS/s | 227.1 | 180.8 | 137.4 | 25.87 | 68.8 | 57.9 | 52.7 |
-| tt | 1.25 MS/s | 221.4 | 174.8 | 136.0 | 26.42 | 69.8 | 55.0 | 54.1 |
-| ss_cold | 5 MS/s | 198.9 | 162.2 | 115.1 | 26.90 | 70.4 | 56.7 | 53.5 |
-| ss_cold | 1.25 MS/s | 190.7 | 153.0 | 113.9 | 27.30 | 69.5 | 55.3 | 55.4 |
-| ss_hot | 5 MS/s | 240.9 | 194.5 | 142.2 | 26.28 | 69.6 | 62.3 | 51.6 |
-| ss_hot | 1.25 MS/s | 234.4 | 187.4 | 140.8 | 26.22 | 69.1 | 58.7 | 52.6 |
-| ff_hot | 5 MS/s | 260.8 | 206.4 | 159.4 | 25.55 | 67.0 | 58.7 | 51.7 |
-| ff_hot | 1.25 MS/s | 254.7 | 199.9 | 157.8 | 26.19 | 69.4 | 53.5 | 53.1 |
+| tt | 5 MS/s | 227.1 | 180.8 | 137.4 | 25.87 | 68.7 | 57.9 | 52.7 |
+| tt | 1.25 MS/s | 221.8 | 175.2 | 136.0 | 26.40 | 70.8 | 55.0 | 54.1 |
+| ss_cold | 5 MS/s | 199.0 | 162.3 | 115.1 | 26.96 | 70.1 | 56.7 | 53.5 |
+| ss_cold | 1.25 MS/s | 191.0 | 153.3 | 113.9 | 27.22 | 70.6 | 55.3 | 55.4 |
+| ss_hot | 5 MS/s | 240.7 | 194.3 | 142.1 | 26.30 | 68.9 | 62.3 | 51.7 |
+| ss_hot | 1.25 MS/s | 234.6 | 187.7 | 140.8 | 26.19 | 70.0 | 58.7 | 52.6 |
+| ff_hot | 5 MS/s | 260.8 | 206.5 | 159.4 | 25.51 | 67.5 | 58.7 | 51.6 |
+| ff_hot | 1.25 MS/s | 255.0 | 200.3 | 157.8 | 26.13 | 70.7 | 53.5 | 53.1 |
 
-Against the first sizes (loops, commit d6acb95) the CM2 loop gain rose from 23.10 to 25.55 dB at ff_hot, from 23.58 to 25.87 dB at tt and from 24.75 to 26.90 dB at ss_cold, all at 5 MS/s. The kT/C term is now the largest part of the noise at every corner, and at ff_hot it is 159 uV because the fast passives give CH 450 fF. The servo phase margin fell from 63.5 to 53.5 deg at ff_hot in the slow range, because the larger stage-2 replica loads the servo's drain node. It keeps 8.5 deg over its 45 deg row.
+Against the first sizes (loops, commit d6acb95) the CM2 loop gain rose from 23.10 to 25.51 dB at ff_hot, from 23.58 to 25.87 dB at tt and from 24.75 to 26.96 dB at ss_cold, all at 5 MS/s. The kT/C term is now larger than any one block of the OTA at every corner, and at ff_hot it is 159 uV because the fast passives give CH 450 fF. The servo phase margin fell from 63.5 to 53.5 deg at ff_hot in the slow range and keeps 8.5 deg over its 45 deg row. Its cause was not traced, but the stage-2 replica whose drain the servo senses is larger now.
 
 Other rows after the change (commit e290ad3):
 
