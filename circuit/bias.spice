@@ -19,10 +19,11 @@ XINV fast SLOW VDD VSS sg13g2_inv_1
 XMBP BP BP VDD VDD sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XCBP BP VDD cap_cmim w=18.26u l=18.26u
 
-* VCM1: a diode at the stage-2 NMOS current density, 20 uA into W/L 5 for
-* 120 uA a side in stage 2 (W/L 30)
+* VCM1: a diode at the stage-2 NMOS current density, 20 uA into W/L 5.5 for
+* 109 uA a side in stage 2 (W/L 30). The density splits the headroom at ff_hot
+* between the stage-1 loads (slow range) and the input pair (VICM 0.25 V).
 XMV1 VCM1 BP VDD VDD sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XMV2 VCM1 VCM1 VSS VSS sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMV2 VCM1 VCM1 VSS VSS sg13_lv_nmos w=5.5u l=1u as=1.87p ad=1.87p ps=11.68u pd=11.68u
 XCV1 VCM1 VSS cap_cmim w=18.26u l=18.26u
 
 * stage-2 half replica at half size; its drain d2 is held at VCM
@@ -52,6 +53,6 @@ XCB1 VB1 VSS cap_cmim w=36.5u l=36.5u
 * Rz gate: a diode at the Rz density over a diode at the stage-2 density
 XMZP VRZ BP VDD VDD sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMZ1 VRZ VRZ zs VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZ2 zs zs VSS VSS sg13_lv_nmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMZ2 zs zs VSS VSS sg13_lv_nmos w=2.75u l=1u as=0.935p ad=0.935p ps=6.18u pd=6.18u
 
 .ends bias
