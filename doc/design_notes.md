@@ -101,7 +101,7 @@ Figures from the whole run of commit 287ce04 on a clean clone. None of these cas
 
 ## Noise and CM2 loop
 
-This section covers the hold noise, the stage-2 common-mode loop gain and the device diagnostic. Every figure is on the schematic (`signoff sim ... --schematic`). A run named "on d6acb95" was made on that commit with the sizes of its row written into the working tree. The chosen sizes are commit e290ad3, and the first sizes are those of commit 48bcac5. Commit e5623b2 merges the frozen hold that starts from rest in track, and its runs are given where they were repeated.
+This section covers the hold noise, the stage-2 common-mode loop gain and the device diagnostic. Every figure is on the schematic (`signoff sim ... --schematic`). A run named "on d6acb95" was made on that commit with the sizes of its row written into the working tree. The chosen sizes are commit 6197e0f, and the first sizes are those of commit 48bcac5. Commit e5623b2 merged the frozen hold that starts from rest in track, and every table of the chosen sizes was run on 6197e0f, after that merge.
 
 ### How the noise figure is made
 
@@ -113,18 +113,18 @@ The noise bench freezes the hold as the loops bench does and runs `.noise` from 
 
 The rest is split by block. Transistors of the OTA are placed by the net on their gate, which the extracted core keeps, and everything else by its instance path. The per-device split comes from the diagnostic bench below.
 
-Leakage and Cp of the chosen sizes (noise, commit e5623b2, which carries the sizes of e290ad3 and starts the frozen hold from rest in track):
+Leakage and Cp of the chosen sizes (noise, commit 6197e0f):
 
 | Corner, range | Leakage a side | Leakage, band figure | Leakage, charge figure | Cp at sampling | Cp in hold (record) |
 |---|---|---|---|---|---|
-| tt, 5 MS/s | 11.1 pA | 26.4 uV | 1.2 uV | 69.2 fF | 218.9 fF |
-| tt, 1.25 MS/s | 5.9 pA | 19.3 uV | 1.7 uV | 57.9 fF | 106.6 fF |
-| ss_cold, 5 MS/s | 3.1 pA | 12.7 uV | 0.6 uV | 71.9 fF | 219.1 fF |
-| ss_cold, 1.25 MS/s | 1.6 pA | 9.3 uV | 0.8 uV | 59.2 fF | 105.6 fF |
-| ss_hot, 5 MS/s | 4.6 pA | 15.5 uV | 0.7 uV | 67.9 fF | 186.3 fF |
-| ss_hot, 1.25 MS/s | 2.4 pA | 11.1 uV | 1.0 uV | 55.9 fF | 86.8 fF |
-| ff_hot, 5 MS/s | 39.5 pA | 55.2 uV | 2.5 uV | 70.8 fF | 220.5 fF |
-| ff_hot, 1.25 MS/s | 25.4 pA | 44.3 uV | 4.0 uV | 60.5 fF | 111.2 fF |
+| tt, 5 MS/s | 10.9 pA | 26.2 uV | 1.2 uV | 69.1 fF | 219.1 fF |
+| tt, 1.25 MS/s | 5.9 pA | 19.3 uV | 1.7 uV | 57.9 fF | 106.8 fF |
+| ss_cold, 5 MS/s | 3.1 pA | 12.7 uV | 0.6 uV | 71.5 fF | 219.3 fF |
+| ss_cold, 1.25 MS/s | 1.6 pA | 9.3 uV | 0.8 uV | 59.1 fF | 105.8 fF |
+| ss_hot, 5 MS/s | 4.5 pA | 15.4 uV | 0.7 uV | 67.6 fF | 186.3 fF |
+| ss_hot, 1.25 MS/s | 2.3 pA | 11.1 uV | 1.0 uV | 55.8 fF | 86.9 fF |
+| ff_hot, 5 MS/s | 38.7 pA | 54.6 uV | 2.5 uV | 70.4 fF | 220.6 fF |
+| ff_hot, 1.25 MS/s | 26.0 pA | 44.8 uV | 4.1 uV | 60.1 fF | 111.5 fF |
 
 On the first sizes the same injection in the frozen hold reads 230.4 fF at ff_hot, which with the corner's CH of 450 fF would make the kT/C term 182.2 uV. The sampling-instant Cp there is 72.7 fF, for 159.7 uV (noise, ff_hot, 5 MS/s, commit 48bcac5).
 
@@ -134,13 +134,13 @@ On the first sizes the noise read 288.4 uV at ff_hot in the fast range (noise, c
 
 | Device, each of a pair | First sizes | Chosen sizes |
 |---|---|---|
-| M7, M8 (stage-2 loads) | 94.4 uV | 81.9 uV |
-| MZ1, MZ2 (Rz) | 72.8 uV | 51.9 uV |
+| M7, M8 (stage-2 loads) | 94.4 uV | 81.7 uV |
+| MZ1, MZ2 (Rz) | 72.8 uV | 51.3 uV |
 | M5, M6 (stage-2 NMOS) | 69.9 uV | 57.7 uV |
-| M1A to M2B (input pair, four devices) | 54.3 uV | 53.1 uV |
-| M3, M4 (stage-1 loads) | 44.7 uV | 43.6 uV |
+| M1A to M2B (input pair, four devices) | 54.3 uV | 53.3 uV |
+| M3, M4 (stage-1 loads) | 44.7 uV | 43.8 uV |
 
-Leakage kinds are left out of these device figures. The chosen sizes are from diag_devices, ff_hot, 5 MS/s, commit e290ad3. About 42 uV of each stage-2 load's figure is induced gate noise.
+Leakage kinds are left out of these device figures. The chosen sizes are from diag_devices, ff_hot, 5 MS/s, commit 6197e0f. About 42 uV of each stage-2 load's figure is induced gate noise.
 
 The output spectrum shows where this sits (noise, ff_hot, 5 MS/s, with step 1 of the table below). Stage 2 and Rz give almost nothing below the loop's UGF and most of their noise between 30 MHz and 1 GHz, where Cc closes stage 2 on itself and the output node alone sets the bandwidth. Their integral then goes as kT/C of the output node, times (gm5 + gm7)/gm5 for the devices and times Rz gm5 for Rz. The stage-1 noise sits below 100 MHz and falls with a larger Cc.
 
@@ -176,10 +176,11 @@ Figures at ff_hot, 5 MS/s (noise and loops, on d6acb95 with the sizes of each ro
 | 17 | M5 24u/1u at twice the density, VCM1 diode 4u/1u at 20 uA | 266.6 | 213.6 | 25.88 | 62.7 |
 | 18 | M5 30u/1u at 1.6 times the density, MZ 11u | 264.5 | 211.0 | 25.55 | 67.7 |
 | 19 (commit e290ad3) | 2 x 125 fF across the outputs | 260.8 | 206.4 | 25.55 | 67.0 |
+| 20 (commit 6197e0f) | 0.91 times the density (VCM1 diode 5.5u/1u) | see below | | | |
 
 Settling at ss_hot, 5 MS/s, read 35.7 ns at step 8, 51.6 ns at step 10 and 43.8 ns at step 11 (settle, on d6acb95), so Cc stayed at 1.8 pF.
 
-Step 16 failed the 50 mV headroom rule. The longer and wider M5 runs at a lower density, so VCM1, which is the Vgs of a diode at that density, fell from 274 to 198 mV at ff_hot in the slow range. The stage-1 loads have their drains at VCM1 and kept only 34.6 mV (diag_devices, ff_hot, 1.25 MS/s, commit aae9f17). Raising the density puts VCM1 back up but takes headroom from the input pair, whose drains are also at VCM1, and the pair is tightest at ff_hot with VICM at 0.25 V and the input common mode at 0.65 V. Twice the density (step 17) left the pair 24.8 mV there. 1.6 times the density (step 18) leaves both sides over 50 mV, and its MZ of 11u puts Rz gm5 at 1.0 again (0.67 at step 17).
+Step 16 failed the 50 mV headroom rule. The longer and wider M5 runs at a lower density, so VCM1, which is the Vgs of a diode at that density, fell from 274 to 198 mV at ff_hot in the slow range. The stage-1 loads have their drains at VCM1 and kept only 34.6 mV (diag_devices, ff_hot, 1.25 MS/s, commit aae9f17). Raising the density puts VCM1 back up but takes headroom from the input pair, whose drains are also at VCM1, and the pair is tightest at ff_hot with VICM at 0.25 V and the input common mode at 0.65 V. Twice the density (step 17) left the pair 24.8 mV there. 1.6 times the density (step 18) leaves both sides over 50 mV, and its MZ of 11u puts Rz gm5 at 1.0 again (0.67 at step 17). Once the frozen hold started from rest in track (commit e5623b2) the pair kept only 50.3 mV there, against 72.8 mV for the stage-1 loads at ff_hot in the slow range (make diagnostics, commit e5623b2). Step 20 takes a tenth off the density, which leaves 62.6 mV to the pair and 64.7 mV to the loads (diag_devices at that crossing, on e5623b2 with the sizes of step 20).
 
 | Device | Size | Reason |
 |---|---|---|
@@ -188,82 +189,82 @@ Step 16 failed the 50 mV headroom rule. The longer and wider M5 runs at a lower 
 | MZ1, MZ2 | 11u/0.5u | Rz near 1/gm5, since a larger Rz adds noise and the phase margin has room |
 | Cc | 1.8 pF a side | stage-1 noise bandwidth against settling |
 | CDA, CDB | 125 fF each across the outputs, plates swapped | stage-2 noise bandwidth; the CM loop does not see them |
-| XMV1, XMV2 | 20u/1u into 5u/1u | VCM1 at the stage-2 density, 120 uA a side by design |
+| XMV1, XMV2 | 20u/1u into 5.5u/1u | VCM1 at the stage-2 density, 109 uA a side by design |
 | XMR2P, XMR2N | 19.3u/0.3u over 15u/1u | half replica of stage 2 |
-| XMZP, XMZ2 | 10u/1u into 2.5u/1u | Rz gate at the stage-2 density |
+| XMZP, XMZ2 | 10u/1u into 2.75u/1u | Rz gate at the stage-2 density |
 
-The stage-2 current reads 156 uA a side at tt and 169 uA at ff_hot in the fast range, above the 120 uA of the design (diag_devices, commit e290ad3).
+The stage-2 current reads 139 uA a side at tt and 156 uA at ff_hot in the fast range, above the 109 uA of the design (diag_devices, commit 6197e0f).
 
 ### Figures of the chosen sizes
 
-Noise and loops at every corner and both ranges (commit e5623b2):
+Noise and loops at every corner and both ranges (commit 6197e0f):
 
 | Corner | Range | noise_uv | OTA part | ktc_uv | cm2_gain_db | dm_pm_deg | servo_pm_deg | ol_gain_db |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5 MS/s | 227.1 | 180.8 | 137.4 | 25.87 | 68.7 | 57.9 | 52.7 |
-| tt | 1.25 MS/s | 221.8 | 175.2 | 136.0 | 26.40 | 70.8 | 55.0 | 54.1 |
-| ss_cold | 5 MS/s | 199.0 | 162.3 | 115.1 | 26.96 | 70.1 | 56.7 | 53.5 |
-| ss_cold | 1.25 MS/s | 191.0 | 153.3 | 113.9 | 27.22 | 70.6 | 55.3 | 55.4 |
-| ss_hot | 5 MS/s | 240.7 | 194.3 | 142.1 | 26.30 | 68.9 | 62.3 | 51.7 |
-| ss_hot | 1.25 MS/s | 234.6 | 187.7 | 140.8 | 26.19 | 70.0 | 58.7 | 52.6 |
-| ff_hot | 5 MS/s | 260.8 | 206.5 | 159.4 | 25.51 | 67.5 | 58.7 | 51.6 |
-| ff_hot | 1.25 MS/s | 255.0 | 200.3 | 157.8 | 26.13 | 70.7 | 53.5 | 53.1 |
+| tt | 5 MS/s | 226.9 | 180.6 | 137.3 | 26.04 | 66.6 | 58.3 | 52.9 |
+| tt | 1.25 MS/s | 221.4 | 174.7 | 136.0 | 26.57 | 68.5 | 53.1 | 54.2 |
+| ss_cold | 5 MS/s | 198.8 | 162.2 | 115.1 | 27.18 | 67.7 | 56.9 | 53.7 |
+| ss_cold | 1.25 MS/s | 190.7 | 153.0 | 113.9 | 27.48 | 68.1 | 53.0 | 55.6 |
+| ss_hot | 5 MS/s | 240.6 | 194.1 | 142.1 | 26.49 | 66.5 | 62.7 | 51.9 |
+| ss_hot | 1.25 MS/s | 234.3 | 187.3 | 140.8 | 26.32 | 67.7 | 56.9 | 52.7 |
+| ff_hot | 5 MS/s | 260.6 | 206.2 | 159.3 | 25.67 | 65.4 | 59.4 | 51.8 |
+| ff_hot | 1.25 MS/s | 254.5 | 199.7 | 157.7 | 26.25 | 68.6 | 51.8 | 53.1 |
 
-Against the first sizes (loops, commit d6acb95) the CM2 loop gain rose from 23.10 to 25.51 dB at ff_hot, from 23.58 to 25.87 dB at tt and from 24.75 to 26.96 dB at ss_cold, all at 5 MS/s. The kT/C term is now larger than any one block of the OTA at every corner, and at ff_hot it is 159 uV because the fast passives give CH 450 fF. The servo phase margin fell from 63.5 to 53.5 deg at ff_hot in the slow range and keeps 8.5 deg over its 45 deg row. Its cause was not traced, but the stage-2 replica whose drain the servo senses is larger now.
+Against the first sizes (loops, commit d6acb95) the CM2 loop gain rose from 23.10 to 25.67 dB at ff_hot, from 23.58 to 26.04 dB at tt and from 24.75 to 27.18 dB at ss_cold, all at 5 MS/s. The kT/C term is now larger than any one block of the OTA at every corner, and at ff_hot it is 159 uV because the fast passives give CH 450 fF. The servo phase margin fell from 63.5 to 51.8 deg at ff_hot in the slow range and keeps 6.8 deg over its 45 deg row. Its cause was not traced, but the stage-2 replica whose drain the servo senses is larger now. The differential phase margins of the two ranges lie within 3 deg of each other at tt (1.9), ss_cold (0.4) and ss_hot (1.2) but differ by 3.2 deg at ff_hot (65.4 and 68.6 deg).
 
-Other rows after the change (commit e290ad3):
+Other rows after the change (commit 6197e0f unless the row says otherwise):
 
 | Bench | Corner, range | Figures |
 |---|---|---|
-| settle | ss_hot, 5 MS/s | 49.7 ns |
-| settle | ss_cold, 5 MS/s | 50.6 ns |
-| settle | ss_hot, 1.25 MS/s | 129.0 ns |
-| settle | ss_cold, 1.25 MS/s | 120.8 ns |
-| sfdr | tt, 5 MS/s | 81.7 dBc |
-| sfdr | ss_cold, 5 MS/s | 64.4 dBc |
-| sfdr | ff_hot, 5 MS/s | 87.7 dBc |
-| function | tt, 5 MS/s | error 3.22 mV, output CM 3.14 mV |
-| function | tt, 5 MS/s, ten seeds | error 3.63 to 5.89 mV, output CM 0.81 to 6.93 mV |
-| function | ss_cold, 5 MS/s | error 2.95 mV, output CM 5.26 mV |
-| function | ff_hot, 5 MS/s | error 3.61 mV, output CM 3.59 mV |
+| settle | ss_hot, 5 MS/s | 51.0 ns |
+| settle | ss_cold, 5 MS/s | 51.8 ns |
+| settle | ss_hot, 1.25 MS/s | 146.4 ns |
+| settle | ss_cold, 1.25 MS/s | 139.5 ns |
+| sfdr | tt, 5 MS/s | 82.1 dBc |
+| sfdr | ss_cold, 5 MS/s | 64.5 dBc |
+| sfdr | ff_hot, 5 MS/s | 88.0 dBc |
+| function | tt, 5 MS/s | error 3.18 mV, output CM 3.48 mV |
+| function | ss_cold, 5 MS/s | error 2.91 mV, output CM 5.57 mV |
+| function | ff_hot, 5 MS/s | error 3.56 mV, output CM 4.11 mV |
+| function | tt, 5 MS/s, ten seeds | error 3.59 to 5.86 mV, output CM 0.83 to 7.22 mV |
 | startup | ss_cold and ff_hot, both ranges | 2 to 5 periods |
-| power | tt, 5 MS/s and 1.25 MS/s | 0.704 mW and 0.224 mW |
+| power | tt, 5 MS/s and 1.25 MS/s, commit e290ad3 | 0.704 mW and 0.224 mW |
 
-The SFDR at ss_cold is set by the sampling switch, not by the OTA, and the change moved it by less than 0.2 dB.
+The SFDR at ss_cold is set by the sampling switch, not by the OTA, and the change moved it by less than 0.2 dB. Power was not run again on 6197e0f, whose stage-2 current is a tenth lower than that of e290ad3.
 
 ### Device diagnostic
 
 benches/diag_devices.sp freezes the hold and prints, for every OTA device, its current, gm, gm/Id, gds, Vds, Vdsat, the margin Vds - Vdsat and Cgg. It also prints the smallest margin and the device that sets it (Rz is in triode by design and is left out), the stage-2 gap, and the noise of each device. The gap is the stage-2 NMOS current against what the PMOS load would carry with its gate at VB2 instead of CTRL2, from the load's own gm, read in the frozen hold. Device parameters are read by instance name, so the bench runs only on the schematic, from sweeps/diagnostics.toml, which sits outside signoff/ because CI does not run it. `make diagnostics` runs it at the four corners in both ranges, then at ff_hot and ss_cold with VICM at 0.25 and 0.32 V and the input common mode at 0.55 and 0.65 V, in both ranges.
 
-Smallest margin and the device that sets it (make diagnostics, commit e290ad3). Every run keeps 50 mV.
+Smallest margin and the device that sets it (make diagnostics, commit 6197e0f). Every run keeps 50 mV.
 
 | Corner | Range | VICM | Input CM | Margin | Set by | Stage-2 gap |
 |---|---|---|---|---|---|---|
-| tt | 5 MS/s | 0.30 V | 0.60 V | 205.6 mV | input pair | 1.11% |
-| tt | 1.25 MS/s | 0.30 V | 0.60 V | 164.4 mV | stage-1 load | 6.00% |
-| ss_cold | 5 MS/s | 0.30 V | 0.60 V | 175.5 mV | tail | 2.39% |
-| ss_cold | 1.25 MS/s | 0.30 V | 0.60 V | 264.8 mV | stage-1 load | 8.08% |
-| ss_hot | 5 MS/s | 0.30 V | 0.60 V | 172.6 mV | input pair | -1.40% |
-| ss_hot | 1.25 MS/s | 0.30 V | 0.60 V | 151.0 mV | stage-1 load | 5.00% |
-| ff_hot | 5 MS/s | 0.30 V | 0.60 V | 130.7 mV | stage-1 load | 2.74% |
-| ff_hot | 1.25 MS/s | 0.30 V | 0.60 V | 69.0 mV | stage-1 load | 6.75% |
-| ff_hot | 5 MS/s | 0.25 V | 0.55 V | 130.8 mV | stage-1 load | 2.68% |
-| ff_hot | 5 MS/s | 0.25 V | 0.65 V | 53.9 mV | input pair | 2.33% |
-| ff_hot | 5 MS/s | 0.32 V | 0.55 V | 130.8 mV | stage-1 load | 2.94% |
-| ff_hot | 5 MS/s | 0.32 V | 0.65 V | 123.1 mV | input pair | 2.67% |
-| ff_hot | 1.25 MS/s | 0.25 V | 0.55 V | 69.1 mV | stage-1 load | 6.63% |
-| ff_hot | 1.25 MS/s | 0.25 V | 0.65 V | 69.1 mV | stage-1 load | 6.41% |
-| ff_hot | 1.25 MS/s | 0.32 V | 0.55 V | 68.9 mV | stage-1 load | 7.00% |
-| ff_hot | 1.25 MS/s | 0.32 V | 0.65 V | 69.0 mV | stage-1 load | 6.74% |
-| ss_cold | 5 MS/s | 0.25 V | 0.55 V | 177.5 mV | tail | 2.29% |
-| ss_cold | 5 MS/s | 0.25 V | 0.65 V | 151.9 mV | input pair | 1.00% |
-| ss_cold | 5 MS/s | 0.32 V | 0.55 V | 108.3 mV | tail | 3.69% |
-| ss_cold | 5 MS/s | 0.32 V | 0.65 V | 203.0 mV | tail | 1.95% |
-| ss_cold | 1.25 MS/s | 0.25 V | 0.55 V | 264.8 mV | stage-1 load | 8.03% |
-| ss_cold | 1.25 MS/s | 0.25 V | 0.65 V | 196.2 mV | input pair | 6.98% |
-| ss_cold | 1.25 MS/s | 0.32 V | 0.55 V | 212.5 mV | tail | 8.55% |
-| ss_cold | 1.25 MS/s | 0.32 V | 0.65 V | 264.8 mV | stage-1 load | 7.80% |
+| ff_hot | 5 MS/s | 0.30 V | 0.60 V | 120.8 mV | stage-1 load | 0.60% |
+| ff_hot | 1.25 MS/s | 0.30 V | 0.60 V | 64.6 mV | stage-1 load | 1.75% |
+| ss_cold | 5 MS/s | 0.30 V | 0.60 V | 172.8 mV | tail | 3.51% |
+| ss_cold | 1.25 MS/s | 0.30 V | 0.60 V | 260.6 mV | stage-1 load | 3.36% |
+| ss_hot | 5 MS/s | 0.30 V | 0.60 V | 178.1 mV | tail | 1.64% |
+| ss_hot | 1.25 MS/s | 0.30 V | 0.60 V | 145.0 mV | stage-1 load | 1.50% |
+| tt | 5 MS/s | 0.30 V | 0.60 V | 206.0 mV | stage-1 load | 1.61% |
+| tt | 1.25 MS/s | 0.30 V | 0.60 V | 159.3 mV | stage-1 load | 1.82% |
+| ff_hot | 5 MS/s | 0.25 V | 0.55 V | 120.9 mV | stage-1 load | 0.53% |
+| ff_hot | 5 MS/s | 0.25 V | 0.65 V | 62.6 mV | input pair | 0.11% |
+| ff_hot | 5 MS/s | 0.32 V | 0.55 V | 120.7 mV | stage-1 load | 1.00% |
+| ff_hot | 5 MS/s | 0.32 V | 0.65 V | 120.8 mV | stage-1 load | 0.50% |
+| ff_hot | 1.25 MS/s | 0.25 V | 0.55 V | 64.7 mV | stage-1 load | 1.63% |
+| ff_hot | 1.25 MS/s | 0.25 V | 0.65 V | 64.7 mV | stage-1 load | 1.41% |
+| ff_hot | 1.25 MS/s | 0.32 V | 0.55 V | 64.5 mV | stage-1 load | 2.01% |
+| ff_hot | 1.25 MS/s | 0.32 V | 0.65 V | 64.5 mV | stage-1 load | 1.74% |
+| ss_cold | 5 MS/s | 0.25 V | 0.55 V | 174.8 mV | tail | 3.43% |
+| ss_cold | 5 MS/s | 0.25 V | 0.65 V | 164.6 mV | input pair | 2.03% |
+| ss_cold | 5 MS/s | 0.32 V | 0.55 V | 105.6 mV | tail | 4.92% |
+| ss_cold | 5 MS/s | 0.32 V | 0.65 V | 200.3 mV | tail | 3.08% |
+| ss_cold | 1.25 MS/s | 0.25 V | 0.55 V | 260.7 mV | stage-1 load | 3.30% |
+| ss_cold | 1.25 MS/s | 0.25 V | 0.65 V | 202.4 mV | input pair | 2.12% |
+| ss_cold | 1.25 MS/s | 0.32 V | 0.55 V | 206.8 mV | tail | 4.46% |
+| ss_cold | 1.25 MS/s | 0.32 V | 0.65 V | 260.7 mV | stage-1 load | 3.00% |
 
-On the first sizes the same runs read 7.3 mV at ff_hot, 5 MS/s, VICM 0.25 V and input common mode 0.65 V, set by the input pair, and 112 mV at ff_hot in the slow range, set by the stage-1 loads (make diagnostics, commit d6acb95). The stage-2 NMOS, the stage-2 loads and the tail keep over 100 mV in every run. These margins are at mid-swing, where the frozen hold rests. The stage-2 gap in the frozen hold stays under 3% at 5 MS/s but reaches 6 to 9% in the slow range, where CTRL2 sits 3.4 to 4.7 mV above VB2.
+On the first sizes the same runs read 7.3 mV at ff_hot, 5 MS/s, VICM 0.25 V and input common mode 0.65 V, set by the input pair, and 112 mV at ff_hot in the slow range, set by the stage-1 loads (make diagnostics, commit d6acb95). The stage-2 NMOS, the stage-2 loads and the tail keep over 100 mV in every run. These margins are at mid-swing, where the frozen hold rests. The stage-2 gap in the frozen hold stays under 5% in every run, and CTRL2 sits at most 3.9 mV from VB2. Before the frozen hold started from rest in track it read 6 to 9% in the slow range (make diagnostics, commit e290ad3), so the figure depends on the state that the trim starts from.
 
-At the tightest of these crossings (ff_hot, VICM 0.25 V, input common mode 0.65 V) the loops bench reads an open-loop gain of 49.4 dB, a CM2 loop gain of 25.24 dB and a differential phase margin of 67.8 deg at 5 MS/s, and 52.3 dB, 26.07 dB and 69.7 deg at 1.25 MS/s (loops, commit e290ad3).
+At the tightest of these crossings (ff_hot, VICM 0.25 V, input common mode 0.65 V) the loops bench reads an open-loop gain of 49.7 dB, a CM2 loop gain of 25.35 dB and a differential phase margin of 66.2 deg at 5 MS/s, and 52.4 dB, 26.13 dB and 68.9 deg at 1.25 MS/s (loops, commit 6197e0f).
