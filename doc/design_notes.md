@@ -142,7 +142,7 @@ On the first sizes the noise read 288.4 uV at ff_hot in the fast range (noise, c
 
 Leakage kinds are left out of these device figures. The chosen sizes are from diag_devices, ff_hot, 5 MS/s, commit 6197e0f. About 42 uV of each stage-2 load's figure is induced gate noise.
 
-The output spectrum shows where this sits (noise, ff_hot, 5 MS/s, with step 1 of the table below). Stage 2 and Rz give almost nothing below the loop's UGF and most of their noise between 30 MHz and 1 GHz, where Cc closes stage 2 on itself and the output node alone sets the bandwidth. Their integral then goes as kT/C of the output node, times (gm5 + gm7)/gm5 for the devices and times Rz gm5 for Rz. The stage-1 noise sits below 100 MHz and falls with a larger Cc.
+The output spectrum shows where this sits. It comes from a copy of the noise deck of step 1 in the table below (ff_hot, 5 MS/s) that also writes each source's spectrum, run once with ngspice outside signoff. Stage 2 and Rz give almost nothing below the loop's UGF and most of their noise between 30 MHz and 1 GHz, where Cc closes stage 2 on itself and the output node alone sets the bandwidth. Their integral then goes as kT/C of the output node, times (gm5 + gm7)/gm5 for the devices and times Rz gm5 for Rz. The stage-1 noise sits below 100 MHz and falls with a larger Cc.
 
 So we sized at those terms. gm5 went up against gm7, Rz came down to about 1/gm5, and the outputs got a differential capacitor, which loads the differential output node and leaves the common mode alone. Cc went up from 1.6 to 1.8 pF for the stage-1 part, which settling could pay for once the output capacitor had brought the phase margin down toward the design target.
 
@@ -152,7 +152,7 @@ The CM2 loop gain is gm7/(gds5 + gds7) times the divider at CTRL2. On the first 
 
 ### Sizes tried
 
-Figures at ff_hot, 5 MS/s (noise and loops, on d6acb95 with the sizes of each row). Every row keeps the bias block's replicas at the new sizes: the stage-2 half replica at half the width, and the VCM1 and Rz diodes at the stage-2 density and length.
+Figures at ff_hot, 5 MS/s, from noise and loops. Steps 1 to 15 ran on d6acb95 and steps 17 and 18 on aae9f17, each with the sizes of its row written into the working tree, and the committed steps ran on their own commits. Every row keeps the bias block's replicas at the new sizes: the stage-2 half replica at half the width, and the VCM1 and Rz diodes at the stage-2 density and length.
 
 | Step | Change from the row above | noise_uv | OTA part | cm2_gain_db | dm_pm_deg |
 |---|---|---|---|---|---|
@@ -168,15 +168,15 @@ Figures at ff_hot, 5 MS/s (noise and loops, on d6acb95 with the sizes of each ro
 | 9 | stage-2 current 0.75 times | 264.2 | 210.8 | 24.51 | 65.4 |
 | 10 | step 8 with Cc 2.0 pF | 257.3 | 202.0 | 24.10 | 73.4 |
 | 11 | step 8 with Cc 1.8 pF | 260.4 | 206.0 | 24.12 | 71.2 |
-| 12 | M7 57.9u/0.45u | 260.6 | 206.2 | 23.23 | 71.1 |
-| 13 | M7 38.6u/0.3u | 260.3 | 205.9 | 24.35 | 71.3 |
-| 14 | M7 32.15u/0.25u | 260.3 | 205.9 | 24.33 | 71.4 |
-| 15 | M7 30u/0.3u | 258.6 | 203.7 | 23.99 | 71.3 |
+| 12 | step 11 with M7 57.9u/0.45u | 260.6 | 206.2 | 23.23 | 71.1 |
+| 13 | step 11 with M7 38.6u/0.3u | 260.3 | 205.9 | 24.35 | 71.3 |
+| 14 | step 11 with M7 32.15u/0.25u | 260.3 | 205.9 | 24.33 | 71.4 |
+| 15 | step 11 with M7 30u/0.3u | 258.6 | 203.7 | 23.99 | 71.3 |
 | 16 (commit aae9f17) | step 13 with the stage-2 current 0.8 times | 260.2 | 205.9 | 24.64 | 69.0 |
-| 17 | M5 24u/1u at twice the density, VCM1 diode 4u/1u at 20 uA | 266.6 | 213.6 | 25.88 | 62.7 |
-| 18 | M5 30u/1u at 1.6 times the density, MZ 11u | 264.5 | 211.0 | 25.55 | 67.7 |
+| 17 | step 16 with M5 24u/1u at twice the density, VCM1 diode 4u/1u at 20 uA | 266.6 | 213.6 | 25.88 | 62.7 |
+| 18 | step 16 with M5 30u/1u at 1.6 times the density, MZ 11u | 264.5 | 211.0 | 25.55 | 67.7 |
 | 19 (commit e290ad3) | 2 x 125 fF across the outputs | 260.8 | 206.4 | 25.55 | 67.0 |
-| 20 (commit 6197e0f) | 0.91 times the density (VCM1 diode 5.5u/1u) | see below | | | |
+| 20 (commit 6197e0f) | 0.91 times the density (VCM1 diode 5.5u/1u), frozen hold from rest in track | 260.6 | 206.2 | 25.67 | 65.4 |
 
 Settling at ss_hot, 5 MS/s, read 35.7 ns at step 8, 51.6 ns at step 10 and 43.8 ns at step 11 (settle, on d6acb95), so Cc stayed at 1.8 pF.
 
