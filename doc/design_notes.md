@@ -212,7 +212,7 @@ Noise and loops at every corner and both ranges (commit 6197e0f):
 
 Against the first sizes (loops, commit d6acb95) the CM2 loop gain rose from 23.10 to 25.67 dB at ff_hot, from 23.58 to 26.04 dB at tt and from 24.75 to 27.18 dB at ss_cold, all at 5 MS/s. The kT/C term is now larger than any one block of the OTA at every corner, and at ff_hot it is 159 uV because the fast passives give CH 450 fF. The servo phase margin fell from 63.5 to 51.8 deg at ff_hot in the slow range and keeps 6.8 deg over its 45 deg row. Its cause was not traced, but the stage-2 replica whose drain the servo senses is larger now. The differential phase margins of the two ranges lie within 3 deg of each other at tt (1.9), ss_cold (0.4) and ss_hot (1.2) but differ by 3.2 deg at ff_hot (65.4 and 68.6 deg).
 
-Other rows after the change (commit 6197e0f unless the row says otherwise):
+Other rows after the change (commit 6197e0f):
 
 | Bench | Corner, range | Figures |
 |---|---|---|
@@ -220,6 +220,8 @@ Other rows after the change (commit 6197e0f unless the row says otherwise):
 | settle | ss_cold, 5 MS/s | 51.8 ns |
 | settle | ss_hot, 1.25 MS/s | 146.4 ns |
 | settle | ss_cold, 1.25 MS/s | 139.5 ns |
+| settle | tt and ff_hot, 5 MS/s | 39.6 and 35.2 ns |
+| settle | tt and ff_hot, 1.25 MS/s | 116.4 and 105.0 ns |
 | sfdr | tt, 5 MS/s | 82.1 dBc |
 | sfdr | ss_cold, 5 MS/s | 64.5 dBc |
 | sfdr | ff_hot, 5 MS/s | 88.0 dBc |
@@ -228,9 +230,9 @@ Other rows after the change (commit 6197e0f unless the row says otherwise):
 | function | ff_hot, 5 MS/s | error 3.56 mV, output CM 4.11 mV |
 | function | tt, 5 MS/s, ten seeds | error 3.59 to 5.86 mV, output CM 0.83 to 7.22 mV |
 | startup | ss_cold and ff_hot, both ranges | 2 to 5 periods |
-| power | tt, 5 MS/s and 1.25 MS/s, commit e290ad3 | 0.704 mW and 0.224 mW |
+| power | tt, 5 MS/s and 1.25 MS/s | 0.654 mW and 0.209 mW |
 
-The SFDR at ss_cold is set by the sampling switch, not by the OTA, and the change moved it by less than 0.2 dB. Power was not run again on 6197e0f, whose stage-2 current is a tenth lower than that of e290ad3.
+The SFDR at ss_cold is set by the sampling switch, not by the OTA, and the change moved it by less than 0.2 dB.
 
 ### Device diagnostic
 
