@@ -6,7 +6,7 @@ BUILD := build
 export TMPDIR := /tmp
 SHELL := /bin/bash
 
-.PHONY: all build rtl gates layout rules picture test pytest signoff sim sweeps sfdr-sweep crossings seeds clean
+.PHONY: all build rtl gates layout rules picture test pytest signoff sim sweeps sfdr-sweep crossings seeds diagnostics clean
 
 all: build
 
@@ -89,6 +89,12 @@ crossings: build
 # the ten mismatch seeds of function at three corners, outside CI
 seeds: build
 	$(SIGNOFF) sim -j 2 --samples 10 --out $(BUILD)/seeds signoff/sampler.toml function --corner tt,ss_cold,ff_hot --at slow=0
+
+# OTA devices on the schematic, outside CI: every corner, then the VICM and
+# input common-mode ends at ff_hot and ss_cold
+diagnostics: build
+	$(SIGNOFF) sim sweeps/diagnostics.toml diag_devices --schematic -j 2 --corner tt,ss_cold,ss_hot,ff_hot --at slow=0,1 --out $(BUILD)/diagnostics/corners
+	$(SIGNOFF) sim sweeps/diagnostics.toml diag_devices --schematic -j 2 --corner ff_hot,ss_cold --at slow=0,1 --at vicm=0.25,0.32 --at vincm=0.55,0.65 --out $(BUILD)/diagnostics/crossings
 
 clean:
 	rm -rf $(BUILD)

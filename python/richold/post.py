@@ -11,7 +11,21 @@ import numpy as np
 
 from richold import MeasurementError
 from richold.loopgain import db, margin, read_ac, return_ratio
-from richold.noise import HOLD_CAPACITANCE, kelvin, ktc_noise, total_noise
+from richold.netlist import transistors
+from richold.noise import (
+    CORE_BLOCKS,
+    core_block,
+    device_noise,
+    floating_charge_noise,
+    is_leakage,
+    kelvin,
+    ktc_noise,
+    leakage_current,
+    noise_blocks,
+    read_noise_spectra,
+    read_noise_summary,
+    total_noise,
+)
 from richold.samples import held_samples, hold_leads, hold_starts
 from richold.settling import settling_time
 from richold.spectrum import sfdr_dbc, sndr_db
@@ -21,6 +35,11 @@ RECORD_LENGTH = 64
 FUNCTION_SAMPLES = 8
 COMMON_MODE_REFERENCE = 0.6
 OTA_INPUT_WINDOW = 10e-9
+
+CORE_CELL = "ota"
+CORE_PATH = "xdut.xota"
+BIAS_PATH = "xdut.xbias"
+BLOCK_ORDER = [block for block, gates in CORE_BLOCKS] + ["core_other", "core_passive", "switches", "bias", "passive", "bench", "other"]
 
 # The frozen hold must sit on the transient's hold state, or its loop and
 # noise figures belong to another operating point.
@@ -167,6 +186,10 @@ def settle_figures(directory):
     return [("settle_ns", 1e9 * settle)]
 
 
+def block_order(block):
+    return BLOCK_ORDER.index(block)
+
+
 def read_log(directory):
     path = directory / "run.log"
     try:
@@ -187,14 +210,53 @@ def noise_figures(directory):
     check_frozen_state(text)
 
     onoise_uv = log_number(text, "onoise_uv")
+    ch_ff = log_number(text, "ch_ff")
     cp_ff = log_number(text, "cp_ff")
+    float_time = 1e-9 * log_number(text, "float_ns")
     temperature = kelvin(environment_number("SIGNOFF_TEMP"))
+    if ch_ff <= 0:
+        raise MeasurementError(f"run.log gives CH as {ch_ff} fF")
 
-    ktc_uv = 1e6 * ktc_noise(temperature, 1e-15 * cp_ff, HOLD_CAPACITANCE)
-    return [
+    total, sources = read_noise_summary(directory / "noise_split.txt")
+    if not np.isclose(1e6 * total, onoise_uv, rtol=1e-6):
+        raise MeasurementError(f"noise_split.txt gives {1e6 * total:.6g} uV, run.log {onoise_uv:.6g} uV")
+    frequency, spectra = read_noise_spectra(directory / "noise_leakage.dat")
+
+    # leakage on the floating OTA inputs, as charge over the floating time
+    leakage = [name for name in sources if is_leakage(name)]
+    if not leakage:
+        raise MeasurementError("noise_split.txt has no gate or junction leakage source")
+    missing = [name for name in leakage if name not in spectra]
+    if missing:
+        raise MeasurementError(f"noise_leakage.dat lacks {missing[0]}")
+    density = np.sqrt(sum(spectra[name] ** 2 for name in leakage))
+    leak_band = math.sqrt(sum(sources[name] ** 2 for name in leakage))
+    leak = floating_charge_noise(frequency, density, float_time)
+    leak_current = leakage_current(frequency[0], density[0], 1e-15 * ch_ff)
+
+    # split by block, leakage apart
+    netlist = directory / "cells.spice"
+    try:
+        cells = netlist.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{netlist}: cannot read ({error.strerror})") from error
+    core_devices = {device.path: core_block(device) for device in transistors(cells, CORE_CELL)}
+    others = {name: value for name, value in sources.items() if name not in leakage}
+    blocks = noise_blocks(others, core_devices, CORE_PATH, BIAS_PATH)
+
+    circuit = math.sqrt(sum(value**2 for value in others.values()) + leak**2)
+    ktc_uv = 1e6 * ktc_noise(temperature, 1e-15 * cp_ff, 1e-15 * ch_ff)
+    figures = [(f"noise_{block}_uv", 1e6 * blocks[block]) for block in sorted(blocks, key=block_order)]
+    figures += [
+        ("noise_leak_band_uv", 1e6 * leak_band),
+        ("noise_leak_uv", 1e6 * leak),
+        # shot current a side, into each OTA input
+        ("leak_pa", 1e12 * leak_current / 2),
+        ("noise_ota_uv", 1e6 * circuit),
         ("ktc_uv", ktc_uv),
-        ("noise_uv", total_noise(onoise_uv, ktc_uv)),
+        ("noise_uv", total_noise(1e6 * circuit, ktc_uv)),
     ]
+    return figures
 
 
 def loops_figures(directory):
@@ -263,6 +325,23 @@ def startup_figures(directory):
     return [("periods", first_good_sample(samples.errors, samples.common_mode_errors)), ("samples", len(samples.errors))]
 
 
+def diag_devices_figures(directory):
+    """Noise of each device of the frozen hold, largest first, for the diagnostic bench."""
+    text = read_log(directory)
+    check_frozen_state(text)
+    onoise_uv = log_number(text, "onoise_uv")
+    total, sources = read_noise_summary(directory / "noise_split.txt")
+    if not np.isclose(1e6 * total, onoise_uv, rtol=1e-6):
+        raise MeasurementError(f"noise_split.txt gives {1e6 * total:.6g} uV, run.log {onoise_uv:.6g} uV")
+
+    devices = device_noise(sources)
+    figures = []
+    for device in sorted(devices, key=lambda name: (-devices[name], name)):
+        label = device[len(CORE_PATH) + 1:] if device.startswith(CORE_PATH + ".") else device
+        figures.append((f"noise_{label.replace('.', '_')}_uv", 1e6 * devices[device]))
+    return figures
+
+
 KINDS = {
     "startup": startup_figures,
     "loops": loops_figures,
@@ -270,6 +349,7 @@ KINDS = {
     "function": function_figures,
     "settle": settle_figures,
     "noise": noise_figures,
+    "diag_devices": diag_devices_figures,
 }
 
 

@@ -325,3 +325,175 @@ The wider shorts add their junctions to x1, x2 and the outputs, and the bootstra
 The noise row of 300 uV is missed at ff_hot on the schematic with or without this change. The change adds about 4 fF to the Cp that the noise bench reads (240.7 against 237.0 fF) and costs 1.0 uV, which was not traced to a device. startup at ss_cold reads 5 and 4 periods in the two ranges, so the boost capacitors charge within the first periods. The noise at tt and ss_cold, power, settle and the sfdr bench in the slow range were not run again.
 
 The two DR9 cases moved. With the 60u bootstrapped switch its turn-off charge pulled the OTA inputs to -55 mV at tt and -81 mV at tt in the slow range, which is why the switch is now 20u (8.4 and -7.3 mV, and 21.7 mV at ss_cold against -22.4 mV in the first cut). The common mode at the end of track reads higher than in the first cut at tt (22.7 against 16.6 mV) and at ff_hot (37.8 and 50.7 against 34.1 mV), which we have not traced yet. Neither case is a row of the specification, and both stay listed.
+
+## Noise and CM2 loop
+
+This section covers the hold noise, the stage-2 common-mode loop gain and the device diagnostic. Every figure is on the schematic (`signoff sim ... --schematic`). A run named "on d6acb95" was made on that commit with the sizes of its row written into the working tree. The chosen sizes are commit 6197e0f, and the first sizes are those of commit 48bcac5. Commit e5623b2 merged the frozen hold that starts from rest in track, and every table of the chosen sizes was run on 6197e0f, after that merge.
+
+### How the noise figure is made
+
+The noise bench freezes the hold as the loops bench does and runs `.noise` from 1 kHz to 10 GHz on the differential output. The post script then treats three kinds of source apart from the rest.
+
+- The charge keepers of the frozen hold are bench elements and carry `noisy=0`, so they add nothing.
+- Gate and junction leakage into the OTA inputs gives a 1/f^2 output spectrum, because those nodes float in hold. Its `.noise` integral grows without bound as the lower frequency falls, while the real circuit resets the inputs every period. We read the leakage density at 10 kHz and 100 kHz, check that it falls as 1/f, turn it into a shot current I a side, and replace the band figure by the charge that I puts on the node over the floating time T. At the output that is sqrt(q I T)/CH for each side. T runs from the fall of phi1e to the fall of HOLD, 99.9 ns at 5 MS/s and 399.9 ns at 1.25 MS/s. Flicker noise keeps its 1 kHz bound.
+- The kT/C term uses the OTA input capacitance Cp at the sampling instant. phi1e has just opened, phi1 is still high, and both shorts still hold the OTA, so the input pair's Cgd sees no Miller gain. The bench sets that state, injects a differential ac current at the OTA inputs at 1 MHz and takes the node capacitance minus CH, with CH read from a copy of the hold capacitor at the same corner. The hold-state figure (`cp_hold_ff`) is printed for the record only, since there Cgd follows the stage-1 gain.
+
+The rest is split by block. Transistors of the OTA are placed by the net on their gate, which the extracted core keeps, and everything else by its instance path. The per-device split comes from the diagnostic bench below.
+
+Leakage and Cp of the chosen sizes (noise, commit 6197e0f):
+
+| Corner, range | Leakage a side | Leakage, band figure | Leakage, charge figure | Cp at sampling | Cp in hold (record) |
+|---|---|---|---|---|---|
+| tt, 5 MS/s | 10.9 pA | 26.2 uV | 1.2 uV | 69.1 fF | 219.1 fF |
+| tt, 1.25 MS/s | 5.9 pA | 19.3 uV | 1.7 uV | 57.9 fF | 106.8 fF |
+| ss_cold, 5 MS/s | 3.1 pA | 12.7 uV | 0.6 uV | 71.5 fF | 219.3 fF |
+| ss_cold, 1.25 MS/s | 1.6 pA | 9.3 uV | 0.8 uV | 59.1 fF | 105.8 fF |
+| ss_hot, 5 MS/s | 4.5 pA | 15.4 uV | 0.7 uV | 67.6 fF | 186.3 fF |
+| ss_hot, 1.25 MS/s | 2.3 pA | 11.1 uV | 1.0 uV | 55.8 fF | 86.9 fF |
+| ff_hot, 5 MS/s | 38.7 pA | 54.6 uV | 2.5 uV | 70.4 fF | 220.6 fF |
+| ff_hot, 1.25 MS/s | 26.0 pA | 44.8 uV | 4.1 uV | 60.1 fF | 111.5 fF |
+
+On the first sizes the same injection in the frozen hold reads 230.4 fF at ff_hot, which with the corner's CH of 450 fF would make the kT/C term 182.2 uV. The sampling-instant Cp there is 72.7 fF, for 159.7 uV (noise, ff_hot, 5 MS/s, commit 48bcac5).
+
+### Where the noise came from
+
+On the first sizes the noise read 288.4 uV at ff_hot in the fast range (noise, commit 48bcac5), against the 270 uV that we want before the core is drawn. The split by device put the stage-2 loads first, then Rz, the stage-2 NMOS and the input devices (diag_devices, ff_hot, 5 MS/s, commit d6acb95):
+
+| Device, each of a pair | First sizes | Chosen sizes |
+|---|---|---|
+| M7, M8 (stage-2 loads) | 94.4 uV | 81.7 uV |
+| MZ1, MZ2 (Rz) | 72.8 uV | 51.3 uV |
+| M5, M6 (stage-2 NMOS) | 69.9 uV | 57.7 uV |
+| M1A to M2B (input pair, four devices) | 54.3 uV | 53.3 uV |
+| M3, M4 (stage-1 loads) | 44.7 uV | 43.8 uV |
+
+Leakage kinds are left out of these device figures. The chosen sizes are from diag_devices, ff_hot, 5 MS/s, commit 6197e0f. About 42 uV of each stage-2 load's figure is induced gate noise.
+
+The output spectrum shows where this sits. It comes from a copy of the noise deck of step 1 in the table below (ff_hot, 5 MS/s) that also writes each source's spectrum, run once with ngspice outside signoff. Stage 2 and Rz give almost nothing below the loop's UGF and most of their noise between 30 MHz and 1 GHz, where Cc closes stage 2 on itself and the output node alone sets the bandwidth. Their integral then goes as kT/C of the output node, times (gm5 + gm7)/gm5 for the devices and times Rz gm5 for Rz. The stage-1 noise sits below 100 MHz and falls with a larger Cc.
+
+So we sized at those terms. gm5 went up against gm7, Rz came down to about 1/gm5, and the outputs got a differential capacitor, which loads the differential output node and leaves the common mode alone. Cc went up from 1.6 to 1.8 pF for the stage-1 part, which settling could pay for once the output capacitor had brought the phase margin down toward the design target.
+
+### Why the CM2 loop gain was short
+
+The CM2 loop gain is gm7/(gds5 + gds7) times the divider at CTRL2. On the first sizes at ff_hot, gds5 was 72 uS against 29 uS for gds7, and the divider was about -1.8 dB. The stage-2 NMOS limits the gain through DIBL. Its gm/gds stays near 25 whatever its current density (7.9 times 3.1 V at 227 uA, and 10.2 times 2.4 V at two thirds of the density), so only length helps it, and 1 um gave about 29. The stage-2 loads have a best length where their gate load on CTRL2 and gds7 balance, which is 0.3 um. Lower stage-2 current added 0.3 to 0.4 dB for 3 deg of differential phase margin. C2 must stay under a tenth of the load and C1 near five times C2, so we left the divider's capacitors alone.
+
+### Sizes tried
+
+Figures at ff_hot, 5 MS/s, from noise and loops. Steps 1 to 15 ran on d6acb95 and steps 17 and 18 on aae9f17, each with the sizes of its row written into the working tree, and the committed steps ran on their own commits. Every row keeps the bias block's replicas at the new sizes: the stage-2 half replica at half the width, and the VCM1 and Rz diodes at the stage-2 density and length.
+
+| Step | Change from the row above | noise_uv | OTA part | cm2_gain_db | dm_pm_deg |
+|---|---|---|---|---|---|
+| first sizes | M5 18u/0.5u, M7 45u/0.35u, MZ 10u/0.5u, Cc 1.6 pF | 288.4 | 240.1 | 23.10 | 79.1 |
+| 1 | M5 25.2u/0.7u, same density | 289.7 | 241.9 | 23.80 | 78.4 |
+| 2 | back to 0.5u, M5 27u at two thirds of the density, MZ 15u | 279.5 | 229.6 | 22.22 | 76.3 |
+| 3 | stage-2 current 0.75 times | 279.2 | 229.4 | 22.54 | 73.9 |
+| 4 | 2 x 75 fF across the outputs | 263.8 | 210.2 | 22.54 | 71.8 |
+| 5 | full stage-2 current again | 264.0 | 210.5 | 22.22 | 74.3 |
+| 6 | M5 43.2u/0.8u | 265.6 | 212.6 | 23.36 | 71.7 |
+| 7 | M5 48u/1u | 268.1 | 215.6 | 24.13 | 69.2 |
+| 8 | 2 x 100 fF across the outputs | 264.2 | 210.8 | 24.13 | 68.6 |
+| 9 | stage-2 current 0.75 times | 264.2 | 210.8 | 24.51 | 65.4 |
+| 10 | step 8 with Cc 2.0 pF | 257.3 | 202.0 | 24.10 | 73.4 |
+| 11 | step 8 with Cc 1.8 pF | 260.4 | 206.0 | 24.12 | 71.2 |
+| 12 | step 11 with M7 57.9u/0.45u | 260.6 | 206.2 | 23.23 | 71.1 |
+| 13 | step 11 with M7 38.6u/0.3u | 260.3 | 205.9 | 24.35 | 71.3 |
+| 14 | step 11 with M7 32.15u/0.25u | 260.3 | 205.9 | 24.33 | 71.4 |
+| 15 | step 11 with M7 30u/0.3u | 258.6 | 203.7 | 23.99 | 71.3 |
+| 16 (commit aae9f17) | step 13 with the stage-2 current 0.8 times | 260.2 | 205.9 | 24.64 | 69.0 |
+| 17 | step 16 with M5 24u/1u at twice the density, VCM1 diode 4u/1u at 20 uA | 266.6 | 213.6 | 25.88 | 62.7 |
+| 18 | step 16 with M5 30u/1u at 1.6 times the density, MZ 11u | 264.5 | 211.0 | 25.55 | 67.7 |
+| 19 (commit e290ad3) | 2 x 125 fF across the outputs | 260.8 | 206.4 | 25.55 | 67.0 |
+| 20 (commit 6197e0f) | 0.91 times the density (VCM1 diode 5.5u/1u), frozen hold from rest in track | 260.6 | 206.2 | 25.67 | 65.4 |
+
+Settling at ss_hot, 5 MS/s, read 35.7 ns at step 8, 51.6 ns at step 10 and 43.8 ns at step 11 (settle, on d6acb95), so Cc stayed at 1.8 pF.
+
+Step 16 failed the 50 mV headroom rule. The longer and wider M5 runs at a lower density, so VCM1, which is the Vgs of a diode at that density, fell from 274 to 198 mV at ff_hot in the slow range. The stage-1 loads have their drains at VCM1 and kept only 34.6 mV (diag_devices, ff_hot, 1.25 MS/s, commit aae9f17). Raising the density puts VCM1 back up but takes headroom from the input pair, whose drains are also at VCM1, and the pair is tightest at ff_hot with VICM at 0.25 V and the input common mode at 0.65 V. Twice the density (step 17) left the pair 24.8 mV there. 1.6 times the density (step 18) leaves both sides over 50 mV, and its MZ of 11u puts Rz gm5 at 1.0 again (0.67 at step 17). Once the frozen hold started from rest in track (commit e5623b2) the pair kept only 50.3 mV there, against 72.8 mV for the stage-1 loads at ff_hot in the slow range (make diagnostics, commit e5623b2). Step 20 takes a tenth off the density, which leaves 62.6 mV to the pair and 64.7 mV to the loads (diag_devices at that crossing, on e5623b2 with the sizes of step 20).
+
+| Device | Size | Reason |
+|---|---|---|
+| M5, M6 | 30u/1u, 6 fingers | gds5 sets the CM2 and differential gain; the density sets VCM1 for the headroom of the stage-1 loads and the input pair |
+| M7, M8 | 38.6u/0.3u, 10 fingers | best CM2 gain between the gate load on CTRL2 and gds7 |
+| MZ1, MZ2 | 11u/0.5u | Rz near 1/gm5, since a larger Rz adds noise and the phase margin has room |
+| Cc | 1.8 pF a side | stage-1 noise bandwidth against settling |
+| CDA, CDB | 125 fF each across the outputs, plates swapped | stage-2 noise bandwidth; the CM loop does not see them |
+| XMV1, XMV2 | 20u/1u into 5.5u/1u | VCM1 at the stage-2 density, 109 uA a side by design |
+| XMR2P, XMR2N | 19.3u/0.3u over 15u/1u | half replica of stage 2 |
+| XMZP, XMZ2 | 10u/1u into 2.75u/1u | Rz gate at the stage-2 density |
+
+The stage-2 current reads 139 uA a side at tt and 156 uA at ff_hot in the fast range, above the 109 uA of the design (diag_devices, commit 6197e0f).
+
+### Figures of the chosen sizes
+
+Noise and loops at every corner and both ranges (commit 6197e0f):
+
+| Corner | Range | noise_uv | OTA part | ktc_uv | cm2_gain_db | dm_pm_deg | servo_pm_deg | ol_gain_db |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5 MS/s | 226.9 | 180.6 | 137.3 | 26.04 | 66.6 | 58.3 | 52.9 |
+| tt | 1.25 MS/s | 221.4 | 174.7 | 136.0 | 26.57 | 68.5 | 53.1 | 54.2 |
+| ss_cold | 5 MS/s | 198.8 | 162.2 | 115.1 | 27.18 | 67.7 | 56.9 | 53.7 |
+| ss_cold | 1.25 MS/s | 190.7 | 153.0 | 113.9 | 27.48 | 68.1 | 53.0 | 55.6 |
+| ss_hot | 5 MS/s | 240.6 | 194.1 | 142.1 | 26.49 | 66.5 | 62.7 | 51.9 |
+| ss_hot | 1.25 MS/s | 234.3 | 187.3 | 140.8 | 26.32 | 67.7 | 56.9 | 52.7 |
+| ff_hot | 5 MS/s | 260.6 | 206.2 | 159.3 | 25.67 | 65.4 | 59.4 | 51.8 |
+| ff_hot | 1.25 MS/s | 254.5 | 199.7 | 157.7 | 26.25 | 68.6 | 51.8 | 53.1 |
+
+Against the first sizes (loops, commit d6acb95) the CM2 loop gain rose from 23.10 to 25.67 dB at ff_hot, from 23.58 to 26.04 dB at tt and from 24.75 to 27.18 dB at ss_cold, all at 5 MS/s. The kT/C term is now larger than any one block of the OTA at every corner, and at ff_hot it is 159 uV because the fast passives give CH 450 fF. The servo phase margin fell from 63.5 to 51.8 deg at ff_hot in the slow range and keeps 6.8 deg over its 45 deg row. Its cause was not traced, but the stage-2 replica whose drain the servo senses is larger now. The differential phase margins of the two ranges lie within 3 deg of each other at tt (1.9), ss_cold (0.4) and ss_hot (1.2) but differ by 3.2 deg at ff_hot (65.4 and 68.6 deg).
+
+Other rows after the change (commit 6197e0f):
+
+| Bench | Corner, range | Figures |
+|---|---|---|
+| settle | ss_hot, 5 MS/s | 51.0 ns |
+| settle | ss_cold, 5 MS/s | 51.8 ns |
+| settle | ss_hot, 1.25 MS/s | 146.4 ns |
+| settle | ss_cold, 1.25 MS/s | 139.5 ns |
+| settle | tt and ff_hot, 5 MS/s | 39.6 and 35.2 ns |
+| settle | tt and ff_hot, 1.25 MS/s | 116.4 and 105.0 ns |
+| sfdr | tt, 5 MS/s | 82.1 dBc |
+| sfdr | ss_cold, 5 MS/s | 64.5 dBc |
+| sfdr | ff_hot, 5 MS/s | 88.0 dBc |
+| function | tt, 5 MS/s | error 3.18 mV, output CM 3.48 mV |
+| function | ss_cold, 5 MS/s | error 2.91 mV, output CM 5.57 mV |
+| function | ff_hot, 5 MS/s | error 3.56 mV, output CM 4.11 mV |
+| function | tt, 5 MS/s, ten seeds | error 3.59 to 5.86 mV, output CM 0.83 to 7.22 mV |
+| startup | ss_cold and ff_hot, both ranges | 2 to 5 periods |
+| power | tt, 5 MS/s and 1.25 MS/s | 0.654 mW and 0.209 mW |
+
+The SFDR at ss_cold is set by the sampling switch, not by the OTA, and the change moved it by less than 0.2 dB.
+
+### Device diagnostic
+
+benches/diag_devices.sp freezes the hold and prints, for every OTA device, its current, gm, gm/Id, gds, Vds, Vdsat, the margin Vds - Vdsat and Cgg. It also prints the smallest margin and the device that sets it (Rz is in triode by design and is left out), the stage-2 gap, and the noise of each device. The gap is the stage-2 NMOS current against what the PMOS load would carry with its gate at VB2 instead of CTRL2, from the load's own gm, read in the frozen hold. Device parameters are read by instance name, so the bench runs only on the schematic, from sweeps/diagnostics.toml, which sits outside signoff/ because CI does not run it. `make diagnostics` runs it at the four corners in both ranges, then at ff_hot and ss_cold with VICM at 0.25 and 0.32 V and the input common mode at 0.55 and 0.65 V, in both ranges.
+
+Smallest margin and the device that sets it (make diagnostics, commit 6197e0f). Every run keeps 50 mV.
+
+| Corner | Range | VICM | Input CM | Margin | Set by | Stage-2 gap |
+|---|---|---|---|---|---|---|
+| ff_hot | 5 MS/s | 0.30 V | 0.60 V | 120.8 mV | stage-1 load | 0.60% |
+| ff_hot | 1.25 MS/s | 0.30 V | 0.60 V | 64.6 mV | stage-1 load | 1.75% |
+| ss_cold | 5 MS/s | 0.30 V | 0.60 V | 172.8 mV | tail | 3.51% |
+| ss_cold | 1.25 MS/s | 0.30 V | 0.60 V | 260.6 mV | stage-1 load | 3.36% |
+| ss_hot | 5 MS/s | 0.30 V | 0.60 V | 178.1 mV | tail | 1.64% |
+| ss_hot | 1.25 MS/s | 0.30 V | 0.60 V | 145.0 mV | stage-1 load | 1.50% |
+| tt | 5 MS/s | 0.30 V | 0.60 V | 206.0 mV | stage-1 load | 1.61% |
+| tt | 1.25 MS/s | 0.30 V | 0.60 V | 159.3 mV | stage-1 load | 1.82% |
+| ff_hot | 5 MS/s | 0.25 V | 0.55 V | 120.9 mV | stage-1 load | 0.53% |
+| ff_hot | 5 MS/s | 0.25 V | 0.65 V | 62.6 mV | input pair | 0.11% |
+| ff_hot | 5 MS/s | 0.32 V | 0.55 V | 120.7 mV | stage-1 load | 1.00% |
+| ff_hot | 5 MS/s | 0.32 V | 0.65 V | 120.8 mV | stage-1 load | 0.50% |
+| ff_hot | 1.25 MS/s | 0.25 V | 0.55 V | 64.7 mV | stage-1 load | 1.63% |
+| ff_hot | 1.25 MS/s | 0.25 V | 0.65 V | 64.7 mV | stage-1 load | 1.41% |
+| ff_hot | 1.25 MS/s | 0.32 V | 0.55 V | 64.5 mV | stage-1 load | 2.01% |
+| ff_hot | 1.25 MS/s | 0.32 V | 0.65 V | 64.5 mV | stage-1 load | 1.74% |
+| ss_cold | 5 MS/s | 0.25 V | 0.55 V | 174.8 mV | tail | 3.43% |
+| ss_cold | 5 MS/s | 0.25 V | 0.65 V | 164.6 mV | input pair | 2.03% |
+| ss_cold | 5 MS/s | 0.32 V | 0.55 V | 105.6 mV | tail | 4.92% |
+| ss_cold | 5 MS/s | 0.32 V | 0.65 V | 200.3 mV | tail | 3.08% |
+| ss_cold | 1.25 MS/s | 0.25 V | 0.55 V | 260.7 mV | stage-1 load | 3.30% |
+| ss_cold | 1.25 MS/s | 0.25 V | 0.65 V | 202.4 mV | input pair | 2.12% |
+| ss_cold | 1.25 MS/s | 0.32 V | 0.55 V | 206.8 mV | tail | 4.46% |
+| ss_cold | 1.25 MS/s | 0.32 V | 0.65 V | 260.7 mV | stage-1 load | 3.00% |
+
+On the first sizes the same runs read 7.3 mV at ff_hot, 5 MS/s, VICM 0.25 V and input common mode 0.65 V, set by the input pair, and 112 mV at ff_hot in the slow range, set by the stage-1 loads (make diagnostics, commit d6acb95). The stage-2 NMOS, the stage-2 loads and the tail keep over 100 mV in every run. These margins are at mid-swing, where the frozen hold rests. The stage-2 gap in the frozen hold stays under 5% in every run, and CTRL2 sits at most 3.9 mV from VB2. Before the frozen hold started from rest in track it read 6 to 9% in the slow range (make diagnostics, commit e290ad3), so the figure depends on the state that the trim starts from.
+
+At the tightest of these crossings (ff_hot, VICM 0.25 V, input common mode 0.65 V) the loops bench reads an open-loop gain of 49.7 dB, a CM2 loop gain of 25.35 dB and a differential phase margin of 66.2 deg at 5 MS/s, and 52.4 dB, 26.13 dB and 68.9 deg at 1.25 MS/s (loops, commit 6197e0f).
