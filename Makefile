@@ -77,12 +77,14 @@ sfdr-sweep: build
 # Crossings of the ranges, outside CI: the shortest bench of each block at every
 # corner of sweeps/crossings.toml, two runs at a time. A run that fails or misses
 # a row still lets the others finish, and then fails the target.
+# CROSSINGS_FLAGS=--schematic runs them before the core is drawn
+CROSSINGS_FLAGS ?=
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' sweeps/crossings.toml)
 
 crossings: build
 	rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
 	printf '%s\n' $(foreach corner,$(CROSSINGS),"loops $(corner) 0" "loops $(corner) 1" "function $(corner) 0") | \
-	  xargs -P 2 -L 1 sh -c '$(SIGNOFF) sim -j 1 --samples 0 --out $(BUILD)/crossings/$$0.$$1.$$2 sweeps/crossings.toml $$0 --corner $$1 --at slow=$$2 > $(BUILD)/crossings/$$0.$$1.$$2.txt 2>&1'; \
+	  xargs -P 2 -L 1 sh -c '$(SIGNOFF) sim -j 1 --samples 0 $(CROSSINGS_FLAGS) --out $(BUILD)/crossings/$$0.$$1.$$2 sweeps/crossings.toml $$0 --corner $$1 --at slow=$$2 > $(BUILD)/crossings/$$0.$$1.$$2.txt 2>&1'; \
 	  status=$$?; cat $(BUILD)/crossings/*.txt | grep -v '^Not a sign-off' > $(BUILD)/crossings.txt; \
 	  echo 'rows not met:'; grep '^row' $(BUILD)/crossings.txt | grep -v ', met ' || true; exit $$status
 

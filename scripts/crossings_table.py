@@ -1,0 +1,63 @@
+"""Tables of the crossing runs for doc/crossings.md, from build/crossings/*.txt of `make crossings`."""
+
+import re
+import sys
+from pathlib import Path
+
+LOOPS = [("dm_pm_deg", "DM PM (deg)"), ("cm1_pm_deg", "CM1 PM (deg)"), ("cm2_pm_deg", "CM2 PM (deg)"),
+         ("servo_pm_deg", "servo PM (deg)"), ("cm2_gain_db", "CM2 gain (dB)"), ("ol_gain_db", "open-loop gain (dB)")]
+FUNCTION = [("error_mv", "error (mV)"), ("vocm_err_mv", "output CM (mV)"), ("track_vod_mv", "track vod (mV)"),
+            ("track_vx_mv", "track vx (mV)"), ("cm_track_mv", "CM in track (mV)"), ("ota_in_min_mv", "lowest OTA input (mV)")]
+FIGURES = re.compile(r"^(loops|function) (\S+) slow=(\S+): (.*)$")
+ROW = re.compile(r"^row (\S+), (.*)$")
+
+
+def read(folder):
+    figures, rows = {}, []
+    files = sorted(folder.glob("*.txt"))
+    if not files:
+        sys.exit(f"{folder} holds no run of make crossings")
+    for path in files:
+        found = False
+        for line in path.read_text().splitlines():
+            match = FIGURES.match(line)
+            if match:
+                bench, corner, slow, text = match.groups()
+                values = dict(item.split("=") for item in text.split(", "))
+                figures[bench, corner, float(slow)] = values
+                found = True
+            elif ROW.match(line):
+                rows.append(line)
+        if not found:
+            sys.exit(f"{path} printed no figures:\n{path.read_text()}")
+    return figures, rows
+
+
+def table(figures, bench, columns, slow):
+    corners = sorted({corner for (name, corner, range_), _ in figures.items() if name == bench and range_ == slow})
+    lines = ["| Corner | " + " | ".join(title for _, title in columns) + " |",
+             "|---|" + "---|" * len(columns)]
+    for corner in corners:
+        values = figures[bench, corner, slow]
+        cells = [f"{float(values[key]):.2f}" if key in values else "not printed" for key, _ in columns]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/crossings")
+    figures, rows = read(folder)
+    print("#### loops, 5 MS/s\n")
+    print(table(figures, "loops", LOOPS, 0.0))
+    print("\n#### loops, 1.25 MS/s\n")
+    print(table(figures, "loops", LOOPS, 1.0))
+    print("\n#### function, 5 MS/s\n")
+    print(table(figures, "function", FUNCTION, 0.0))
+    missed = [line for line in rows if ", met " not in line]
+    print(f"\n{len(rows)} row judgements, {len(missed)} not met.")
+    for line in missed:
+        print(f"- {line}")
+
+
+if __name__ == "__main__":
+    main()
