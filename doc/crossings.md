@@ -1,0 +1,87 @@
+# Crossings
+
+The four corners of the sign-off (tt, ss_cold, ss_hot and ff_hot) fix supply, temperature and passives together. The specification's ranges also allow their crossings, so we run the shortest bench of each block once at each of them, outside CI. loops exercises the OTA, both SC-CMFB networks and the bias servos in the frozen hold, and function exercises the switches, the phase generator and the whole sampler over eight held samples.
+
+The crossings are corners of sweeps/crossings.toml, which includes signoff/sampler.toml and adds its own corners. It sits outside signoff/ because CI runs every configuration there whole. `make crossings` runs loops in both ranges and function at 5 MS/s at every crossing, two runs at a time with one thread each and no mismatch samples, and `python3 scripts/crossings_table.py` writes the tables below from its runs.
+
+| Crossing | Devices | Supply | Temperature | Passives | VICM | Input CM |
+|---|---|---|---|---|---|---|
+| ff_hot_low | ff | 1.14 V | 85 C | bcs | 0.30 V | 0.60 V |
+| ss_cold_bcs | ss | 1.14 V | -40 C | bcs | 0.30 V | 0.60 V |
+| ff_hot_wcs | ff | 1.26 V | 85 C | wcs | 0.30 V | 0.60 V |
+| ss_cold_vicm025, ff_hot_vicm025 | ss_cold, ff_hot | | | | 0.25 V | 0.60 V |
+| ss_cold_vicm032, ff_hot_vicm032 | ss_cold, ff_hot | | | | 0.32 V | 0.60 V |
+| ss_cold_vincm055, ff_hot_vincm055 | ss_cold, ff_hot | | | | 0.30 V | 0.55 V |
+| ss_cold_vincm065, ff_hot_vincm065 | ss_cold, ff_hot | | | | 0.30 V | 0.65 V |
+| ss_cold_low_cm, ff_hot_low_cm | ss_cold, ff_hot | | | | 0.25 V | 0.65 V |
+| ss_cold_high_cm, ff_hot_high_cm | ss_cold, ff_hot | | | | 0.32 V | 0.55 V |
+
+Slow and cold is the sign-off corner ss_cold itself, so it is not repeated here. In hold the OTA inputs sit at VICM plus the output common mode minus the input common mode, so a high input common mode moves them down as a low VICM does, and the low_cm and high_cm crossings take both ends together.
+
+## Schematic
+
+Run with `make crossings CROSSINGS_FLAGS=--schematic` on the circuits of commit dacf19b (the last four crossings from commit df4b7ba, with the same circuits). Every row of the configuration is met at every crossing.
+
+### loops, 5 MS/s
+
+| Corner | DM PM (deg) | CM1 PM (deg) | CM2 PM (deg) | servo PM (deg) | CM2 gain (dB) | open-loop gain (dB) |
+|---|---|---|---|---|---|---|
+| ff_hot_high_cm | 65.25 | 96.80 | 135.63 | 59.40 | 26.03 | 52.57 |
+| ff_hot_low | 66.04 | 96.66 | 134.85 | 60.14 | 25.50 | 51.33 |
+| ff_hot_low_cm | 66.40 | 97.05 | 135.84 | 59.39 | 25.41 | 49.68 |
+| ff_hot_vicm025 | 65.92 | 96.99 | 135.79 | 59.39 | 25.55 | 50.98 |
+| ff_hot_vicm032 | 65.48 | 96.89 | 135.70 | 59.40 | 25.80 | 52.07 |
+| ff_hot_vincm055 | 65.34 | 96.84 | 135.66 | 59.40 | 25.93 | 52.38 |
+| ff_hot_vincm065 | 65.90 | 96.99 | 135.79 | 59.39 | 25.55 | 51.02 |
+| ff_hot_wcs | 66.12 | 97.07 | 137.04 | 63.40 | 26.08 | 51.80 |
+| ss_cold_bcs | 67.81 | 92.36 | 115.18 | 52.57 | 26.93 | 53.70 |
+| ss_cold_high_cm | 68.16 | 92.42 | 116.63 | 56.97 | 29.19 | 54.33 |
+| ss_cold_low_cm | 69.15 | 93.31 | 117.30 | 56.97 | 26.08 | 52.35 |
+| ss_cold_vicm025 | 68.85 | 93.16 | 117.19 | 56.97 | 26.53 | 53.09 |
+| ss_cold_vicm032 | 68.44 | 92.82 | 116.94 | 56.97 | 27.64 | 53.89 |
+| ss_cold_vincm055 | 68.28 | 92.61 | 116.78 | 56.97 | 28.41 | 54.16 |
+| ss_cold_vincm065 | 68.84 | 93.15 | 117.19 | 56.97 | 26.55 | 53.11 |
+
+### loops, 1.25 MS/s
+
+| Corner | DM PM (deg) | CM1 PM (deg) | CM2 PM (deg) | servo PM (deg) | CM2 gain (dB) | open-loop gain (dB) |
+|---|---|---|---|---|---|---|
+| ff_hot_high_cm | 68.54 | 97.14 | 137.00 | 51.76 | 26.42 | 53.42 |
+| ff_hot_low | 69.13 | 97.09 | 136.53 | 52.91 | 26.04 | 52.75 |
+| ff_hot_low_cm | 69.12 | 97.25 | 137.12 | 51.76 | 26.17 | 52.36 |
+| ff_hot_vicm025 | 68.92 | 97.22 | 137.09 | 51.76 | 26.23 | 52.80 |
+| ff_hot_vicm032 | 68.69 | 97.17 | 137.04 | 51.76 | 26.33 | 53.22 |
+| ff_hot_vincm055 | 68.60 | 97.15 | 137.01 | 51.76 | 26.38 | 53.34 |
+| ff_hot_vincm065 | 68.91 | 97.22 | 137.09 | 51.76 | 26.23 | 52.81 |
+| ff_hot_wcs | 69.16 | 97.27 | 138.34 | 55.37 | 26.64 | 52.92 |
+| ss_cold_bcs | 68.24 | 94.68 | 124.64 | 49.31 | 27.21 | 55.79 |
+| ss_cold_high_cm | 68.30 | 94.78 | 126.11 | 53.01 | 28.04 | 55.87 |
+| ss_cold_low_cm | 69.11 | 95.07 | 126.22 | 53.01 | 27.08 | 54.85 |
+| ss_cold_vicm025 | 68.85 | 95.00 | 126.20 | 53.01 | 27.28 | 55.24 |
+| ss_cold_vicm032 | 68.52 | 94.89 | 126.16 | 53.01 | 27.66 | 55.65 |
+| ss_cold_vincm055 | 68.39 | 94.82 | 126.13 | 53.01 | 27.87 | 55.78 |
+| ss_cold_vincm065 | 68.85 | 95.00 | 126.20 | 53.01 | 27.28 | 55.25 |
+
+### function, 5 MS/s
+
+| Corner | error (mV) | output CM (mV) | track vod (mV) | track vx (mV) | CM in track (mV) | lowest OTA input (mV) |
+|---|---|---|---|---|---|---|
+| ff_hot_high_cm | 2.58 | 4.05 | 0.05 | 1.06 | 30.92 | 55.33 |
+| ff_hot_low | 3.09 | 2.65 | 0.09 | 1.17 | 23.91 | -3.10 |
+| ff_hot_low_cm | 3.74 | 3.37 | 0.04 | 0.79 | 28.22 | -90.24 |
+| ff_hot_vicm025 | 3.16 | 3.44 | 0.04 | 0.84 | 29.20 | -50.64 |
+| ff_hot_vicm032 | 2.72 | 3.89 | 0.05 | 1.01 | 29.78 | 13.16 |
+| ff_hot_vincm055 | 2.66 | 3.90 | 0.05 | 1.02 | 30.77 | 36.31 |
+| ff_hot_vincm065 | 3.09 | 3.66 | 0.04 | 0.91 | 28.63 | -46.12 |
+| ff_hot_wcs | 2.61 | 4.16 | 0.05 | 0.98 | 22.19 | -3.15 |
+| ss_cold_bcs | 2.43 | 5.60 | 4.80 | 4.11 | 18.71 | 4.84 |
+| ss_cold_high_cm | 2.41 | 4.77 | 5.15 | 4.47 | 26.01 | 63.45 |
+| ss_cold_low_cm | 2.56 | 4.02 | 4.38 | 3.72 | 12.66 | -83.43 |
+| ss_cold_vicm025 | 2.42 | 4.60 | 4.63 | 3.97 | 13.78 | -42.67 |
+| ss_cold_vicm032 | 2.46 | 5.62 | 4.93 | 4.24 | 13.29 | 24.54 |
+| ss_cold_vincm055 | 2.37 | 4.38 | 5.11 | 4.44 | 25.98 | 43.74 |
+| ss_cold_vincm065 | 2.52 | 4.61 | 4.68 | 3.98 | 12.16 | -37.97 |
+
+210 row judgements, 0 not met.
+
+The lowest OTA input in the first 10 ns of hold falls to -90 mV at ff_hot_low_cm. At the flip the bottom plates move from the sampled input to the output common mode, and the top plates follow by the same step until the OTA moves its outputs, so they start up to 0.3 V below the hold common mode. The top-plate switches see their junctions forward biased by at most 90 mV for a few ns, and the held-sample error there (3.74 mV) stays inside the 6 mV row. This is the review case DR9, which stays listed.
