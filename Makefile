@@ -63,13 +63,15 @@ sweeps:
 # Every corner runs even when one misses, and the target fails if any run did.
 SFDR_CORNERS ?= tt ss_cold
 SFDR_BINS ?= 3,7,11,19,23,27,31
+# SFDR_FLAGS=--schematic runs the schematic in place of the extracted core
+SFDR_FLAGS ?=
 
 sfdr-sweep: build
 	@mkdir -p $(BUILD)/sfdr_sweep
-	@{ echo "sfdr at bins $(SFDR_BINS) of 64, 5 MS/s, schematic, tree $$(git describe --always --dirty)"; \
+	@{ echo "sfdr at bins $(SFDR_BINS) of 64, 5 MS/s, $(if $(findstring --schematic,$(SFDR_FLAGS)),schematic,core as drawn and extracted), tree $$(git describe --always --dirty)"; \
 	  status=0; \
 	  for corner in $(SFDR_CORNERS); do \
-	    $(SIGNOFF) sim signoff/sampler.toml sfdr -j 2 --corner $$corner --at fbin=$(SFDR_BINS) \
+	    $(SIGNOFF) sim signoff/sampler.toml sfdr -j 2 $(SFDR_FLAGS) --corner $$corner --at fbin=$(SFDR_BINS) \
 	      --out $(BUILD)/sfdr_sweep/$$corner || status=1; \
 	  done; \
 	  exit $$status; } 2>&1 | tee sweeps/sfdr_sweep.log; exit $${PIPESTATUS[0]}
