@@ -65,10 +65,12 @@ SFDR_CORNERS ?= tt ss_cold
 SFDR_BINS ?= 3,7,11,19,23,27,31
 # SFDR_FLAGS=--schematic runs the schematic in place of the extracted core
 SFDR_FLAGS ?=
+# taken before the log is rewritten, which would mark the tree dirty
+TREE := $(shell git describe --always --dirty)
 
 sfdr-sweep: build
 	@mkdir -p $(BUILD)/sfdr_sweep
-	@{ echo "sfdr at bins $(SFDR_BINS) of 64, 5 MS/s, $(if $(findstring --schematic,$(SFDR_FLAGS)),schematic,core as drawn and extracted), tree $$(git describe --always --dirty)"; \
+	@{ echo "sfdr at bins $(SFDR_BINS) of 64, 5 MS/s, $(if $(findstring --schematic,$(SFDR_FLAGS)),schematic,core as drawn and extracted), tree $(TREE)"; \
 	  status=0; \
 	  for corner in $(SFDR_CORNERS); do \
 	    $(SIGNOFF) sim signoff/sampler.toml sfdr -j 2 $(SFDR_FLAGS) --corner $$corner --at fbin=$(SFDR_BINS) \
