@@ -248,7 +248,7 @@ Each input now samples through a bootstrapped NMOS switch (circuit/bootswitch.sp
 
 The Ron and the gate boost of the switch over the input range at three corners are in sweeps/ron_bootswitch.log, written by sweeps/ron_bootswitch.sp.
 
-Note that the switch gate reaches VDD plus the input, about 2.0 V at the top of the swing, so the gate-to-bulk voltage of XMS and XMNB exceeds VDD while the channel is on. The other devices are arranged so that none should see more than VDD, which was not checked in simulation. The nwells of XMPC and XMPT sit on the boost capacitor's top plate and must be drawn apart from every other well.
+Note that the switch gate reaches VDD plus the input, about 2.0 V at the top of the swing, so the gate-to-bulk voltage of XMS and XMNB exceeds VDD while the channel is on. The other devices were meant to see no more than VDD. sweeps/stress_bootswitch.sp checks that at ff_hot (1.26 V) over a whole cycle with the input at 0.3 and 0.9 V, and its log shows one device beyond it. XMNP, whose gate sits at VDD, carries the boosted gate on its drain while XMNO holds its source near VDD - Vth, so it sees 1.41 V drain to source with the input at 0.9 V (0.86 V at 0.3 V). Its gate oxide never sees more than 1.27 V, and it conducts only while the gate is pulled down. XMPC, XMPT, XMNX and XMNG reach 1.28 to 1.29 V for a moment at the clock edges, where the boost overshoots. The kit's voltage ratings are in a process document that could not be read on this machine, so these figures are compared with the top of the supply range only, and the case stays listed. The nwells of XMPC and XMPT sit on the boost capacitor's top plate and must be drawn apart from every other well.
 
 ### Split of the SFDR loss at ss_cold
 The loss was split by changing one cause at a time and by running each variant at two input frequencies, since a tracking error grows with frequency while charge injection and the OTA do not. Every run below is sfdr at ss_cold, 5 MS/s, on the schematic.
