@@ -45,10 +45,12 @@ picture: $(BUILD)/gds/ota.gds
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn core first, so the whole sampler's verdict is the last one printed
 signoff: build
+	$(SIGNOFF) run signoff/ota.toml
 	$(SIGNOFF) run signoff/sampler.toml
 
-test: build pytest signoff
+test: build pytest rules signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
