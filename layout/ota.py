@@ -10,12 +10,13 @@ SIZES = {
     "MT": dict(kind="pmos", w=50, l=1.0, ng=10, unit=10),
     "M1": dict(kind="pmos", w=12, l=0.3, ng=2, unit=1),
     "M3": dict(kind="nmos", w=6, l=1.0, ng=2, unit=1),
-    "M5": dict(kind="nmos", w=18, l=0.5, ng=4, unit=2),
-    "M7": dict(kind="pmos", w=45, l=0.35, ng=10, unit=2),
-    "MZ": dict(kind="nmos", w=10, l=0.5, ng=2, unit=2),
-    "S1": dict(wn=4, wp=4),
-    "SW": dict(wn=2, wp=2),
-    "CC": dict(w=32.66, l=32.66),
+    "M5": dict(kind="nmos", w=30, l=1.0, ng=6, unit=3),
+    "M7": dict(kind="pmos", w=38.6, l=0.3, ng=10, unit=5),
+    "MZ": dict(kind="nmos", w=11, l=0.5, ng=2, unit=2),
+    "S1": dict(wn=20, wp=20, ng=4),
+    "SW": dict(wn=2, wp=2, ng=1),
+    "CC": dict(w=34.64, l=34.64),
+    "CD": dict(w=9.13, l=9.13),
     "C1": dict(w=12.65, l=12.65),
     "C2": dict(w=5.66, l=5.66),
 }
@@ -342,31 +343,35 @@ SWITCHES = [  # left half, from the axis outward: (network, a, b, gate phase)
     (2, "botp2", "ctrl2", 2), (2, "botp2", "VB2", 1), (2, "topp2", "VCM", 1), (2, "topp2", "OUTP", 2),
 ]
 SWITCH_START, SWITCH_PITCH = 9.5, 1.5
-tall_n = max(SIZES["S1"]["wn"], SIZES["SW"]["wn"])
-tall_p = max(SIZES["S1"]["wp"], SIZES["SW"]["wp"])
+tall_n = max(SIZES[name]["wn"] / SIZES[name]["ng"] for name in ("S1", "SW"))
+tall_p = max(SIZES[name]["wp"] / SIZES[name]["ng"] for name in ("S1", "SW"))
 switch_n = y + 0.5
 switch_p = switch_n + tall_n + 1.5
 
 
-def switch_pair(x, wn, wp):
-    n = mos("nmos", wn, SWITCH_LENGTH, 1, x, switch_n)
-    p = mos("pmos", wp, SWITCH_LENGTH, 1, x, switch_p)
+def switch_width(name):
+    return SIZES[name]["ng"] * (SWITCH_LENGTH + 0.38) + 0.3
+
+
+def switch_pair(name, x):
+    size = SIZES[name]
+    n = mos("nmos", size["wn"], SWITCH_LENGTH, size["ng"], x, switch_n)
+    p = mos("pmos", size["wp"], SWITCH_LENGTH, size["ng"], x, switch_p)
     for strip in n["strips"]:
         via1(strip, switch_n + 0.25)
-        via1(strip, switch_p + wp - 0.25)
-        box("m2", strip - 0.14, switch_n + 0.1, strip + 0.14, switch_p + wp - 0.1)
+        via1(strip, switch_p + p["finger"] - 0.25)
+        box("m2", strip - 0.14, switch_n + 0.1, strip + 0.14, switch_p + p["finger"] - 0.1)
     return n, p
 
 
 switch_devices = []
-switch_width = 0.3 + SWITCH_LENGTH + 0.38
 for sign in (-1, 1):
     for k, (network, a, b, phase) in enumerate(SWITCHES):
-        x = sign * (SWITCH_START + k * SWITCH_PITCH) - switch_width / 2
-        n, p = switch_pair(x, SIZES["SW"]["wn"], SIZES["SW"]["wp"])
+        x = sign * (SWITCH_START + k * SWITCH_PITCH) - switch_width("SW") / 2
+        n, p = switch_pair("SW", x)
         nets = (a, b) if sign < 0 else (mirror(a), mirror(b))
         switch_devices.append((n, p, nets, phase))
-s1_n, s1_p = switch_pair(-switch_width / 2, SIZES["S1"]["wn"], SIZES["S1"]["wp"])
+s1_n, s1_p = switch_pair("S1", -switch_width("S1") / 2)
 
 # gate bars: inner ones (PHI2 on the NMOS, PHI2B on the PMOS) run across the whole block
 edge = SWITCH_START + len(SWITCHES) * SWITCH_PITCH + 1.0
@@ -443,7 +448,9 @@ for n, p, nets, phase in switch_devices:
     for strip, net in zip(n["strips"], nets):
         via2(strip, switch_levels[net], narrow=True)
         switch_extend(net, strip)
-for strip, net in zip(s1_n["strips"], ("x1", "x2")):
+# the short's even finger count leaves x2 only the inner strips, as in the schematic
+for i, strip in enumerate(s1_n["strips"]):
+    net = "x1" if i % 2 == 0 else "x2"
     via2(strip, switch_levels[net], narrow=True)
     switch_extend(net, strip)
 
@@ -465,11 +472,17 @@ row_y.append(row_y[0] + SIZES["C1"]["l"] + CAP_GAP)
 row_y.append(row_y[1] + SIZES["C1"]["l"] + CAP_GAP)
 C2_X1 = -1.25
 C1_X1 = C2_X1 - SIZES["C2"]["w"] - 3.0
-CAPS = [  # (size, right edge of the left one, row, top net, bottom net, tab shift)
-    ("C2", C2_X1, 0, "x1", "ctrl1", 0.0), ("C1", C1_X1, 0, "topp1", "botp1", 0.0),
-    ("C2", C2_X1, 1, "OUTP", "ctrl2", 0.7), ("C1", C1_X1, 1, "topp2", "botp2", 0.7),
-    ("CC", C2_X1, 2, "zp", "OUTP", None),
+
+# The stage-2 network takes the row next to the NMOS block, which keeps CTRL2 short.
+# Tabs of the upper row are shifted so that its columns pass those of the lower row.
+NETWORK_ROW = {2: 0, 1: 1}
+ROW_SHIFT = [0.0, 0.7]
+CAPS = [  # (size, right edge of the left one, row, top net, bottom net)
+    ("C2", C2_X1, NETWORK_ROW[1], "x1", "ctrl1"), ("C1", C1_X1, NETWORK_ROW[1], "topp1", "botp1"),
+    ("C2", C2_X1, NETWORK_ROW[2], "OUTP", "ctrl2"), ("C1", C1_X1, NETWORK_ROW[2], "topp2", "botp2"),
+    ("CC", C2_X1, 2, "zp", "OUTP"),
 ]
+OUTP_X = C2_X1 - SIZES["C2"]["w"] + 1.2 + ROW_SHIFT[NETWORK_ROW[2]]
 cap_tabs = []
 
 
@@ -488,23 +501,45 @@ def bottom_tab(x, y):
     via4(x, y - TAB_DROP)
 
 
-for name, right, row, top_net, bottom_net, shift in CAPS:
+def mim(name, x, y):
+    pcell("cmim", {"w": f"{SIZES[name]['w']:g}u", "l": f"{SIZES[name]['l']:g}u"}, x, y)
+
+
+for name, right, row, top_net, bottom_net in CAPS:
     size = SIZES[name]
     for sign in (-1, 1):
         x0 = right - size["w"] if sign < 0 else -right
-        pcell("cmim", {"w": f"{size['w']:g}u", "l": f"{size['l']:g}u"}, x0, row_y[row])
-        if shift is None:
+        mim(name, x0, row_y[row])
+        if name == "CC":
             # Cc: the top tab between the CMFB capacitors, the bottom tab on the OUTP column
-            top_x, bottom_x = -7.7, -(SIZES["C2"]["w"] + 1.25 - 1.2 - 0.7)
+            top_x, bottom_x = -7.7, OUTP_X
         else:
-            top_x = right - size["w"] + 1.2 + shift
-            bottom_x = right - 1.0 - shift
+            top_x = right - size["w"] + 1.2 + ROW_SHIFT[row]
+            bottom_x = right - 1.0 - ROW_SHIFT[row]
         top_x, bottom_x = sign * -top_x, sign * -bottom_x
         top_tab(top_x, row_y[row])
         bottom_tab(bottom_x, row_y[row])
         nets = (top_net, bottom_net) if sign < 0 else (mirror(top_net), mirror(bottom_net))
         cap_tabs.append((nets[0], top_x, row_y[row] - TAB_DROP))
         cap_tabs.append((nets[1], bottom_x, row_y[row] - TAB_DROP))
+
+# Output pair on top, by the axis. Each top plate drops to its own output's column. The bottom
+# plates cross the axis above the row on Metal5 to the other output's column, the left one
+# higher, so that neither strap meets the other's stub.
+row_y.append(row_y[2] + SIZES["CC"]["l"] + CAP_GAP)
+cd_top = row_y[3] + SIZES["CD"]["l"]
+for sign, height in ((-1, 2.5), (1, 1.5)):
+    x0 = C2_X1 - SIZES["CD"]["w"] if sign < 0 else -C2_X1
+    mim("CD", x0, row_y[3])
+    own, other = ("OUTP", "OUTN") if sign < 0 else ("OUTN", "OUTP")
+    top_tab(-sign * OUTP_X, row_y[3])
+    cap_tabs.append((own, -sign * OUTP_X, row_y[3] - TAB_DROP))
+    stub = sign * (-C2_X1 + SIZES["CD"]["w"] - 1.0)
+    level = cd_top + height
+    box("m5", stub - 0.3, cd_top + 0.4, stub + 0.3, level + 0.2)
+    box("m5", stub, level - 0.2, sign * OUTP_X, level + 0.2)
+    via4(sign * OUTP_X, level)
+    cap_tabs.append((other, sign * OUTP_X, level))
 
 # Columns: each net's Metal4 column drops onto its tracks and tabs
 ROW_COLUMNS = {  # net: (x of the left column, rows it reaches)
