@@ -474,9 +474,11 @@ C2_X1 = -1.25
 C1_X1 = C2_X1 - SIZES["C2"]["w"] - 3.0
 
 # The stage-2 network takes the row next to the NMOS block, which keeps CTRL2 short.
-# Tabs of the upper row are shifted so that its columns pass those of the lower row.
+# Tabs of the upper row are shifted so that its columns pass those of the lower row. Its
+# bottom tabs move further in, which keeps the CTRL1 columns 1.35 um from those of CTRL2.
 NETWORK_ROW = {2: 0, 1: 1}
 ROW_SHIFT = [0.0, 0.7]
+BOTTOM_SHIFT = [0.0, 1.35]
 CAPS = [  # (size, right edge of the left one, row, top net, bottom net)
     ("C2", C2_X1, NETWORK_ROW[1], "x1", "ctrl1"), ("C1", C1_X1, NETWORK_ROW[1], "topp1", "botp1"),
     ("C2", C2_X1, NETWORK_ROW[2], "OUTP", "ctrl2"), ("C1", C1_X1, NETWORK_ROW[2], "topp2", "botp2"),
@@ -515,7 +517,7 @@ for name, right, row, top_net, bottom_net in CAPS:
             top_x, bottom_x = -7.7, OUTP_X
         else:
             top_x = right - size["w"] + 1.2 + ROW_SHIFT[row]
-            bottom_x = right - 1.0 - ROW_SHIFT[row]
+            bottom_x = right - 1.0 - BOTTOM_SHIFT[row]
         top_x, bottom_x = sign * -top_x, sign * -bottom_x
         top_tab(top_x, row_y[row])
         bottom_tab(bottom_x, row_y[row])
