@@ -107,18 +107,24 @@ The OTA with both SC-CMFB networks is drawn by layout/ota.py, a klayout.db scrip
 
 ### Floorplan
 
-The cell is 69.0 um wide and 135.2 um tall (9331.5 um2) and is mirror-symmetric about x = 0. From the bottom up:
+The cell is 73.0 um wide and 154.8 um tall (11299 um2) and is mirror-symmetric about x = 0. From the bottom up:
 
 | Region | y (um) | Contents |
 |---|---|---|
 | input well | -2.0 to 15.3 | input quad in two rows, its own NWell and ntap ring |
-| VDD well | 19.3 to 34.6 | tail MT, then the stage-2 loads M7 and M8 interdigitated (ABBA), ntap ring |
-| NMOS block | 36.1 to 63.9 | ptap ring around M5 and M6 interdigitated, then MZ1, M3 and M4 interdigitated, MZ2, then the CMFB switches (NMOS row, PMOS row in an NWell strip tied to VDD) with the stage-1 short on the axis |
-| MIM field | 66.4 to 132.7 | C2 and C1 of the stage-1 network, the same for stage 2, then Cc, each pair mirror-placed |
+| VDD well | 19.3 to 34.0 | tail MT, then the stage-2 loads M7 and M8 interdigitated (ABBA), ntap ring |
+| NMOS block | 35.5 to 66.3 | ptap ring around M5 and M6 interdigitated (ABBA), then MZ1, M3 and M4 interdigitated, MZ2, then the CMFB switches (NMOS row, PMOS row in an NWell strip tied to VDD) with the stage-1 short on the axis |
+| MIM field | 68.8 to 152.6 | C2 and C1 of the stage-2 network, the same for stage 1, then Cc, then the output pair XCDA and XCDB, each pair mirror-placed |
 
 The quad rows are XM1A XM2A XM2B XM1B over XM2B XM1B XM1A XM2A, so both sides share one centroid, with a dummy finger at each row end whose gate, source and drain sit on tail. The schematic ties the input pair's bulk to tail, so the quad has an NWell of its own rather than sharing the VDD well, and the two wells keep enough PWell between them for the kit's nBuLay rule (NBL.c).
 
-Each row carries its nets on Metal2 tracks over the active, and each net rises on a Metal4 column to the switch block's Metal3 tracks and the capacitor tabs. The MIM bottom plates are on Metal5 and the top plates on TopMetal1, both brought down to Metal4 on tabs. The phase nets come in on four columns at the left of the switch rows, and the two halves of PHI1 and PHI1B meet on Metal3 straps. The OTA inputs are 8.3 um columns that reach only the quad. CTRL1 is two 17.7 um columns from the M3 and M4 gates to the stage-1 C2 tabs, joined by a 19 um Metal3 track through the switches. CTRL2 is longer, because the stage-2 loads sit in the VDD well below the NMOS block: two 48.8 um columns from the M7 and M8 gates to the stage-2 C2 tabs and a 31 um Metal3 track. Swapping the two network rows of the MIM field would take about 17 um off each CTRL2 column at the cost of CTRL1, which we have not tried, since the CM2 loop gain keeps its margin (see below).
+Each row carries its nets on Metal2 tracks over the active, and each net rises on a Metal4 column to the switch block's Metal3 tracks and the capacitor tabs. The MIM bottom plates are on Metal5 and the top plates on TopMetal1, both brought down to Metal4 on tabs. The phase nets come in on four columns at the left of the switch rows, and the two halves of PHI1 and PHI1B meet on Metal3 straps.
+
+The stage-2 network sits in the MIM row next to the NMOS block and the stage-1 network above it, so that CTRL2, whose gates are in the VDD well, climbs as little as it can. CTRL2 is two 35.2 um columns from the M7 and M8 gates to the stage-2 C2 tabs and a 31 um Metal3 track through the switches. CTRL1 is two 36.8 um columns from the M3 and M4 gates to the stage-1 C2 tabs and a 19 um Metal3 track. The stage-1 bottom tabs sit further in than the stage-2 ones, so the CTRL1 columns run 1.35 um from those of CTRL2 where they pass each other. The OTA inputs are 8.3 um columns that reach only the quad.
+
+The output pair sits at the top, beside the axis. Each top plate drops to its own output's column, which runs up under Cc, whose bottom plate is on the same output. The bottom plates cross the axis above the row on Metal5 to the other output's column, the left strap higher than the right, so that neither strap meets the other's stub.
+
+Note that the layout can't choose which plate of a MIM capacitor goes where, because LVS checks the plates (it reports a bottom plate missing on a port when they are swapped). circuit/sccmfb.spice puts the bottom plate of C2 on CTRL and that of C1 on botp, which joins CTRL in phi2, so the stage-2 C2 and C1 bottom plates load CTRL2 and the drawn core follows.
 
 Every port is labelled on metal in the top cell with the schematic's name. x1, x2, ctrl1 and ctrl2 are labelled too, so that a bench probe such as xdut.xota.x1 still finds its net when LVS fails and the extracted names come from the labels.
 
@@ -129,107 +135,134 @@ Every port is labelled on metal in the top cell with the schematic's name. x1, x
 | MT | 50u/1u, ng 10 | one PCell of 10 fingers |
 | XM1A, XM1B, XM2A, XM2B | 12u/0.3u, ng 2 each | two single-finger PCells each, one in each quad row |
 | M3, M4 | 6u/1u, ng 2 | two single-finger PCells each, interdigitated |
-| M5, M6 | 18u/0.5u, ng 4 | two PCells of 2 fingers each, interdigitated |
-| M7, M8 | 45u/0.35u, ng 10 | five PCells of 2 fingers each, interdigitated |
-| MZ1, MZ2 | 10u/0.5u, ng 2 | one PCell each |
+| M5, M6 | 30u/1u, ng 6 | two PCells of 3 fingers each, interdigitated |
+| M7, M8 | 38.6u/0.3u, ng 10 | two PCells of 5 fingers each, interdigitated |
+| MZ1, MZ2 | 11u/0.5u, ng 2 | one PCell each |
 | CMFB switches | 2u and 2u at 0.13u | one NMOS and one PMOS PCell each |
-| stage-1 short | 4u and 4u at 0.13u | one NMOS and one PMOS PCell on the axis |
-| Cc | 32.66u x 32.66u | one cmim a side |
+| stage-1 short XS1 | 20u and 20u at 0.13u, ng 4 | one NMOS and one PMOS PCell of 4 fingers on the axis, x1 on the three outer strips and x2 on the two inner ones |
+| Cc | 34.64u x 34.64u | one cmim a side |
+| XCDA, XCDB | 9.13u x 9.13u, plates swapped | one cmim a side, mirror-placed |
 | C1, C2 | 12.65u and 5.66u square | one cmim each, four of each |
 
-The estimated wire loads are gone from circuit/ota.spice, because extraction now gives them.
+M5 and M7 are drawn as two PCells a side in ABBA order, so both sides of each pair share one centroid. The earlier M7 of five 2-finger PCells a side came out as ABBAABBAAB, whose centroids sat a fifth of a PCell pitch apart.
 
 ### Checks
 
 | Check | Result | Run |
 |---|---|---|
-| DRC, the kit's KLayout deck | zero errors | `signoff run signoff/ota.toml --only drc,lvs,pex`, commit dcd7fff |
-| LVS, Magic and netgen | circuits match uniquely, 71 devices and 31 nets | same run |
-| PEX, capacitance only | 314 capacitors | same run, and `signoff extract signoff/ota.toml ota` |
-| LU.b and wide-line spacing | zero violations | `make rules`, commit dcd7fff |
+| DRC, the kit's KLayout deck | zero errors | `signoff run -j 2 signoff/ota.toml --only drc,lvs,pex`, commit bd29c7a |
+| LVS, Magic and netgen | circuits match | same run |
+| PEX, capacitance only | 319 capacitors | same run, and `signoff extract signoff/ota.toml ota` |
+| LU.b and wide-line spacing | zero violations | `make rules`, commit bd29c7a |
 
 Antenna rules are not run by the deck, and density rules run only on cells with density set, which the core is not.
 
 ### Extracted capacitance
 
-Each figure is the sum of every extracted capacitor on the net, coupling included, read from build/extracted/ota.spice of `signoff extract signoff/ota.toml ota` at commit 61946aa. Device capacitance is not in it.
+Each figure is the sum of every extracted capacitor on the net, coupling included, read from build/extracted/ota.spice of `signoff extract signoff/ota.toml ota` at commit bd29c7a. Device capacitance is not in it.
 
 | Net | Wiring | Largest parts |
 |---|---|---|
-| ctrl1 | 25.2 fF | ctrl2 6.1, VSS 5.6 |
-| ctrl2 | 43.3 fF | VDD 10.2, ctrl1 6.1, OUTN 5.6, OUTP 3.9 |
-| x1 | 36.7 fF | VSS 7.9, OUTP 6.1, tail 5.4 |
-| x2 | 34.7 fF | VSS 6.2, OUTN 5.4, tail 5.2 |
-| INP | 6.2 fF | tail 3.1, INN 1.4 |
-| INN | 6.5 fF | tail 3.7, INP 1.4 |
-| OUTP | 42.7 fF | VSS 14.1, x1 6.1, VDD 4.9 |
-| OUTN | 42.6 fF | VSS 14.2, ctrl2 5.6, x2 5.4 |
+| ctrl1 | 27.2 fF | VSS 6.3, ctrl2 3.5, x2 3.1, stage-1 botn 3.1 |
+| ctrl2 | 34.7 fF | VDD 8.0, ctrl1 3.5, x2 3.1, stage-2 botn 3.1 |
+| x1 | 60.7 fF | x2 14.8, VSS 12.4, OUTP 10.1, tail 6.1 |
+| x2 | 55.5 fF | x1 14.8, VSS 9.0, OUTN 8.7, tail 5.8 |
+| INP | 6.2 fF | tail 3.1, INN 1.4, x1 1.2 |
+| INN | 6.5 fF | tail 3.7, INP 1.4, x2 1.1 |
+| OUTP | 59.2 fF | VSS 21.0, x1 10.1, OUTN 8.6, VDD 5.0 |
+| OUTN | 57.7 fF | VSS 21.4, x2 8.7, OUTP 8.6, zn 4.6 |
 
-The schematic's estimates were 5 fF on each CTRL net and each input, 10 fF on x1 and x2 and 20 fF on each output. CTRL2 carries 43 fF beside the 96 fF of its two C2, and where its columns run next to those of CTRL1 the two networks are coupled by 6 fF.
+CTRL2 came down in two steps, each extracted the same way:
+
+| Floorplan | CTRL2 | CTRL1 | Between them | Script |
+|---|---|---|---|---|
+| stage-1 network next to the NMOS block, as in the earlier floorplan | 40.1 fF | 26.5 fF | 6.7 fF | commit 605ecd6 with the network rows swapped back |
+| stage-2 network next to the NMOS block | 37.8 fF | 29.1 fF | 6.7 fF | commit 605ecd6 |
+| stage-1 bottom tabs moved 1.35 um inward | 34.7 fF | 27.2 fF | 3.5 fF | commit bd29c7a |
+
+Swapping the rows took 16.6 um off each CTRL2 column, and moving the CTRL1 columns away halved the coupling between the two networks. The largest part left on CTRL2 is 8.0 fF to VDD, around the loads' gate bar in the VDD well. The coupling between x1 and x2 grew from under 5.4 fF to 14.8 fF with the four-finger stage-1 short, whose x1 and x2 jumpers alternate at the finger pitch over 11.5 um.
 
 ### Schematic against extracted
 
-Figures from `signoff sim signoff/sampler.toml BENCH --corner C` (extracted, ota's layout key set) and the same with `--schematic`, all at commit 61946aa, one ngspice run at a time. The schematic here is circuit/ota.spice without its former wire loads. The function figures at tt on the extracted core come from commit f33fd65, whose layout and function bench are the same.
+Figures from `signoff sim -j 1 signoff/sampler.toml BENCH --corner C` (extracted, ota's layout key set) at commit bd29c7a and the same with `--schematic` at commit 605ecd6, whose circuit files are those of bd29c7a. Each run is one bench at one corner, with `--at slow=S` for loops and settle, `--at slow=0` for noise and `--samples 0` for function, which runs both ranges.
 
 | Figure | Corner, range | Schematic | Extracted |
 |---|---|---|---|
-| dm_pm_deg | tt, 5 MS/s | 80.46 | 79.48 |
-| dm_pm_deg | tt, 1.25 MS/s | 82.10 | 81.35 |
-| dm_pm_deg | ss_cold, 5 MS/s | 84.84 | 83.99 |
-| dm_pm_deg | ss_cold, 1.25 MS/s | 81.89 | 81.23 |
-| dm_pm_deg | ss_hot, 5 MS/s | 82.94 | 81.94 |
-| dm_pm_deg | ss_hot, 1.25 MS/s | 81.57 | 80.85 |
-| dm_pm_deg | ff_hot, 5 MS/s | 79.75 | 78.62 |
-| dm_pm_deg | ff_hot, 1.25 MS/s | 82.15 | 81.34 |
-| cm2_gain_db | tt, 5 MS/s | 23.63 | 24.92 |
-| cm2_gain_db | tt, 1.25 MS/s | 24.11 | 25.26 |
-| cm2_gain_db | ss_cold, 5 MS/s | 24.87 | 26.36 |
-| cm2_gain_db | ss_cold, 1.25 MS/s | 25.02 | 26.26 |
-| cm2_gain_db | ss_hot, 5 MS/s | 23.96 | 25.07 |
-| cm2_gain_db | ss_hot, 1.25 MS/s | 23.90 | 24.76 |
-| cm2_gain_db | ff_hot, 5 MS/s | 23.11 | 24.38 |
-| cm2_gain_db | ff_hot, 1.25 MS/s | 23.76 | 24.94 |
-| cm1_pm_deg, worst | ss_cold, 5 MS/s | 92.01 | 91.33 |
-| cm2_pm_deg, worst | ss_cold, 5 MS/s | 114.71 | 114.30 |
-| servo_pm_deg, worst | ss_cold, 5 MS/s | 55.44 | 55.53 |
-| ol_gain_db | tt, 5 MS/s | 51.32 | 51.38 |
-| noise_uv | tt | 268.6 | 263.5 |
-| noise_uv | ss_cold | 248.4 | 243.1 |
-| noise_uv | ss_hot | 291.8 | 286.6 |
-| noise_uv | ff_hot | 301.9 | 295.1 |
-| cp_ff | ff_hot | 237.0 | 214.9 |
-| error_mv | tt, 5 MS/s | 3.58 | 3.49 |
-| error_mv | ff_hot, 5 MS/s | 4.13 | 4.00 |
-| vocm_err_mv | tt, 5 MS/s | 2.64 | 4.14 |
-| vocm_err_mv | ss_cold, 5 MS/s | 4.84 | 5.32 |
-| vocm_err_mv | ff_hot, 5 MS/s | 2.08 | 3.67 |
-| vocm_err_mv, ten seeds | tt, 5 MS/s | not run | 8.17 (seed 6) |
-| cm_track_mv | ff_hot, 1.25 MS/s | 46.4 | 43.3 |
-| ota_in_min_mv | ss_cold, 5 MS/s | -27.0 | -3.0 |
+| dm_pm_deg | tt, 5 MS/s | 66.80 | 65.18 |
+| dm_pm_deg | tt, 1.25 MS/s | 68.77 | 67.43 |
+| dm_pm_deg | ss_cold, 5 MS/s | 68.56 | 67.08 |
+| dm_pm_deg | ss_cold, 1.25 MS/s | 68.61 | 67.39 |
+| dm_pm_deg | ss_hot, 5 MS/s | 66.80 | 65.21 |
+| dm_pm_deg | ss_hot, 1.25 MS/s | 67.92 | 66.62 |
+| dm_pm_deg | ff_hot, 5 MS/s | 65.59 | 63.80 |
+| dm_pm_deg | ff_hot, 1.25 MS/s | 68.75 | 67.36 |
+| cm2_gain_db | tt, 5 MS/s | 26.09 | 26.76 |
+| cm2_gain_db | tt, 1.25 MS/s | 26.62 | 27.17 |
+| cm2_gain_db | ss_cold, 5 MS/s | 27.24 | 28.09 |
+| cm2_gain_db | ss_cold, 1.25 MS/s | 27.53 | 28.18 |
+| cm2_gain_db | ss_hot, 5 MS/s | 26.55 | 27.14 |
+| cm2_gain_db | ss_hot, 1.25 MS/s | 26.37 | 26.76 |
+| cm2_gain_db | ff_hot, 5 MS/s | 25.72 | 26.35 |
+| cm2_gain_db | ff_hot, 1.25 MS/s | 26.30 | 26.85 |
+| cm1_pm_deg, worst | ss_cold, 5 MS/s | 92.94 | 92.55 |
+| cm2_pm_deg, worst | ss_cold, 5 MS/s | 117.03 | 116.84 |
+| servo_pm_deg, worst | ff_hot, 1.25 MS/s | 51.76 | 51.90 |
+| ol_gain_db | tt, 5 MS/s | 52.84 | 52.89 |
+| noise_uv | tt | 227.4 | 225.5 |
+| noise_uv | ss_cold | no value | no value |
+| noise_uv | ss_hot | 240.9 | 239.1 |
+| noise_uv | ff_hot | 261.5 | 259.2 |
+| cp_ff | tt | 63.2 | 61.9 |
+| cp_ff | ss_cold | no value | no value |
+| cp_ff | ss_hot | 60.5 | 59.7 |
+| cp_ff | ff_hot | 65.1 | 63.4 |
+| settle_ns | ss_cold, 5 MS/s | 48.9 | 49.6 |
+| settle_ns | ss_cold, 1.25 MS/s | 138.0 | 141.4 |
+| settle_ns | ss_hot, 5 MS/s | 49.7 | 50.9 |
+| settle_ns | ss_hot, 1.25 MS/s | 144.3 | 150.7 |
+| sfdr_dbc | ss_cold, 5 MS/s | 86.3 | 85.2 |
+| error_mv | tt, 5 MS/s | 2.43 | 2.36 |
+| error_mv | tt, 1.25 MS/s | 1.89 | 1.83 |
+| error_mv | ss_cold, 5 MS/s | 2.44 | 2.32 |
+| error_mv | ss_cold, 1.25 MS/s | 1.61 | 1.56 |
+| error_mv | ff_hot, 5 MS/s | 2.81 | 2.72 |
+| error_mv | ff_hot, 1.25 MS/s | 2.38 | 2.29 |
+| vocm_err_mv | tt, 5 MS/s | 2.68 | 3.56 |
+| vocm_err_mv | tt, 1.25 MS/s | 1.90 | 2.20 |
+| vocm_err_mv | ss_cold, 5 MS/s | 5.30 | 5.74 |
+| vocm_err_mv | ss_cold, 1.25 MS/s | 2.11 | 2.69 |
+| vocm_err_mv | ff_hot, 5 MS/s | 3.75 | 3.99 |
+| vocm_err_mv | ff_hot, 1.25 MS/s | 5.10 | 5.21 |
+| cm_track_mv | tt, 5 MS/s | 17.24 | 12.83 |
+| cm_track_mv | tt, 1.25 MS/s | 22.51 | 27.60 |
+| cm_track_mv | ss_cold, 5 MS/s | 13.46 | 16.27 |
+| cm_track_mv | ss_cold, 1.25 MS/s | 26.83 | 19.60 |
+| cm_track_mv | ff_hot, 5 MS/s | 29.66 | 20.65 |
+| cm_track_mv | ff_hot, 1.25 MS/s | 40.05 | 45.59 |
+| ota_in_min_mv | tt, 5 MS/s | -1.55 | 20.27 |
+| ota_in_min_mv | tt, 1.25 MS/s | -12.20 | 15.01 |
+| ota_in_min_mv | ss_cold, 5 MS/s | 4.91 | 24.39 |
+| ota_in_min_mv | ss_cold, 1.25 MS/s | -9.39 | 15.49 |
+| ota_in_min_mv | ff_hot, 5 MS/s | -5.41 | 19.96 |
+| ota_in_min_mv | ff_hot, 1.25 MS/s | -19.80 | 13.44 |
 
-Every loops and noise run trimmed its frozen state to within 0.01 mV of the transient, and no run was voided by an ngspice error. The differential phase margin loses about 1 deg after extraction. The CM2 loop gain reads 0.9 to 1.5 dB higher on the extracted core, although CTRL2 gained 38 fF over the old estimate, and noise and Cp read lower. The extracted devices are single PCell fingers with the junction areas that Magic measures, while the schematic gives each device its fingers and estimated areas, so we expect the difference in the device models and junctions rather than in the wiring. That cause was not isolated by a run. The schematic misses the noise row at ff_hot by 1.9 uV once its wire loads are gone, while the extracted core, which the row judges, meets it with 4.9 uV to spare.
+ota_dm_phase_margin on the extracted core from signoff/ota.toml, with tgate, bias and load as the deck's own subcircuits, is 63.79 deg at ff_hot, 5 MS/s, the worst of the four corners and both ranges (`signoff sim -j 1 signoff/ota.toml loops --corner C --at slow=S`, commit bd29c7a). At every corner and range it lies within 0.03 deg of the sampler's extracted dm_pm_deg.
 
-The signoff/ota.toml configuration gives ota_dm_phase_margin on the extracted core, with tgate, bias and load as the deck's own subcircuits: 78.61 deg at ff_hot, 5 MS/s, the worst of the four corners and both ranges (`signoff sim signoff/ota.toml loops --corner C --at slow=S`, commit 61946aa).
+Every loops and noise run trimmed its frozen state to within 0.01 mV of the transient. Two schematic runs (function at ss_cold in the slow range, settle at ss_cold in the fast range) found their first operating point only through ngspice's transient op, which finished, and no extracted run needed it. No run was voided by an ngspice error.
 
-### Other rows on the extracted core
+The differential phase margin loses 1.2 to 1.8 deg after extraction and is 63.80 deg at worst (ff_hot, 5 MS/s). The CM2 loop gain reads 0.4 to 0.9 dB higher on the extracted core, as it did with the earlier sizes, and is 26.35 dB at worst (ff_hot, 5 MS/s). Settling is slower by 0.7 to 6.4 ns, with 50.9 ns and 150.7 ns at ss_hot as the worst of the two ranges. Noise reads about 2 uV lower. The extracted benches at commit 605ecd6, with CTRL2 at 37.8 fF, gave the CM2 loop gain up to 0.12 dB lower (26.24 dB at ff_hot, 5 MS/s), the differential and servo margins within 0.02 deg and the two CM loop margins within 0.3 deg.
 
-The faults check of `signoff run -j 2 signoff/sampler.toml --only faults` at commit 61946aa also simulates every row on a clean copy, here with the extracted core. Its worst figures:
+The noise bench gives no figure at ss_cold, on the schematic or extracted. Its sampling-instant injection reads a Cp of -136 fF (schematic) and -137 fF (extracted), so the post script stops. The bench's sampling-instant operating point was written before the bootstrapped switch came in. We expect that an operating point can't hold the charge of the boost capacitor, so the input switch may be open there at ss_cold, but that was not checked by a run.
 
-| Row | Limit | Worst, extracted | Where |
-|---|---|---|---|
-| Settling to 0.05%, 5 MS/s | at most 70 ns | 49.2 ns | ss_hot |
-| Settling to 0.05%, 1.25 MS/s | at most 300 ns | 144.6 ns | ss_hot |
-| SFDR at 11/64 fs | at least 62 dBc | 64.8 dBc | ss_cold |
-| Output common mode, ten mismatch seeds | within 20 mV | 8.2 mV | tt, seed 6 |
-| Supply power at 5 MS/s | at most 1.4 mW | 0.85 mW | tt |
-| Supply power at 1.25 MS/s (stretch) | below 0.4 mW | 0.27 mW | tt |
-| Start-up | at most 20 periods | 5 periods | ss_cold, 5 MS/s |
+cm_track_mv and ota_in_min_mv are the two items of the design review that are still open. On the extracted core, cm_track_mv reaches 45.6 mV (ff_hot, 1.25 MS/s), and ota_in_min_mv is 13.4 mV at its lowest (ff_hot, 1.25 MS/s), where the review wants at most 20 mV and at least 50 mV.
 
-No row judges the held-sample error over the mismatch seeds, which reaches 7.97 mV at seed 2 on the extracted core (3.49 mV without mismatch).
+### Earlier sizes
+
+The first drawn core (M5 18u/0.5u, M7 45u/0.35u, MZ 10u, Cc 1.6 pF (32.66u square), a 4u single-finger stage-1 short, no output pair, the stage-1 network next to the NMOS block) was 69.0 um by 135.2 um. Its figures stay in the history of this section at commit 61946aa: CTRL2 43.3 fF and CTRL1 25.2 fF extracted, and on the extracted core a worst dm_pm_deg of 78.6 deg and a worst cm2_gain_db of 24.4 dB, both at ff_hot, 5 MS/s. They no longer describe the design.
 
 ### Planted faults
 
-The stage-2 reference fault (XCM2 takes VCM1 as its reference) patches circuit/ota.spice and layout/ota.py alike and rebuilds the GDS, so LVS stays clean on the patched copy and its extracted core carries the slip, with VCM left as a bare stub. The same faults check caught it on output_cm with the extracted core, at 78.6 to 187.4 mV over the four corners (worst at ff_hot). The layout fault names the last finger of the upper quad row XM2B instead of XM1B, which straps it to INN and x2. LVS finds the input pair at 18 um against 30 um (`signoff run signoff/ota.toml --only faults`, commit 9ec19cb, caught by lvs).
+The stage-2 reference fault (XCM2 takes VCM1 as its reference) patches circuit/ota.spice and layout/ota.py alike and rebuilds the GDS, so LVS stays clean on the patched copy and its extracted core carries the slip, with VCM left as a bare stub. It was caught on output_cm with the earlier sizes (faults check of signoff/sampler.toml, commit 61946aa) and was regenerated against the new layout script at commit 36db59d, where both hunks apply cleanly (`git apply --check`). The sampler's faults check was not run on the new sizes. The layout fault names the last finger of the upper quad row XM2B instead of XM1B, which straps it to INN and x2. LVS finds XM1A at 18 um and XM2A at 30 um against 24 um each in the schematic (`signoff run -j 2 signoff/ota.toml --only faults`, commit bd29c7a, caught by lvs).
 
 ## Sampling switch and shorts
 
