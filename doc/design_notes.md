@@ -252,7 +252,7 @@ Every loops and noise run trimmed its frozen state to within 0.01 mV of the tran
 
 The differential phase margin loses 1.2 to 1.8 deg after extraction and is 63.80 deg at worst (ff_hot, 5 MS/s). The CM2 loop gain reads 0.4 to 0.9 dB higher on the extracted core, as it did with the earlier sizes, and is 26.35 dB at worst (ff_hot, 5 MS/s). Settling is slower by 0.7 to 6.4 ns, with 50.9 ns and 150.7 ns at ss_hot as the worst of the two ranges. Noise reads about 2 uV lower. The extracted benches at commit 605ecd6, with CTRL2 at 37.8 fF, gave the CM2 loop gain up to 0.12 dB lower (26.24 dB at ff_hot, 5 MS/s), the differential and servo margins within 0.02 deg and the two CM loop margins within 0.3 deg.
 
-The noise bench gives no figure at ss_cold, on the schematic or extracted. Its sampling-instant injection reads a Cp of -136 fF (schematic) and -137 fF (extracted), so the post script stops. The bench's sampling-instant operating point was written before the bootstrapped switch came in. We expect that an operating point can't hold the charge of the boost capacitor, so the input switch may be open there at ss_cold, but that was not checked by a run.
+The noise bench gives no figure at ss_cold, on the schematic or extracted. Its sampling-instant injection reads a Cp of -136 fF (schematic) and -137 fF (extracted), so the post script stops. The bench's sampling-instant operating point was written before the bootstrapped switch came in, and an operating point can't hold the charge of the boost capacitor. We reran a copy of each schematic deck with the switch's nodes printed after that operating point (ngspice directly, outside signoff). The input switch's gate sits at the top plate, 1.04 V at ss_cold and 1.15 V at tt, against about 1.65 V in the transient, with 0.6 V on both its source and drain. At ss_cold that leaves the switch close to off, so the injection sees CH in series with a large Ron. At the other corners the switch conducts, and Cp reads 60 to 65 fF, but it too is taken without the boost.
 
 cm_track_mv and ota_in_min_mv are the two items of the design review that are still open. On the extracted core, cm_track_mv reaches 45.6 mV (ff_hot, 1.25 MS/s), and ota_in_min_mv is 13.4 mV at its lowest (ff_hot, 1.25 MS/s), where the review wants at most 20 mV and at least 50 mV.
 
