@@ -464,8 +464,8 @@ PTAP_X = snap(PHASE_X["PHI1"] + 1.5)
 ptap_y1 = sntap_y + 1 + 1.5
 ring("ptap1", -PTAP_X - 1, ptap_y0, PTAP_X + 1, ptap_y1)
 
-# MIM field: CMFB1 capacitors, CMFB2 capacitors, then Cc. Each capacitor's plates come
-# down on tabs to Metal4 columns, the bottom plate on Metal5, the top plate on TopMetal1.
+# MIM field: stage-2 CMFB capacitors, stage-1 CMFB capacitors, Cc, then the output pair. Plates
+# come down on tabs to Metal4 columns, the bottom plate on Metal5, the top plate on TopMetal1.
 CAP_GAP = 4.0
 row_y = [ptap_y1 + 2.5]
 row_y.append(row_y[0] + SIZES["C1"]["l"] + CAP_GAP)
