@@ -11,6 +11,12 @@ vinnsrc inn_src 0 {vincm}
 xcref cref 0 cap_cmim w=18.205u l=18.205u
 vcref cref 0 dc 0 ac 0
 
+* While phi1 is high the input switches hold the bottom plates at the source, an
+* ac ground. An operating point leaves the bootstrapped switches without their
+* boost, so these capacitors stand in for them while Cp is measured.
+cbotp xdut.botp 0 1e-21
+cbotn xdut.botn 0 1e-21
+
 * differential current into the OTA inputs, for their capacitance
 iexdp 0 xdut.ota_inp dc 0 ac 0
 iexdn 0 xdut.ota_inn dc 0 ac 0
@@ -70,6 +76,8 @@ alter @vphi2b[pulse] = [ $high_level $high_level 0 1n 1n 1 2 ]
 alter @vhold[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter cfdm = 1e-21
 alter @vcref[acmag] = 0
+alter cbotp = 1
+alter cbotn = 1
 op
 ac lin 1 1meg 1meg
 let side = 2/(v(xdut.ota_inp) - v(xdut.ota_inn))
