@@ -50,7 +50,7 @@ Figures from loops at commit b909093 (`signoff sim signoff/sampler.toml loops --
 ### Cp lost its bottom plates with the bootstrapped switch
 - Failure: with the bootstrapped input switch in place, noise read Cp = -136 fF at ss_cold and gave no figure. The Cp of the other corners came out 2 to 5 fF off.
 - Cause: Cp is measured in an operating point at the sampling instant, with phi1 high. An operating point holds no charge on the boost capacitor, so the switch gate sat at 1.04 V instead of about 1.65 V and the switch was nearly off at ss_cold. The bottom plates then floated and CH was seen in series with their junctions.
-- Fix: two capacitors from the bottom plates to ground grow from 1e-21 F to 1 F for that measurement only, standing in for the closed switch and the source. Cp now reads 59.8 to 63.4 fF over the four corners, and noise_uv 197.3 uV at ss_cold, 225.5 uV at tt, 239.1 uV at ss_hot and 259.2 uV at ff_hot, with the core extracted (noise at 5 MS/s, commit after d1fbbcb, `signoff sim -j 1 signoff/sampler.toml noise --corner C`).
+- Fix: two capacitors from the bottom plates to ground grow from 1e-21 F to 1 F for that measurement only, standing in for the closed switch and the source. Cp now reads 59.8 to 63.4 fF over the four corners, and noise_uv 197.3 uV at ss_cold, 225.5 uV at tt, 239.1 uV at ss_hot and 259.2 uV at ff_hot, with the core extracted (noise at 5 MS/s, commit 63df859, `signoff sim -j 1 signoff/sampler.toml noise --corner C`).
 
 ### Co-simulation missed an early reset release
 - Failure: with rst_n released at 3 ns, before the first clock edge, every co-simulated phase stayed at 0 for the whole run.
