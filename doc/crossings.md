@@ -18,6 +18,74 @@ The crossings are corners of sweeps/crossings.toml, which includes signoff/sampl
 
 Slow and cold is the sign-off corner ss_cold itself, so it is not repeated here. In hold the OTA inputs sit at VICM plus the output common mode minus the input common mode, so a high input common mode moves them down as a low VICM does, and the low_cm and high_cm crossings take both ends together.
 
+## Core as drawn and extracted
+
+Run with `make crossings` on commit d18ffff, with the OTA core extracted from its layout. The function runs at the ff_hot crossings were repeated on commit 2c5e1f4 with the same circuits, after the configuration marked ``track_vod_mv`` as printed in mV (its tens of microvolts at ff_hot had been refused as a unit slip, which left those rows unjudged). Every row of the configuration is met at every crossing, which also covers the project's design targets (68 dBc SFDR, 270 uV noise, 23 dB CM2 loop gain and the 20 mV end-of-track differences) where loops and function print their figures.
+
+### loops, 5 MS/s
+
+| Corner | DM PM (deg) | CM1 PM (deg) | CM2 PM (deg) | servo PM (deg) | CM2 gain (dB) | open-loop gain (dB) |
+|---|---|---|---|---|---|---|
+| ff_hot_high_cm | 63.46 | 97.02 | 136.28 | 59.50 | 26.71 | 52.61 |
+| ff_hot_low | 64.28 | 96.84 | 135.47 | 60.25 | 26.13 | 51.38 |
+| ff_hot_low_cm | 64.61 | 97.29 | 136.50 | 59.50 | 25.98 | 49.83 |
+| ff_hot_vicm025 | 64.13 | 97.22 | 136.45 | 59.50 | 26.14 | 51.07 |
+| ff_hot_vicm032 | 63.69 | 97.11 | 136.35 | 59.50 | 26.44 | 52.12 |
+| ff_hot_vincm055 | 63.55 | 97.06 | 136.31 | 59.50 | 26.59 | 52.42 |
+| ff_hot_vincm065 | 64.11 | 97.22 | 136.45 | 59.50 | 26.15 | 51.10 |
+| ff_hot_wcs | 64.50 | 97.25 | 137.53 | 63.48 | 26.59 | 51.86 |
+| ss_cold_bcs | 66.19 | 91.99 | 115.18 | 52.69 | 27.99 | 53.73 |
+| ss_cold_high_cm | 66.67 | 91.99 | 116.43 | 57.06 | 30.53 | 54.36 |
+| ss_cold_low_cm | 67.71 | 92.94 | 117.12 | 57.05 | 26.70 | 52.40 |
+| ss_cold_vicm025 | 67.40 | 92.78 | 117.01 | 57.05 | 27.24 | 53.13 |
+| ss_cold_vicm032 | 66.96 | 92.42 | 116.75 | 57.05 | 28.57 | 53.92 |
+| ss_cold_vincm055 | 66.80 | 92.20 | 116.59 | 57.06 | 29.53 | 54.19 |
+| ss_cold_vincm065 | 67.37 | 92.77 | 117.00 | 57.05 | 27.26 | 53.15 |
+
+### loops, 1.25 MS/s
+
+| Corner | DM PM (deg) | CM1 PM (deg) | CM2 PM (deg) | servo PM (deg) | CM2 gain (dB) | open-loop gain (dB) |
+|---|---|---|---|---|---|---|
+| ff_hot_high_cm | 67.16 | 97.45 | 137.67 | 51.90 | 26.98 | 53.42 |
+| ff_hot_low | 67.70 | 97.40 | 137.17 | 53.06 | 26.57 | 52.75 |
+| ff_hot_low_cm | 67.75 | 97.56 | 137.81 | 51.90 | 26.70 | 52.37 |
+| ff_hot_vicm025 | 67.54 | 97.53 | 137.77 | 51.90 | 26.77 | 52.80 |
+| ff_hot_vicm032 | 67.30 | 97.48 | 137.71 | 51.90 | 26.88 | 53.22 |
+| ff_hot_vincm055 | 67.22 | 97.46 | 137.69 | 51.90 | 26.94 | 53.34 |
+| ff_hot_vincm065 | 67.53 | 97.53 | 137.77 | 51.90 | 26.77 | 52.82 |
+| ff_hot_wcs | 67.91 | 97.52 | 138.87 | 55.49 | 27.07 | 52.92 |
+| ss_cold_bcs | 66.82 | 94.75 | 124.92 | 49.46 | 28.03 | 55.79 |
+| ss_cold_high_cm | 67.06 | 94.80 | 126.20 | 53.14 | 28.79 | 55.87 |
+| ss_cold_low_cm | 67.90 | 95.10 | 126.32 | 53.14 | 27.66 | 54.86 |
+| ss_cold_vicm025 | 67.64 | 95.03 | 126.30 | 53.14 | 27.88 | 55.24 |
+| ss_cold_vicm032 | 67.29 | 94.91 | 126.25 | 53.14 | 28.33 | 55.65 |
+| ss_cold_vincm055 | 67.15 | 94.85 | 126.23 | 53.14 | 28.58 | 55.78 |
+| ss_cold_vincm065 | 67.63 | 95.03 | 126.30 | 53.14 | 27.89 | 55.24 |
+
+### function, 5 MS/s
+
+| Corner | error (mV) | output CM (mV) | track vod (mV) | track vx (mV) | CM in track (mV) | lowest OTA input (mV) |
+|---|---|---|---|---|---|---|
+| ff_hot_high_cm | 2.48 | 4.35 | 0.05 | 1.05 | 18.69 | 58.76 |
+| ff_hot_low | 2.96 | 3.04 | 0.09 | 1.16 | 9.95 | 19.02 |
+| ff_hot_low_cm | 3.61 | 3.51 | 0.04 | 0.79 | 22.74 | -67.92 |
+| ff_hot_vicm025 | 3.06 | 3.62 | 0.04 | 0.84 | 21.07 | -26.81 |
+| ff_hot_vicm032 | 2.61 | 4.14 | 0.05 | 1.00 | 20.55 | 39.12 |
+| ff_hot_vincm055 | 2.53 | 4.19 | 0.05 | 1.01 | 18.87 | 42.14 |
+| ff_hot_vincm065 | 2.99 | 3.85 | 0.04 | 0.91 | 22.39 | -22.31 |
+| ff_hot_wcs | 2.50 | 4.54 | 0.05 | 0.98 | 20.27 | 17.28 |
+| ss_cold_bcs | 2.36 | 6.05 | 3.90 | 3.71 | 19.91 | 29.27 |
+| ss_cold_high_cm | 2.25 | 6.04 | 4.44 | 4.11 | 12.75 | 82.41 |
+| ss_cold_low_cm | 2.47 | 3.34 | 3.66 | 3.46 | 15.88 | -71.92 |
+| ss_cold_vicm025 | 2.32 | 4.94 | 3.95 | 3.69 | 15.97 | -24.76 |
+| ss_cold_vicm032 | 2.34 | 6.11 | 4.14 | 3.90 | 16.43 | 44.37 |
+| ss_cold_vincm055 | 2.23 | 5.59 | 4.41 | 4.08 | 12.79 | 62.98 |
+| ss_cold_vincm065 | 2.44 | 3.99 | 3.84 | 3.66 | 16.42 | -24.48 |
+
+270 row judgements, 0 not met.
+
+The differential phase margin is lowest at the fast crossings (63.5 deg at ff_hot_high_cm), 8.5 deg over the 55 deg row. The CM2 loop gain stays at 26.0 dB or more, 3 dB over the design target and 6 dB over the row. The open-loop gain is least at ff_hot_low_cm (49.8 dB), where the input pair has its least headroom, and the held-sample error there is 3.61 mV against the 6 mV row.
+
 ## Schematic
 
 Run with `make crossings CROSSINGS_FLAGS=--schematic` on the circuits of commit dacf19b (the last four crossings from commit df4b7ba, with the same circuits). Every row of the configuration is met at every crossing.
@@ -84,4 +152,4 @@ Run with `make crossings CROSSINGS_FLAGS=--schematic` on the circuits of commit 
 
 210 row judgements, 0 not met.
 
-The lowest OTA input in the first 10 ns of hold falls to -90 mV at ff_hot_low_cm. At the flip the bottom plates move from the sampled input to the output common mode, and the top plates follow by the same step until the OTA moves its outputs, so they start up to 0.3 V below the hold common mode. The top-plate switches see their junctions forward biased by at most 90 mV for a few ns, and the held-sample error there (3.74 mV) stays inside the 6 mV row. This is the review case DR9, which stays listed.
+On the schematic the lowest OTA input in the first 10 ns of hold falls to -90 mV at ff_hot_low_cm (-67.9 mV extracted). At the flip the bottom plates move from the sampled input to the output common mode, and the top plates follow by the same step until the OTA moves its outputs, so they start up to 0.3 V below the hold common mode. The top-plate switches see their junctions forward biased by at most 90 mV for a few ns, and the held-sample error there (3.74 mV) stays inside the 6 mV row. This is the review case DR9, which stays listed.
