@@ -1,6 +1,6 @@
 # richold_sampler
 
-richold_sampler is a fully differential flip-around sample-and-hold for IHP SG13G2 at 1.2 V. It takes a 1.2 Vpp differential input and hands a settled sample to the ADC of a mixed-signal chip at 5 MS/s, or at 1.25 MS/s with a quarter of the OTA current when SLOW is high. The ADC samples the output on the falling edge of HOLD. Both OTA stages have their own switched-capacitor common-mode feedback, and the second-stage network drives the whole PMOS load pair, so that loop has real gain (about 23 dB) where the usual two-stage design leaves it about 4 dB.
+richold_sampler is a fully differential flip-around sample-and-hold for IHP SG13G2 at 1.2 V. It takes a 1.2 Vpp differential input and hands a settled sample to the ADC of a mixed-signal chip at 5 MS/s, or at 1.25 MS/s with a quarter of the OTA current when SLOW is high. The ADC samples the output on the falling edge of HOLD. Each input is sampled through a bootstrapped NMOS switch, so its on-resistance hardly moves with the signal. Both OTA stages have their own switched-capacitor common-mode feedback, and the second-stage network drives the whole PMOS load pair, so that loop has real gain (26 dB or more) where the usual two-stage design leaves it about 4 dB. The OTA with both networks is drawn (layout/ota.py) and every whole-circuit bench simulates it as extracted from its layout.
 
 ```
  SLOW  RST_N  CLK 80 MHz
@@ -11,42 +11,51 @@ richold_sampler is a fully differential flip-around sample-and-hold for IHP SG13
    |   +-------------+  BP VB1 VCM1 VB2 VRZ
    +-->| bias        |<-- IBIAS 10 uA, VCM 0.6 V
        +-------------+       |
- INP --TG phi1--+--||CH--+---+--- NMOS phi1e --- VICM
-                |        |
-                |      +-----------------------------+
-                |      | ota: PMOS pair -> NMOS CS   |--+-- OUTP -- load 0.5 pF
-                |      | Miller Cc + triode Rz       |  |
-                |      | sccmfb x2 (stage 1, stage 2)|  +-- OUTN -- load 0.5 pF
-                |      +-----------------------------+  |
-                +---------- TG phi2 (flip) -------------+     (INN side is the mirror image)
+ INP --boot phi1--+--||CH--+---+--- NMOS phi1e --- VICM
+                  |        |
+                  |      +-----------------------------+
+                  |      | ota (drawn): PMOS pair ->   |--+-- OUTP -- load 0.5 pF
+                  |      | NMOS CS, Miller Cc, triode  |  |
+                  |      | Rz, sccmfb x2               |  +-- OUTN -- load 0.5 pF
+                  |      +-----------------------------+  |
+                  +---------- TG phi2 (flip) -------------+     (INN side is the mirror image)
 ```
 
 ## Results
 
-The limits are the specification's, in signoff/sampler.limits.toml, and signoff/pending lists every row not yet met and every part not yet built. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot (and both ranges where the row has them), all on the schematic, from the whole `signoff run signoff/sampler.toml` of commit 287ce04 on a clean clone (`.ci/run`, verdict SIGNOFF OPEN).
+The limits are the specification's, in signoff/sampler.limits.toml and signoff/ota.limits.toml, and signoff/pending lists every row not yet met and every part not yet built. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot (and both ranges where the row has them), from the whole run of commit b44dea0 on a clean clone (`.ci/run`, 17.5 minutes on 8 cores, SIGNOFF PASS for signoff/ota.toml and SIGNOFF OPEN for signoff/sampler.toml). "Extracted" means that the OTA core with both SC-CMFB networks was simulated as extracted from its layout (capacitance only), while the switches, the bias block, the loads and the phase generator are their schematics. The sign-off command calls such a row "met on the schematic", because some cells are not drawn.
 
-| Row | Limit | Worst | Where | Source |
+| Row | Limit | Worst | Where | Core |
 |---|---|---|---|---|
-| Differential loop phase margin in hold | at least 55 deg | 78.6 deg | ff_hot, 5 MS/s | schematic |
-| Stage-1 CM loop phase margin | at least 45 deg | 91.9 deg | ss_cold, 5 MS/s | schematic |
-| Stage-2 CM loop phase margin | at least 45 deg | 114.4 deg | ss_cold, 5 MS/s | schematic |
-| Bias servo phase margin | at least 45 deg | 55.4 deg | ss_cold, 5 MS/s | schematic |
-| Stage-2 CM loop gain at dc | at least 20 dB | 23.1 dB | ff_hot, 5 MS/s | schematic |
-| Settling to 0.05%, 5 MS/s | at most 70 ns | 49.9 ns | ss_hot | schematic |
-| Settling to 0.05%, 1.25 MS/s | at most 300 ns | 145.2 ns | ss_hot | schematic |
-| SFDR, 64 points, 11/64 fs, full scale | at least 62 dBc | 64.6 dBc | ss_cold | schematic |
-| Output common mode, corners | within 20 mV | 5.0 mV | ss_cold | schematic |
-| Output common mode, ten mismatch seeds | within 20 mV | 8.1 mV | tt, seed 6 | schematic |
-| Output noise in hold (.noise estimate plus kT/C) | at most 300 uV | 298.5 uV | ff_hot | schematic |
-| Supply power at 5 MS/s, logic included | at most 1.4 mW | 0.88 mW | tt | schematic |
-| Held-sample error, both ranges | at most 6 mV | 3.6 mV | tt, 5 MS/s | schematic |
-| Held-sample error, corners | at most 6 mV | 4.1 mV | ff_hot | schematic |
-| Start-up | at most 20 periods | 5 periods | ss_cold, 5 MS/s | schematic |
-| Supply power at 1.25 MS/s (stretch) | below 0.4 mW | 0.28 mW | tt | schematic |
-| HOLD falls ahead of phi2 (a row of the project's configuration) | at least 10 ns | 12.5 ns | tt, both ranges | schematic |
+| Differential loop phase margin in hold | at least 55 deg | 63.8 deg | ff_hot, 5 MS/s | extracted |
+| The same, on signoff/ota.toml | at least 55 deg | 63.8 deg | ff_hot, 5 MS/s | extracted |
+| Stage-1 CM loop phase margin | at least 45 deg | 92.5 deg | ss_cold, 5 MS/s | extracted |
+| Stage-2 CM loop phase margin | at least 45 deg | 116.8 deg | ss_cold, 5 MS/s | extracted |
+| Bias servo phase margin | at least 45 deg | 51.9 deg | ff_hot, 1.25 MS/s | extracted |
+| Stage-2 CM loop gain at dc | at least 20 dB | 26.3 dB | ff_hot, 5 MS/s | extracted |
+| Settling to 0.05%, 5 MS/s | at most 70 ns | 50.9 ns | ss_hot | extracted |
+| Settling to 0.05%, 1.25 MS/s | at most 300 ns | 150.7 ns | ss_hot | extracted |
+| SFDR, 64 points, 11/64 fs, full scale | at least 62 dBc | 85.2 dBc | ss_cold | extracted |
+| Output common mode, corners | within 20 mV | 5.7 mV | ss_cold | extracted |
+| Output common mode, ten mismatch seeds | within 20 mV | 8.7 mV | tt, seed 4 | extracted |
+| Output noise in hold (.noise estimate plus kT/C) | at most 300 uV | 259.2 uV | ff_hot | extracted |
+| Supply power at 5 MS/s, logic included | at most 1.4 mW | 0.63 mW | tt | extracted |
+| Held-sample error, both ranges | at most 6 mV | 2.4 mV | tt, 5 MS/s | extracted |
+| Held-sample error, corners | at most 6 mV | 2.7 mV | ff_hot | extracted |
+| Start-up | at most 20 periods | 5 periods | ss_cold, 5 MS/s | extracted |
+| Supply power at 1.25 MS/s (stretch) | below 0.4 mW | 0.20 mW | tt | extracted |
+| HOLD falls ahead of phi2 (a row of the project's configuration) | at least 10 ns | 12.5 ns | tt, both ranges | extracted |
+| SFDR design target (project) | at least 68 dBc | 85.2 dBc | ss_cold | extracted |
+| Noise design target (project) | at most 270 uV | 259.2 uV | ff_hot | extracted |
+| CM2 loop gain design target (project) | at least 23 dB | 26.3 dB | ff_hot, 5 MS/s | extracted |
+| Output and stage-1 differences at the end of track (project) | within 20 mV | 4.1 and 3.9 mV | ss_cold | extracted |
 | Model settling agreement, SNDR on the model, logic bench and flow | | not built | | listed in signoff/pending |
 
-Noise is a .noise estimate of the frozen hold plus the sampled kT/C term, since ngspice has no periodic noise analysis. Nothing here is extracted yet: the OTA core is not drawn.
+The drawn core passes the kit's DRC with no error and LVS matches (signoff/ota.toml), and the rule script finds no LU.b or wide-line spacing violation. Noise is a .noise estimate of the frozen hold plus the sampled kT/C term, since ngspice has no periodic noise analysis. doc/design_notes.md gives each row's schematic figure beside the extracted one.
+
+The flip-around stage cancels no offset, so the input pair's offset reaches the output. Over the ten mismatch seeds its spread is 1.9 to 2.0 mV (one sigma) at tt, ss_cold and ff_hot, and the worst seed reads -3.8 mV (`make seeds`, commit d18ffff). With it the held-sample error reaches 6.25 mV at ff_hot, over the 6 mV that the error rows hold without mismatch, which is listed. Across the first Nyquist zone the SFDR stays above 81 dBc at tt and ss_cold on the schematic (`make sfdr-sweep`, sweeps/sfdr_sweep.log), and the crossings of the ranges are in doc/crossings.md.
+
+![Drawn OTA core](doc/ota_layout.png)
 
 ## Using it
 
@@ -65,14 +74,23 @@ The phase generator divides CLK by 16 (or 64). phi1 tracks on counts 0 to N/2-2,
 
 ## Building and testing
 
-The project needs ngspice 45 with Icarus co-simulation, Icarus Verilog, Yosys, the IHP SG13G2 kit in $PDK_ROOT, Python 3 with numpy and scipy, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
+The project needs ngspice 45 with Icarus co-simulation, Icarus Verilog, Yosys, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 kit in $PDK_ROOT, Python 3 with numpy and scipy, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make build` | compiles rtl/phase_gen.sv for co-simulation and synthesises it onto sg13g2_stdcell as a transistor netlist |
-| `make test` | the build, the Python tests, then `signoff run signoff/sampler.toml` whole, and prints signoff/pending |
+| `make build` | compiles rtl/phase_gen.sv for co-simulation, synthesises it onto sg13g2_stdcell as a transistor netlist, and draws the OTA core into build/gds/ota.gds |
+| `make test` | the build, the Python tests, the rule script on the drawn core, then `signoff run` whole on signoff/ota.toml and signoff/sampler.toml, and prints signoff/pending |
+| `make layout` | draws the OTA core from layout/ota.py |
+| `make rules` | measures LU.b and the wide-line spacing on the drawn core |
+| `make picture` | draws doc/ota_layout.png from the GDS |
 | `make sim` | the whole circuit at tt, printing the held-sample error against the input |
-| `make sweeps` | the switch sweeps under sweeps/, outside CI |
+| `make sfdr-sweep` | SFDR at input bins 3 to 31 at tt and ss_cold, into sweeps/sfdr_sweep.log (SFDR_FLAGS=--schematic for the schematic) |
+| `make crossings` | loops and function at the crossings of sweeps/crossings.toml (doc/crossings.md) |
+| `make seeds` | function with the ten mismatch seeds at tt, ss_cold and ff_hot |
+| `make diagnostics` | every OTA device's headroom, the stage-2 gap and the noise by device, on the schematic (sweeps/diagnostics.toml) |
+| `make sweeps` | the switch sweeps under sweeps/ |
+
+CI runs only `make test`. The sweeps, the crossings, the seeds at ss_cold and ff_hot and the diagnostics are run by hand and recorded with the run that made them, because they would take CI well past its 30 minutes.
 
 `.ci/run` installs what the tests use and runs `make test`.
 
@@ -80,27 +98,31 @@ The project needs ngspice 45 with Icarus co-simulation, Icarus Verilog, Yosys, t
 
 | Folder | Contents |
 |---|---|
-| circuit/ | one SPICE block a file: ota, sccmfb, bias, tgate, load, and sampler_core on top |
+| circuit/ | one SPICE block a file: ota, sccmfb, bias, tgate, bootswitch, load, and sampler_core on top |
+| layout/ | the drawing of the OTA core (ota.py) and the rule script (rules.py) |
 | rtl/ | the phase generator |
 | benches/ | plain ngspice decks, one a bench, and their shared includes |
-| python/richold/ | measurement code (SFDR, settling, kT/C, held samples, loop gain) |
-| tests/ | tests of the measurement code, and planted faults under tests/faults/ |
-| sweeps/ | switch and buffer sweeps with their recorded logs |
-| doc/ | design notes and the design review table |
+| python/richold/ | measurement code (SFDR, settling, kT/C and noise split, held samples, loop gain) |
+| scripts/ | synthesis, the layout picture and the tables of the records |
+| signoff/ | the configurations that CI runs, the locked limits and the open items |
+| tests/ | tests of the measurement code and the rule script, and planted faults under tests/faults/ |
+| sweeps/ | switch sweeps with their logs, and the crossings and diagnostics configurations |
+| doc/ | design notes, crossings, the design review table and the layout picture |
 
 ## CPU time
 
-Single-threaded ngspice run times per bench, from the whole `signoff run signoff/sampler.toml` of commit 287ce04 on a clean clone (`.ci/run`, verdict SIGNOFF OPEN). The spec check took 820 s on 8 cores and the planted fault 28 s.
+Single-threaded ngspice run times per bench, from the whole run of commit b44dea0 on a clean clone (`.ci/run`), tabulated by scripts/cpu_table.py. The run took 17.5 minutes on 8 cores: 0.9 minutes for signoff/ota.toml, 15.6 minutes for the spec check of signoff/sampler.toml and 46 s for its planted fault, whose runs are not in the table.
 
-| Bench | Runs | Total CPU | Longest run |
-|---|---|---|---|
-| loops | 8 | 1.4 min | 0.2 min |
-| settle | 8 | 1.7 min | 0.3 min |
-| sfdr | 4 | 10.3 min | 2.8 min |
-| function | 15 | 7.1 min | 1.0 min |
-| noise | 4 | 0.7 min | 0.2 min |
-| power | 2 | 12.4 min | 9.8 min |
-| startup | 8 | 13.7 min | 2.6 min |
-| all | 49 | 47.3 min | |
+| Configuration | Bench | Runs | Total CPU | Longest run |
+|---|---|---|---|---|
+| ota | loops | 8 | 5.3 min | 0.8 min |
+| sampler | function | 15 | 13.2 min | 1.7 min |
+| sampler | loops | 8 | 3.1 min | 0.6 min |
+| sampler | noise | 4 | 1.3 min | 0.4 min |
+| sampler | power | 2 | 11.6 min | 8.4 min |
+| sampler | settle | 8 | 3.3 min | 0.6 min |
+| sampler | sfdr | 4 | 19.5 min | 5.1 min |
+| sampler | startup | 8 | 21.8 min | 3.7 min |
+| all | | 57 | 79.0 min | |
 
-The run times are the spans from each run's netlist to its last file, so they include the post scripts.
+The run times are the spans from each run's netlist to its last file, so they include the post scripts, and they stretch where runs share the cores.
