@@ -189,7 +189,7 @@ Swapping the rows took 16.6 um off each CTRL2 column, and moving the CTRL1 colum
 
 ### Schematic against extracted
 
-Figures from `signoff sim -j 1 signoff/sampler.toml BENCH --corner C` (extracted, ota's layout key set) at commit bd29c7a and the same with `--schematic` at commit 605ecd6, whose circuit files are those of bd29c7a. Each run is one bench at one corner, with `--at slow=S` for loops and settle, `--at slow=0` for noise and `--samples 0` for function, which runs both ranges.
+Figures from `signoff sim -j 1 signoff/sampler.toml BENCH --corner C` (extracted, ota's layout key set) at commit bd29c7a and the same with `--schematic` at commit 605ecd6, whose circuit files are those of bd29c7a. The noise and Cp rows were run again after the bench's fix for the bootstrapped switch (section "Cp lost its bottom plates with the bootstrapped switch"): extracted in the whole run of b44dea0, and on the schematic at commit 60e87cc. The power, start-up and ss_hot sfdr rows are from the whole run of b44dea0 (extracted) and from `signoff sim -j 1 --schematic` at commit b44dea0. Each run is one bench at one corner, with `--at slow=S` for loops and settle, `--at slow=0` for noise and `--samples 0` for function, which runs both ranges.
 
 | Figure | Corner, range | Schematic | Extracted |
 |---|---|---|---|
@@ -214,11 +214,11 @@ Figures from `signoff sim -j 1 signoff/sampler.toml BENCH --corner C` (extracted
 | servo_pm_deg, worst | ff_hot, 1.25 MS/s | 51.76 | 51.90 |
 | ol_gain_db | tt, 5 MS/s | 52.84 | 52.89 |
 | noise_uv | tt | 227.4 | 225.5 |
-| noise_uv | ss_cold | no value | no value |
+| noise_uv | ss_cold | 198.7 | 197.3 |
 | noise_uv | ss_hot | 240.9 | 239.1 |
 | noise_uv | ff_hot | 261.5 | 259.2 |
 | cp_ff | tt | 63.2 | 61.9 |
-| cp_ff | ss_cold | no value | no value |
+| cp_ff | ss_cold | 63.4 | 62.1 |
 | cp_ff | ss_hot | 60.5 | 59.7 |
 | cp_ff | ff_hot | 65.1 | 63.4 |
 | settle_ns | ss_cold, 5 MS/s | 48.9 | 49.6 |
@@ -250,6 +250,11 @@ Figures from `signoff sim -j 1 signoff/sampler.toml BENCH --corner C` (extracted
 | ota_in_min_mv | ss_cold, 1.25 MS/s | -9.39 | 15.49 |
 | ota_in_min_mv | ff_hot, 5 MS/s | -5.41 | 19.96 |
 | ota_in_min_mv | ff_hot, 1.25 MS/s | -19.80 | 13.44 |
+| power_mw | tt, 5 MS/s | 0.657 | 0.629 |
+| power_mw | tt, 1.25 MS/s | 0.210 | 0.196 |
+| periods (start-up) | ss_cold, 5 MS/s | 5 | 5 |
+| periods (start-up) | ss_cold, 1.25 MS/s | 4 | 4 |
+| sfdr_dbc | ss_hot, 5 MS/s | 88.6 | 88.6 |
 
 ota_dm_phase_margin on the extracted core from signoff/ota.toml, with tgate, bias and load as the deck's own subcircuits, is 63.79 deg at ff_hot, 5 MS/s, the worst of the four corners and both ranges (`signoff sim -j 1 signoff/ota.toml loops --corner C --at slow=S`, commit bd29c7a). At every corner and range it lies within 0.03 deg of the sampler's extracted dm_pm_deg.
 
@@ -257,7 +262,7 @@ Every loops and noise run trimmed its frozen state to within 0.01 mV of the tran
 
 The differential phase margin loses 1.2 to 1.8 deg after extraction and is 63.80 deg at worst (ff_hot, 5 MS/s). The CM2 loop gain reads 0.4 to 0.9 dB higher on the extracted core, as it did with the earlier sizes, and is 26.35 dB at worst (ff_hot, 5 MS/s). Settling is slower by 0.7 to 6.4 ns, with 50.9 ns and 150.7 ns at ss_hot as the worst of the two ranges. Noise reads about 2 uV lower. The extracted benches at commit 605ecd6, with CTRL2 at 37.8 fF, gave the CM2 loop gain up to 0.12 dB lower (26.24 dB at ff_hot, 5 MS/s), the differential and servo margins within 0.02 deg and the two CM loop margins within 0.3 deg.
 
-The noise bench gives no figure at ss_cold, on the schematic or extracted. Its sampling-instant injection reads a Cp of -136 fF (schematic) and -137 fF (extracted), so the post script stops. The bench's sampling-instant operating point was written before the bootstrapped switch came in, and an operating point can't hold the charge of the boost capacitor. We reran a copy of each schematic deck with the switch's nodes printed after that operating point (ngspice directly, outside signoff). The input switch's gate sits at the top plate, 1.04 V at ss_cold and 1.15 V at tt, against about 1.65 V in the transient, with 0.6 V on both its source and drain. At ss_cold that leaves the switch close to off, so the injection sees CH in series with a large Ron. At the other corners the switch conducts, and Cp reads 60 to 65 fF, but it too is taken without the boost.
+With the earlier noise bench the noise figure at ss_cold had no value on the schematic or extracted, because its sampling-instant operating point left the bootstrapped switch without its boost (section "Cp lost its bottom plates with the bootstrapped switch"). With the bottom plates held at ac ground for that measurement, noise reads 1 to 2 uV lower extracted than on the schematic at every corner, and Cp 1 to 2 fF lower.
 
 cm_track_mv and ota_in_min_mv are the two items of the design review that are still open. On the extracted core, cm_track_mv reaches 45.6 mV (ff_hot, 1.25 MS/s), and ota_in_min_mv is 13.4 mV at its lowest (ff_hot, 1.25 MS/s), where the review wants at most 20 mV and at least 50 mV.
 
