@@ -90,7 +90,7 @@ In attempt 1 the OTA ran open loop through the 12.5 ns gap between phi1 and phi2
 Attempt 2 meets the 300 uV row with little margin. Cp is read from the feedback factor of the frozen hold, which includes the Miller gain of the input pair's Cgd, so it reads 100 to 250 fF over the corners against the 88 fF of the node budget, and the kT/C term reads high (138 to 168 uV). When phi1e opens the stage-1 outputs are shorted and that Miller gain is absent, so the figure is on the safe side. Lower load gm in stage 1 is the next step for noise.
 
 ### Cases that the first cut still misses
-Figures from the whole run of commit 287ce04 on a clean clone. None of these cases has a row of the specification, and each is listed in signoff/pending.
+Figures from the whole run of commit 287ce04 on a clean clone, kept as the record of the first cut. None of these cases has a row of the specification. Those still open are listed in signoff/pending with the figures of the present design, from the crossings, the seeds and the device diagnostic.
 
 | Case | Wanted | tt fast | tt slow | ss_cold fast | ss_hot fast | ff_hot fast |
 |---|---|---|---|---|---|---|
