@@ -51,7 +51,7 @@ The limits are the specification's, in signoff/sampler.limits.toml and signoff/o
 | Output and stage-1 differences at the end of track (project) | within 20 mV | 4.1 and 3.9 mV | ss_cold | extracted |
 | Model settling agreement, SNDR on the model, logic bench and flow | | not built | | listed in signoff/pending |
 
-The drawn core passes the kit's DRC with no error and LVS matches (signoff/ota.toml), and the rule script finds no LU.b or wide-line spacing violation. Noise is a .noise estimate of the frozen hold plus the sampled kT/C term, since ngspice has no periodic noise analysis. doc/design_notes.md gives each row's schematic figure beside the extracted one.
+The drawn core passes the kit's DRC with no error and LVS matches (signoff/ota.toml), and the rule script finds no LU.b or wide-line spacing violation. Noise is a .noise estimate of the frozen hold plus the sampled kT/C term, since ngspice has no periodic noise analysis. doc/design_notes.md gives each row's schematic figure beside the extracted one, except the mismatch seeds, which were run extracted only.
 
 The flip-around stage cancels no offset, so the input pair's offset reaches the output. Over the ten mismatch seeds its spread is 1.9 to 2.0 mV (one sigma) at tt, ss_cold and ff_hot, and the worst seed reads -3.8 mV (`make seeds`, commit d18ffff). With it the held-sample error reaches 6.25 mV at ff_hot, over the 6 mV that the error rows hold without mismatch, which is listed. Across the first Nyquist zone the SFDR stays above 81 dBc at tt and ss_cold on the schematic (`make sfdr-sweep`, sweeps/sfdr_sweep.log), and the crossings of the ranges are in doc/crossings.md.
 

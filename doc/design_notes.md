@@ -256,6 +256,8 @@ Figures from `signoff sim -j 1 signoff/sampler.toml BENCH --corner C` (extracted
 | periods (start-up) | ss_cold, 1.25 MS/s | 4 | 4 |
 | sfdr_dbc | ss_hot, 5 MS/s | 88.6 | 88.6 |
 
+The ten mismatch seeds were not run on the schematic at these sizes, so output_cm_mismatch has its extracted figure only (8.7 mV at tt, seed 4, whole run of b44dea0), and hold_lead_ns is set by the phase generator's count and reads 12.5 ns on both.
+
 ota_dm_phase_margin on the extracted core from signoff/ota.toml, with tgate, bias and load as the deck's own subcircuits, is 63.79 deg at ff_hot, 5 MS/s, the worst of the four corners and both ranges (`signoff sim -j 1 signoff/ota.toml loops --corner C --at slow=S`, commit bd29c7a). At every corner and range it lies within 0.03 deg of the sampler's extracted dm_pm_deg.
 
 Every loops and noise run trimmed its frozen state to within 0.01 mV of the transient. Two schematic runs (function at ss_cold in the slow range, settle at ss_cold in the fast range) found their first operating point only through ngspice's transient op, which finished, and no extracted run needed it. No run was voided by an ngspice error.
