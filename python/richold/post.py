@@ -100,13 +100,7 @@ def log_number(text, name):
 
 def signal_bin(directory):
     """The input bin that the deck printed, checked against a swept $SIGNOFF_FBIN."""
-    path = directory / "run.log"
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from error
-
-    value = log_number(text, "fbin")
+    value = log_number(read_log(directory), "fbin")
     if value != round(value) or round(value) % 2 != 1 or not 1 <= value < RECORD_LENGTH / 2:
         raise MeasurementError(f"fbin = {value:g} is no odd bin under {RECORD_LENGTH // 2}")
     if os.environ.get("SIGNOFF_FBIN") is not None and environment_number("SIGNOFF_FBIN") != value:
@@ -190,12 +184,15 @@ def block_order(block):
     return BLOCK_ORDER.index(block)
 
 
-def read_log(directory):
-    path = directory / "run.log"
+def read_text(path):
     try:
         return path.read_text(errors="replace")
     except OSError as error:
         raise MeasurementError(f"{path}: cannot read ({error.strerror})") from error
+
+
+def read_log(directory):
+    return read_text(directory / "run.log")
 
 
 def check_frozen_state(text):
@@ -205,11 +202,20 @@ def check_frozen_state(text):
             raise MeasurementError(f"{name} = {value:.3f}: the frozen hold misses the transient by over {FROZEN_MISS_MV} mV")
 
 
-def noise_figures(directory):
+def frozen_noise(directory):
+    """The run log and the noise sources of a frozen-hold .noise run, checked against each other."""
     text = read_log(directory)
     check_frozen_state(text)
-
     onoise_uv = log_number(text, "onoise_uv")
+    total, sources = read_noise_summary(directory / "noise_split.txt")
+    if not np.isclose(1e6 * total, onoise_uv, rtol=1e-6):
+        raise MeasurementError(f"noise_split.txt gives {1e6 * total:.6g} uV, run.log {onoise_uv:.6g} uV")
+    return text, sources
+
+
+def noise_figures(directory):
+    text, sources = frozen_noise(directory)
+
     ch_ff = log_number(text, "ch_ff")
     cp_ff = log_number(text, "cp_ff")
     float_time = 1e-9 * log_number(text, "float_ns")
@@ -217,9 +223,6 @@ def noise_figures(directory):
     if ch_ff <= 0:
         raise MeasurementError(f"run.log gives CH as {ch_ff} fF")
 
-    total, sources = read_noise_summary(directory / "noise_split.txt")
-    if not np.isclose(1e6 * total, onoise_uv, rtol=1e-6):
-        raise MeasurementError(f"noise_split.txt gives {1e6 * total:.6g} uV, run.log {onoise_uv:.6g} uV")
     frequency, spectra = read_noise_spectra(directory / "noise_leakage.dat")
 
     # leakage on the floating OTA inputs, as charge over the floating time
@@ -235,11 +238,7 @@ def noise_figures(directory):
     leak_current = leakage_current(frequency[0], density[0], 1e-15 * ch_ff)
 
     # split by block, leakage apart
-    netlist = directory / "cells.spice"
-    try:
-        cells = netlist.read_text()
-    except OSError as error:
-        raise MeasurementError(f"{netlist}: cannot read ({error.strerror})") from error
+    cells = read_text(directory / "cells.spice")
     core_devices = {device.path: core_block(device) for device in transistors(cells, CORE_CELL)}
     others = {name: value for name, value in sources.items() if name not in leakage}
     blocks = noise_blocks(others, core_devices, CORE_PATH, BIAS_PATH)
@@ -264,7 +263,7 @@ def loops_figures(directory):
 
     names = ["v(xdut.ota_inp)", "v(xdut.ota_inn)", "v(outp)", "v(outn)", "v(xdut.xota.x1)", "v(xdut.xota.x2)",
              "v(xdut.xota.ctrl1)", "v(xdut.xota.ctrl2)", "v(xdut.xbias.d1)", "v(xdut.xbias.d2)", "v(xdut.vb1)", "v(xdut.vb2)"]
-    frequency, _ = read_ac(directory / "loops_closed_dm.dat", names)
+    frequency, closed = read_ac(directory / "loops_closed_dm.dat", names)
 
     def matching(file, wanted):
         other, values = read_ac(directory / file, wanted)
@@ -273,7 +272,7 @@ def loops_figures(directory):
         return values
 
     # each loop's closed run has its own excitation
-    inp, inn, outp, outn = matching("loops_closed_dm.dat", names)[0:4]
+    inp, inn, outp, outn = closed[0:4]
     x1, x2, ctrl1 = matching("loops_closed_cm1.dat", names)[4:7]
     closed = matching("loops_closed_cm2.dat", names)
     cm_outp, cm_outn, ctrl2 = closed[2], closed[3], closed[7]
@@ -327,13 +326,7 @@ def startup_figures(directory):
 
 def diag_devices_figures(directory):
     """Noise of each device of the frozen hold, largest first, for the diagnostic bench."""
-    text = read_log(directory)
-    check_frozen_state(text)
-    onoise_uv = log_number(text, "onoise_uv")
-    total, sources = read_noise_summary(directory / "noise_split.txt")
-    if not np.isclose(1e6 * total, onoise_uv, rtol=1e-6):
-        raise MeasurementError(f"noise_split.txt gives {1e6 * total:.6g} uV, run.log {onoise_uv:.6g} uV")
-
+    _, sources = frozen_noise(directory)
     devices = device_noise(sources)
     figures = []
     for device in sorted(devices, key=lambda name: (-devices[name], name)):
