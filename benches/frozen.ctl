@@ -69,3 +69,10 @@ let frozen_voc_mv = 1e3*((v(outp) + v(outn))/2 - $held_voc)
 echo "trim_steps = $trim_steps"
 print frozen_vod_mv frozen_voc_mv
 
+
+* common-mode levels of the frozen hold, for the model's loops
+let held_voc_v = (v(outp) + v(outn))/2
+let held_vxc_v = (v(xdut.xota.x1) + v(xdut.xota.x2))/2
+let vcm_v = v(vcm)
+let vcm1_v = v(xdut.vcm1)
+print held_voc_v held_vxc_v vcm_v vcm1_v

@@ -21,12 +21,14 @@ module sampler_model (
     localparam real BOLTZMANN = 1.380649e-23;
     localparam real PI = 3.141592653589793;
     localparam integer TABLE_SIZE = 32;
+    localparam integer GRID = 64;
 
     // parameters
     real step_ns;
     real temp_k;
     real ch;
     real cp;
+    real cp_hold;
     real a0;
     real gbw_hz;
     real p2_hz;
@@ -60,13 +62,31 @@ module sampler_model (
     real decay_cm1;
     real decay_cm2;
     real slew_step;
+    real cm1_final;
+    real cm2_final;
+    real ron_first;
+    real ron_scale;
+    real gain_first;
+    real gain_scale;
+    real tau_grid [0:GRID-1];
+    real decay_grid [0:GRID-1];
+    real gain_grid [0:GRID-1];
+
+    // step variables
+    real tau;
+    real lag;
+    real vid;
+    real target;
+    real change;
 
     // state
     real plate_p;
     real plate_n;
     real held;
     real hold_noise;
-    real stage1;
+    real input_p;
+    real input_n;
+    real drive;
     real vod;
     real cm1_error;
     real cm2_error;
@@ -83,14 +103,43 @@ module sampler_model (
     real first;
     real second;
 
-    task automatic need(input [8*32-1:0] name, input integer bit_index);
+    task need(input [8*32-1:0] name, input integer bit_index);
         if (!found[bit_index]) begin
             $display("sampler_model: %0s missing from %0s", name, path);
             $fatal(1);
         end
     endtask
 
-    function automatic real lookup(input real x, input integer points, input integer which);
+    // Box-Muller on the seeded generator
+    function real normal();
+        real u1, u2;
+        begin
+            u1 = ($unsigned($random(seed)) + 0.5) / 4294967296.0;
+            u2 = ($unsigned($random(seed)) + 0.5) / 4294967296.0;
+            normal = $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
+        end
+    endfunction
+
+    // linear interpolation in a table sampled on a uniform grid, held flat past its ends
+    function real grid_value(input real x, input real first, input real scale, input integer which);
+        real position;
+        integer index;
+        begin
+            position = (x - first) * scale;
+            if (position < 0.0) position = 0.0;
+            if (position > GRID - 1.001) position = GRID - 1.001;
+            index = $rtoi(position);
+            position = position - index;
+            case (which)
+                0: grid_value = tau_grid[index] + (tau_grid[index+1] - tau_grid[index]) * position;
+                1: grid_value = decay_grid[index] + (decay_grid[index+1] - decay_grid[index]) * position;
+                default: grid_value = gain_grid[index] + (gain_grid[index+1] - gain_grid[index]) * position;
+            endcase
+        end
+    endfunction
+
+    // the measured tables, interpolated linearly, for the grids
+    function real measured(input real x, input integer points, input integer which);
         integer i;
         real x0, x1, y0, y1;
         begin
@@ -100,33 +149,10 @@ module sampler_model (
             x1 = which ? gain_level[i+1] : ron_level[i+1];
             y0 = which ? gain_value[i] : ron_ohm[i];
             y1 = which ? gain_value[i+1] : ron_ohm[i+1];
-            // held flat past either end of the table
             if (x < x0) x = x0;
             if (x > x1) x = x1;
-            lookup = y0 + (y1 - y0) * (x - x0) / (x1 - x0);
+            measured = y0 + (y1 - y0) * (x - x0) / (x1 - x0);
         end
-    endfunction
-
-    function automatic real ron(input real level);
-        ron = lookup(level, ron_points, 0);
-    endfunction
-
-    function automatic real open_loop_gain(input real swing);
-        open_loop_gain = lookup(swing, gain_points, 1);
-    endfunction
-
-    // Box-Muller on the seeded generator
-    function automatic real normal();
-        real u1, u2;
-        begin
-            u1 = ($unsigned($random(seed)) + 0.5) / 4294967296.0;
-            u2 = ($unsigned($random(seed)) + 0.5) / 4294967296.0;
-            normal = $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
-        end
-    endfunction
-
-    function automatic real approach(input real value, input real target, input real decay);
-        approach = target + (value - target) * decay;
     endfunction
 
     initial begin
@@ -177,6 +203,7 @@ module sampler_model (
                     "cm2_ugf_hz": begin cm2_ugf_hz = first; found[15] = 1; end
                     "cm2_gap":    begin cm2_gap = first;    found[16] = 1; end
                     "seed":       begin seed = $rtoi(first); found[17] = 1; end
+                    "cp_hold":    begin cp_hold = first;    found[18] = 1; end
                     default: begin
                         $display("sampler_model: unknown parameter %0s in %0s", key, path);
                         $fatal(1);
@@ -207,17 +234,34 @@ module sampler_model (
         need("cm2_ugf_hz", 15);
         need("cm2_gap", 16);
         need("seed", 17);
+        need("cp_hold", 18);
         if (ron_points < 2 || gain_points < 2) begin
             $display("sampler_model: %0s needs two or more ron and gain rows", path);
+            $fatal(1);
+        end
+        for (fields = 1; fields < ron_points; fields = fields + 1)
+            if (ron_level[fields] <= ron_level[fields-1]) begin
+                $display("sampler_model: ron rows of %0s are not in rising order", path);
+                $fatal(1);
+            end
+        for (fields = 1; fields < gain_points; fields = fields + 1)
+            if (gain_level[fields] <= gain_level[fields-1]) begin
+                $display("sampler_model: gain rows of %0s are not in rising order", path);
+                $fatal(1);
+            end
+        // a step under the 1 ps precision would round to a zero delay and stall the loop
+        if (step_ns < 0.001) begin
+            $display("sampler_model: step_ns = %g is under 1 ps", step_ns);
             $fatal(1);
         end
 
         // The spectrum is compared with a noiseless transient, so +noiseless drops both draws.
         noiseless = $test$plusargs("noiseless");
 
-        beta = ch / (ch + cp);
+        // Cp at the sampling instant sets kT/C, and Cp in hold, with the input pair's Miller part, sets beta.
+        beta = ch / (ch + cp_hold);
         ktc = $sqrt(2.0 * BOLTZMANN * temp_k * (ch + cp)) / ch;
-        gain_mid = open_loop_gain(0.0);
+        gain_mid = measured(0.0, gain_points, 1);
         pole1 = 2.0 * PI * gbw_hz / a0;
         pole2 = 2.0 * PI * p2_hz;
         decay1 = $exp(-pole1 * step_ns * 1e-9);
@@ -225,13 +269,29 @@ module sampler_model (
         decay_cm1 = $exp(-2.0 * PI * cm1_ugf_hz * (1.0 + cm1_gain) / cm1_gain * step_ns * 1e-9);
         decay_cm2 = $exp(-2.0 * PI * cm2_ugf_hz * (1.0 + cm2_gain) / cm2_gain * step_ns * 1e-9);
         slew_step = slew * step_ns * 1e-9;
+        cm1_final = cm1_gap / (1.0 + cm1_gain);
+        cm2_final = cm2_gap / (1.0 + cm2_gain);
+
+        // Both tables are resampled on uniform grids, so a step reads them by index. The switch's
+        // grid holds its time constant and that constant's decay over one step.
+        ron_first = ron_level[0];
+        ron_scale = (GRID - 1) / (ron_level[ron_points-1] - ron_level[0]);
+        gain_first = gain_level[0];
+        gain_scale = (GRID - 1) / (gain_level[gain_points-1] - gain_level[0]);
+        for (fields = 0; fields < GRID; fields = fields + 1) begin
+            tau_grid[fields] = measured(ron_first + fields / ron_scale, ron_points, 0) * ch;
+            decay_grid[fields] = $exp(-step_ns * 1e-9 / tau_grid[fields]);
+            gain_grid[fields] = a0 * measured(gain_first + fields / gain_scale, gain_points, 1) / gain_mid;
+        end
 
         // designed state at time zero
         plate_p = vcm;
         plate_n = vcm;
         held = 0.0;
         hold_noise = 0.0;
-        stage1 = 0.0;
+        input_p = vcm;
+        input_n = vcm;
+        drive = 0.0;
         vod = 0.0;
         cm1_error = 0.0;
         cm2_error = 0.0;
@@ -245,16 +305,19 @@ module sampler_model (
         forever #(step_ns) integrate();
     end
 
-    task automatic integrate();
-        real vid;
-        real target;
-        real change;
-
-        // track: the bottom plates follow the inputs through the switches
+    task integrate();
+        // Track: the bottom plates follow the inputs through the switches. The input is taken as a
+        // ramp over each step, so the plates lag it by Ron CH whatever the step.
         if (phi1) begin
-            plate_p = approach(plate_p, inp, $exp(-step_ns * 1e-9 / (ron(inp) * ch)));
-            plate_n = approach(plate_n, inn, $exp(-step_ns * 1e-9 / (ron(inn) * ch)));
+            tau = grid_value(inp, ron_first, ron_scale, 0);
+            lag = (inp - input_p) / (step_ns * 1e-9) * tau;
+            plate_p = inp - lag + (plate_p - input_p + lag) * grid_value(inp, ron_first, ron_scale, 1);
+            tau = grid_value(inn, ron_first, ron_scale, 0);
+            lag = (inn - input_n) / (step_ns * 1e-9) * tau;
+            plate_n = inn - lag + (plate_n - input_n + lag) * grid_value(inn, ron_first, ron_scale, 1);
         end
+        input_p = inp;
+        input_n = inn;
 
         // the top plates open: the differential charge is kept
         if (phi1e_last && !phi1e)
@@ -264,24 +327,25 @@ module sampler_model (
         phi1e_last = phi1e;
         phi2_last = phi2;
 
-        // hold: the OTA closes the flip-around loop; the dc gain follows the output swing
+        // Hold: the OTA closes the flip-around loop, with its dc gain following the output swing. The
+        // second pole comes ahead of the Miller integrator, so slewing limits the output itself.
         if (phi2) begin
             vid = beta * (vod - hold_noise - held);
-            target = -a0 * open_loop_gain(vod) / gain_mid * vid;
-            change = approach(stage1, target, decay1) - stage1;
+            target = -grid_value(vod, gain_first, gain_scale, 2) * vid;
+            drive = target + (drive - target) * decay2;
+            change = (drive - vod) * (1.0 - decay1);
             if (change > slew_step) change = slew_step;
             if (change < -slew_step) change = -slew_step;
-            stage1 = stage1 + change;
-            vod = approach(vod, stage1, decay2);
+            vod = vod + change;
         end else begin
             // the output and stage-1 shorts
-            stage1 = 0.0;
+            drive = 0.0;
             vod = 0.0;
         end
 
         // common-mode loops, each with its dc gain and unity-gain frequency
-        cm1_error = approach(cm1_error, cm1_gap / (1.0 + cm1_gain), decay_cm1);
-        cm2_error = approach(cm2_error, cm2_gap / (1.0 + cm2_gain), decay_cm2);
+        cm1_error = cm1_final + (cm1_error - cm1_final) * decay_cm1;
+        cm2_error = cm2_final + (cm2_error - cm2_final) * decay_cm2;
 
         outp = vcm + cm2_error + vod / 2.0;
         outn = vcm + cm2_error - vod / 2.0;

@@ -258,7 +258,8 @@ def noise_figures(directory):
     return figures
 
 
-def loops_figures(directory):
+def loop_gains(directory):
+    """Frequency, the return ratio of each loop in the frozen hold, and the OTA's open-loop gain."""
     check_frozen_state(read_log(directory))
 
     names = ["v(xdut.ota_inp)", "v(xdut.ota_inn)", "v(outp)", "v(outn)", "v(xdut.xota.x1)", "v(xdut.xota.x2)",
@@ -294,12 +295,17 @@ def loops_figures(directory):
         "servo1": return_ratio(vb1, d1, servo1_d, servo1_b),
         "servo2": return_ratio(vb2, d2, servo2_d, servo2_b),
     }
+    return frequency, loops, (outp - outn) / (inp - inn)
+
+
+def loops_figures(directory):
+    frequency, loops, open_loop = loop_gains(directory)
     figures = []
     for name, gain in loops.items():
         unity, phase_margin = margin(frequency, gain)
         figures += [(f"{name}_pm_deg", phase_margin), (f"{name}_ugf_mhz", 1e-6 * unity), (f"{name}_gain_db", db(gain[0]))]
     figures.append(("servo_pm_deg", min(value for name, value in figures if name in ("servo1_pm_deg", "servo2_pm_deg"))))
-    figures.append(("ol_gain_db", db(((outp - outn) / (inp - inn))[0])))
+    figures.append(("ol_gain_db", db(open_loop[0])))
     return figures
 
 

@@ -54,3 +54,30 @@ def sndr_db(record, signal_bin):
     if noise <= 0:
         raise MeasurementError("record has no power outside the carrier")
     return float(10 * np.log10(carrier / noise))
+
+
+def harmonic_bins(signal_bin, count, highest=9):
+    """Bins of harmonics 2 to highest of a coherent tone, folded into the first Nyquist zone."""
+    bins = []
+    for order in range(2, highest + 1):
+        folded = (order * signal_bin) % count
+        folded = min(folded, count - folded)
+        if folded not in (0, signal_bin) and folded not in bins:
+            bins.append(folded)
+    return bins
+
+
+def sndr_parts(record, signal_bin, highest=9):
+    """SNDR with its two parts, carrier over noise and carrier over harmonics 2 to highest, in dB."""
+    carrier, _ = _carrier_and_rest(record, signal_bin)
+    power = bin_powers(record)
+    harmonics = harmonic_bins(signal_bin, np.asarray(record).size, highest)
+    distortion = float(np.sum(power[harmonics]))
+    noise = float(np.sum(power[1:])) - carrier - distortion
+    if noise <= 0 or distortion <= 0:
+        raise MeasurementError("record has no noise or no harmonic power beside the carrier")
+    return (
+        float(10 * np.log10(carrier / (noise + distortion))),
+        float(10 * np.log10(carrier / noise)),
+        float(10 * np.log10(carrier / distortion)),
+    )
