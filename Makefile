@@ -6,7 +6,7 @@ BUILD := build
 export TMPDIR := /tmp
 SHELL := /bin/bash
 
-.PHONY: all build rtl gates layout rules picture test pytest signoff sim sweeps sfdr-sweep crossings seeds diagnostics clean
+.PHONY: all build rtl gates layout rules picture test pytest signoff sim sweeps sfdr-sweep crossings seeds diagnostics flow clean
 
 all: build
 
@@ -103,6 +103,11 @@ seeds: build
 diagnostics: build
 	$(SIGNOFF) sim sweeps/diagnostics.toml diag_devices --schematic -j 2 --corner tt,ss_cold,ss_hot,ff_hot --at slow=0,1 --out $(BUILD)/diagnostics/corners
 	$(SIGNOFF) sim sweeps/diagnostics.toml diag_devices --schematic -j 2 --corner ff_hot,ss_cold --at slow=0,1 --at vicm=0.25,0.32 --at vincm=0.55,0.65 --out $(BUILD)/diagnostics/crossings
+
+# the phase generator through the stock OpenROAD flow to detailed routing, into
+# build/flow; outside make test, since the sign-off run calls it as its flow bench
+flow:
+	env -u SIGNOFF_DIR bash flow/run.sh
 
 clean:
 	rm -rf $(BUILD)
