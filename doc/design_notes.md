@@ -609,3 +609,54 @@ The flip-around stage cancels no offset, so the input pair's offset reaches the 
 | mean | 3.99 | 0.15 | -0.435 | 0.54 | 4.80 |
 | sigma | 1.19 | 1.92 | 0.004 | 0.01 | 2.48 |
 
+
+## Phase generator flow
+
+flow/run.sh takes rtl/phase_gen.sv through the kit's stock OpenROAD flow (platform ihp-sg13g2) to detailed routing, then times the routed block at the slow and the fast corner. The flow's own folders (logs, objects, reports, results) go to the run folder, which is $SIGNOFF_DIR when signoff runs the flow bench and build/flow otherwise (`make flow`), and every run starts them afresh. The script prints three figures:
+
+| Figure | Where it comes from |
+|---|---|
+| violations | the detailed router's count after its last iteration, from its log (5_2_route.log) |
+| setup_slack_ns | the worst setup slack (recovery included) of the two corners |
+| hold_slack_ns | the worst hold slack (removal included) of the two corners |
+
+Each corner is timed in its own OpenROAD session (flow/slack.tcl) with only that corner's Liberty loaded, on the routed database with parasitics extracted by OpenRCX from the platform's rules, and with a derate of 0.95 early and 1.05 late. The session stops if any output port or cell input that ends a path is left untimed, since such an endpoint reads as infinite slack, and if any net breaks a Liberty slew, load or fanout limit. The script exits non-zero, and prints no figure, when the flow stops, when the router's log or its count is missing, or when a corner gives no slack.
+
+### Constraints
+
+The clock is the 80 MHz master clock (12.5 ns). rst_n and slow are taken to come from the chip's own logic on clk through a small kit buffer (sg13g2_buf_2), with a fifth of the period (2.5 ns) for its clock-to-output and wiring. The outputs get the same 2.5 ns budget for the kit buffers after them. Their loads are the buffers' inputs plus a few fF of wire: 20 fF on phi1, phi1_b, phi2 and phi2_b (sg13g2_buf_16, 17 fF) and 6 fF on phi1e, phi1e_b and hold (sg13g2_buf_4, 3.7 fF). The SDC carries the same 5% derate, so the flow repairs against the margin that the slack is judged with.
+
+### Settings
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORNERS | slow fast (SLOW_LIB_FILES, FAST_LIB_FILES of the platform) | repair sees the slow setup and the fast hold |
+| HOLD_SLACK_MARGIN | 0.1 ns | the flow times both corners in one session, the figure one corner at a time |
+| CORE_UTILIZATION, PLACE_DENSITY | 30%, 0.6 | a 94.4 um square die with the platform's 17.5 um core margin for the supply ring |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 binds the clock tree as well |
+| MAKE_TRACKS | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (flow/make_tracks.tcl) | the platform's tracks miss the cell grid |
+| FASTROUTE_TCL | layer adjustment 0.3 on Metal2 to Metal5 (flow/fastroute.tcl) | with the tracks above, routing ran in a fifth of the time (see below) |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
+| NUM_CORES | 1 | the machine is shared |
+
+Synthesis keeps 13 registers (the six count bits and the seven outputs, each complement its own flop), 41 logic cells and two buffers, which the flow removes again. The flow adds an sg13g2_buf_1 on each port (two inputs, seven outputs) and four buffers against fanout, and the clock tree reaches its 13 sinks through two buffer levels. The repair after the clock tree found no hold violation.
+
+### Results
+
+From `signoff sim signoff/sampler.toml flow --corner tt -j 1` at commit 37730db (the tt corner only names the run, since the flow times the kit's own libraries). `make flow` at the same commit gave the same figures.
+
+| Figure | Slow corner | Fast corner | Worst | Row |
+|---|---|---|---|---|
+| Detailed routing violations | | | 0 | at most 0, met |
+| Setup slack | 9.169 ns | 9.647 ns | 9.169 ns | at least 0, met |
+| Hold slack | 0.430 ns | 0.179 ns | 0.179 ns | at least 0, met |
+
+The worst setup path at both corners is phi2_b from its flop through the port buffer to the output, and the worst hold path is the count's lowest bit through its own inverter. The recovery and removal checks of rst_n have at least 9.3 ns and 2.56 ns of slack. The router's first iteration left 80 violations, and the next one cleared them.
+
+The whole script took 52 s (0.9 min) on one core in that run, of which detailed routing was 12 s, global routing 5 s and the clock tree 5 s.
+
+### Settings tried
+
+With the platform's own tracks and layer adjustment (MAKE_TRACKS and FASTROUTE_TCL left at the stock values, everything else the same), the figures came out equal within 0.02 ns (setup 9.190 ns, hold 0.177 ns, no violation), but after its first iteration the router spent 18 more on one or two violations before clearing them. Detailed routing took 63 s, global routing 24 s and the whole script 2.2 min, so the cell-grid tracks are kept. That run was made from flow/ and rtl/ of commit 37730db, copied outside the worktree, with the two settings removed.
+
+Two failures were provoked on such copies, to see that the script stops. With the output delay taken off hold (commit 37730db), the slow corner's session stopped on the untimed endpoint (hold slack_max, hold slack_min), and the script exited with 1 and printed no figure. With FLOW_HOME unset, the script stopped before the flow started, with exit code 1. No failure was met with the settings above.
