@@ -6,7 +6,7 @@ BUILD := build
 export TMPDIR := /tmp
 SHELL := /bin/bash
 
-.PHONY: all build rtl gates layout rules picture test pytest signoff sim sweeps sfdr-sweep crossings seeds diagnostics clean
+.PHONY: all build rtl gates layout rules picture test pytest signoff sim logic sweeps sfdr-sweep crossings seeds diagnostics clean
 
 all: build
 
@@ -57,6 +57,10 @@ test: build pytest rules signoff
 # the whole circuit at tt, held samples against the input
 sim: build
 	$(SIGNOFF) sim signoff/sampler.toml function --corner tt
+
+# phase generator testbench around the model and the reset test, in Icarus
+logic:
+	SIGNOFF_DIR=$(BUILD)/logic bash tb/run.sh
 
 sweeps:
 	cd sweeps && for deck in *.sp; do ngspice -b $$deck > $${deck%.sp}.log; done
