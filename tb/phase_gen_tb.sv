@@ -189,9 +189,12 @@ module phase_gen_tb;
     task automatic order_after(input integer earlier, input logic earlier_rising, input string message);
         real seen;
         seen = earlier_rising ? last_rise[earlier] : last_fall[earlier];
-        check(seen >= 0.0 && same_time($realtime - seen, PERIOD),
-              $sformatf("%0s: %0s edge %0.3f ns before, one master period wanted",
-                        message, phase_name(earlier), seen >= 0.0 ? $realtime - seen : -1.0));
+        if (seen < 0.0)
+            check(1'b0, $sformatf("%0s with no %0s edge before it since release", message, phase_name(earlier)));
+        else
+            check(same_time($realtime - seen, PERIOD),
+                  $sformatf("%0s %0.3f ns after the %0s edge, one master period wanted",
+                            message, $realtime - seen, phase_name(earlier)));
     endtask
 
     task automatic on_edge(input integer which, input logic rising);
