@@ -609,3 +609,60 @@ The flip-around stage cancels no offset, so the input pair's offset reaches the 
 | mean | 3.99 | 0.15 | -0.435 | 0.54 | 4.80 |
 | sigma | 1.19 | 1.92 | 0.004 | 0.01 | 2.48 |
 
+
+## Phase generator testbench
+
+The phase generator is checked in Icarus by two testbenches that tb/run.sh compiles and runs as the logic bench (`make logic` writes to build/logic). tb/phase_gen_tb.sv drives rtl/phase_gen.sv from a 12.5 ns clock and feeds its phases to the real-number model of the sample-and-hold, which samples a differential sine of 1.2 Vpp at 437 kHz on a 0.6 V common mode. It prints `failures` and `checks`. tb/reset_tb.sv powers the generator up with rst_n low and prints `unknowns`, the number of clock edges at which any output is X or Z, and `edges`, the number of edges read.
+
+### What is checked
+
+Every check that fails adds one to the failure count and prints a line with its time and range. Both ranges run, and slow changes only while rst_n is low. The bench runs 8, 2 and 2 periods at 5 MS/s, then 3, 2 and 2 periods in the slow range, then 2, 2 and 2 periods at 5 MS/s again, with a reset between each run.
+
+| Check | How |
+|---|---|
+| Phase table | each phase against a count kept by the bench itself, 1 ps and 1 ns after every rising clock edge, 1 ps after every falling edge and 0.1 ns before every rising edge |
+| Complements | the same four times in each period, and 1 ps after every change of a phase or its complement, with X or Z failing |
+| Lengths and periods | each high time against the table and each rise and fall exactly N master periods after the last one |
+| Order | phi1e falls one period before phi1, phi2 rises one period after phi1 falls, HOLD falls one period before phi2, and phi1 rises one period after phi2 falls |
+| Edge counts | exactly one rise and one fall of each phase, and one held sample, in every period of a run |
+| Reset in mid-count | once in hold and once between the falls of phi1e and phi1, 3.3 ns after a clock edge, the track state must be there 1 ps later, and the first fall of phi1 and rise of phi2 after release come N/2-1 and N/2 clock edges after it |
+| Held samples | the model's output difference at the falling edge of HOLD against the input difference at the falling edge of phi1e, within 10 mV |
+| Unknowns | every clock edge from power-up, in reset and after release, at least four periods in each range, plus the instant of each reset |
+
+The 10 mV tolerance covers the model's finite-gain error of up to 1/(1 + A beta) of 0.6 V (3.7 mV with A = 200 and beta = 0.8), its kT/C and OTA noise draws (about 0.25 mV rms) and its tracking lag, and is still half of the 20 mV that a sample taken one master period off shows near a zero crossing. Every wait in either testbench is bounded by a number of clock periods. A bench that stops, or a model that stops with a missing parameter, leaves out its figure line, and tb/run.sh then exits non-zero. The reset test counts any edge it did not read as unknown.
+
+### Figures
+
+With the provisional model parameters the bench gives the figures below (`signoff sim signoff/sampler.toml logic --corner tt -j 1`, commit c8d1b51). These parameters are design values for a first test and not the ones that the model bench writes at tt, because that file was not yet on main. The bench must be run again once it lands.
+
+| Figure | Value |
+|---|---|
+| failures | 0 |
+| checks | 24754 |
+| held samples, worst error | 25, 2.52 mV |
+| unknowns | 0 |
+| edges read | 790 |
+
+No fault was found in rtl/phase_gen.sv.
+
+### Sensitivity
+
+To see that each part of the bench can fail, slips were put by hand into scratch copies of the RTL, outside the repository, and both testbenches were run on them with the provisional parameters (commit c8d1b51). The planted fault phi1e_with_phi1 is the first row, applied to a copy of the tree with `patch -p1`.
+
+| Slip | failures | unknowns |
+|---|---|---|
+| phi1e ends with phi1 (the planted fault) | 177 | 0 |
+| HOLD ends with phi2 | 150 | 0 |
+| phi1_b loaded from phi1, one period late | 258 | 0 |
+| slow ignored in the phase decode | 2789 | 0 |
+| reset synchronous to the clock | 36 | 0 |
+| phi2_b left out of the reset | 60 | 6 |
+| count left out of the reset | 31593 | 772 |
+
+A parameter file with the open-loop gain cut to 20 gave 22 held-sample failures of 25, the worst 52 mV off.
+
+### Tool and model notes
+
+Icarus 13 returns 1 for $isunknown of a concatenation even when every bit is known, which made the first reset test count 782 unknowns on a sound design. The reset test takes the parity of the outputs instead, which is X for any X or Z bit.
+
+The model reads a single parameter set and has no slow input, so the held samples of the slow range are judged on the 5 MS/s parameters with a four times longer hold. A step_ns under the model's 1 ps time precision rounds to a zero delay, and its integration loop then stalls the simulation at time zero (seen with 0.1 fs). tb/run.sh refuses such a step so that the bench fails instead of hanging.
