@@ -23,10 +23,15 @@ fi
 iverilog -g2012 -Wall -o "$out/phase_gen_tb.vvp" tb/phase_gen_tb.sv rtl/phase_gen.sv model/sampler_model.sv
 iverilog -g2012 -Wall -o "$out/reset_tb.vvp" tb/reset_tb.sv rtl/phase_gen.sv
 
-# simulate
-vvp -n "$out/phase_gen_tb.vvp" +params="$params" > "$out/phase_gen_tb.log"
-vvp -n "$out/reset_tb.vvp" > "$out/reset_tb.log"
+# simulate, printing both logs even when one stops
+status=0
+vvp -n "$out/phase_gen_tb.vvp" +params="$params" > "$out/phase_gen_tb.log" || status=1
+vvp -n "$out/reset_tb.vvp" > "$out/reset_tb.log" || status=1
 cat "$out/phase_gen_tb.log" "$out/reset_tb.log"
+if [ "$status" != 0 ]; then
+    echo "tb/run.sh: a simulation stopped with an error" >&2
+    exit 1
+fi
 
 # A bench that stopped early leaves its figure out, which must not pass.
 for figure in phase_gen_tb:failures reset_tb:unknowns; do
