@@ -633,7 +633,7 @@ The 10 mV tolerance covers the model's finite-gain error of up to 1/(1 + A beta)
 
 ### Figures
 
-With the provisional model parameters the bench gives the figures below (`signoff sim signoff/sampler.toml logic --corner tt -j 1`, commit c8d1b51). These parameters are design values for a first test and not the ones that the model bench writes at tt, because that file was not yet on main. The bench must be run again once it lands.
+With the provisional model parameters the bench gives the figures below (`signoff sim signoff/sampler.toml logic --corner tt -j 1`, commit 4316033). These parameters are design values for a first test and not the ones that the model bench writes at tt, because that file was not yet on main. The bench must be run again once it lands.
 
 | Figure | Value |
 |---|---|
