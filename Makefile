@@ -6,7 +6,7 @@ BUILD := build
 export TMPDIR := /tmp
 SHELL := /bin/bash
 
-.PHONY: all build rtl gates layout rules picture test pytest signoff sim sweeps sfdr-sweep crossings seeds diagnostics clean
+.PHONY: all build rtl gates layout rules picture plot-runs plots test pytest signoff sim sweeps sfdr-sweep crossings seeds diagnostics clean
 
 all: build
 
@@ -41,6 +41,31 @@ rules: $(BUILD)/gds/ota.gds
 # picture of the drawn core for the docs, committed with this target's script
 picture: $(BUILD)/gds/ota.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/ota_layout.png
+
+# Datasheet plots. plot-runs makes settle, sfdr and loops at one corner, 5 MS/s,
+# and notes the tree they ran on. The PLOTS_ folders may instead name the runs of
+# a whole sign-off run (build/signoff/sampler/spec/BENCH/CORNER_slow_0), and
+# PLOTS_MODEL the model's output on the settling step.
+PLOTS_RUNS ?= $(BUILD)/plots_runs
+PLOTS_CORNER ?= tt
+PLOTS_SETTLE ?= $(PLOTS_RUNS)/settle/spec/settle/$(PLOTS_CORNER)_slow_0.0
+PLOTS_SFDR ?= $(PLOTS_RUNS)/sfdr/spec/sfdr/$(PLOTS_CORNER)_slow_0.0
+PLOTS_LOOPS ?= $(PLOTS_RUNS)/loops/spec/loops/$(PLOTS_CORNER)_slow_0.0
+PLOTS_SWEEP ?= sweeps/sfdr_sweep.log
+PLOTS_MODEL ?=
+PLOTS_RUN ?=
+
+plot-runs: build
+	rm -rf $(PLOTS_RUNS) && mkdir -p $(PLOTS_RUNS)
+	echo "commit $$(git describe --always --dirty)" > $(PLOTS_RUNS)/tree
+	printf '%s\n' settle sfdr loops | \
+	  xargs -P 2 -I BENCH sh -c '$(SIGNOFF) sim signoff/sampler.toml BENCH --corner $(PLOTS_CORNER) -j 1 --at slow=0 --out $(PLOTS_RUNS)/BENCH > $(PLOTS_RUNS)/BENCH.txt 2>&1'
+
+# PLOTS_RUN names the run in every figure; without it the tree noted by plot-runs
+plots:
+	@run="$(PLOTS_RUN)"; [ -n "$$run" ] || run=$$(cat $(PLOTS_RUNS)/tree) || exit 1; \
+	  set -x; $(PYTHON) scripts/plots.py --run "$$run" --settle $(PLOTS_SETTLE) $(if $(PLOTS_MODEL),--model $(PLOTS_MODEL)) \
+	    --sfdr $(PLOTS_SFDR) --loops $(PLOTS_LOOPS) --sweep $(PLOTS_SWEEP) --out doc
 
 pytest:
 	$(PYTHON) -m pytest -q tests
