@@ -1,0 +1,201 @@
+# richold_sampler datasheet
+
+richold_sampler is a fully differential flip-around sample-and-hold for IHP SG13G2 at 1.2 V. It samples a 1.2 Vpp differential input and hands the held value to the ADC of a mixed-signal chip at 5 MS/s, or at 1.25 MS/s with a quarter of the OTA current when SLOW is high. The ADC samples OUTP and OUTN on the falling edge of HOLD, which the IP drives. Its main figure is SFDR at full scale.
+
+Each input is sampled through a bootstrapped NMOS switch onto a 0.5 pF hold capacitor, whose OTA side sits at VICM during track. In hold the capacitor is flipped across a two-stage Miller OTA, which drives the next stage (0.5 pF a side) to the sampled value. Both OTA stages have their own switched-capacitor common-mode feedback. The second-stage network drives the whole PMOS load pair, so that loop has 26 dB of gain or more where the usual two-stage design leaves it about 4 dB. A synchronous phase generator on sg13g2_stdcell divides the 80 MHz master clock into the switch phases and HOLD, and a bias block makes every OTA bias from IBIAS and VCM.
+
+Every figure below says whether it comes from the schematic, from the extracted core or from the model, and names the run that made it. "Extracted" means that the OTA with both SC-CMFB networks was simulated as extracted from its layout (capacitance only), while the switches, the bias block, the loads and the phase generator were simulated as schematics.
+
+## Block diagram
+
+```
+ SLOW  RST_N  CLK 80 MHz
+   |     |     |
+   |   +-------------+  phi1 phi1e phi2 HOLD (+ inverted)   +-------------+
+   +-->| phase_gen   |------------------------------------->| kit buffers |--> switch gates, HOLD
+   |   +-------------+                                      +-------------+
+   |   +-------------+  BP VB1 VCM1 VB2 VRZ
+   +-->| bias        |<-- IBIAS 10 uA, VCM 0.6 V
+       +-------------+       |
+ INP --boot phi1--+--||CH--+---+--- NMOS phi1e --- VICM
+                  |        |
+                  |      +-----------------------------+
+                  |      | ota (drawn): PMOS pair ->   |--+-- OUTP -- load 0.5 pF
+                  |      | NMOS CS, Miller Cc, triode  |  |
+                  |      | Rz, sccmfb x2               |  +-- OUTN -- load 0.5 pF
+                  |      +-----------------------------+  |
+                  +---------- TG phi2 (flip) -------------+     (INN side is the mirror image)
+```
+
+## Pins
+
+| Pin | Direction | Description | Level |
+|---|---|---|---|
+| VDD, VSS | supply | analog and logic supply | 1.14 to 1.26 V |
+| INP, INN | in | differential input | 0.3 to 0.9 V a side, 1.2 Vpp differential at full scale, common mode 0.55 to 0.65 V |
+| OUTP, OUTN | out | held sample for the next stage | 0.3 to 0.9 V a side, common mode 0.6 V |
+| HOLD | out | ADC strobe, the ADC samples OUTP and OUTN on its falling edge | CMOS, 0 V and VDD |
+| VCM | in | output common-mode reference | 0.6 V |
+| VICM | in | level of the OTA side of the hold capacitors in track, which sets the OTA input common mode | 0.30 V (0.25 to 0.32 V) |
+| IBIAS | in | bias current, sunk by the IP | 10 uA |
+| SLOW | in | range select, high for 1.25 MS/s, static | CMOS, changed only while RST_N is low |
+| CLK | in | master clock | CMOS, 80 MHz |
+| RST_N | in | active-low reset of the phase generator | CMOS |
+
+## Operating conditions
+
+| Quantity | Value | Tested with |
+|---|---|---|
+| Supply | 1.14 to 1.26 V | corners below |
+| Temperature | -40 to 85 C | corners below |
+| VCM | 0.6 V | 1 kohm source, 10 pF decoupling on chip |
+| VICM | 0.30 V, 0.25 to 0.32 V | 1 kohm source, 10 pF decoupling on chip |
+| Input common mode | 0.6 V, 0.55 to 0.65 V | 50 ohm source on each input |
+| IBIAS | 10 uA | current source with 10 Mohm |
+| CLK | 80 MHz (12.5 ns) | 50 ohm source, 100 ps edges |
+| SLOW | low for 5 MS/s, high for 1.25 MS/s | |
+| Load | 0.5 pF a side to VSS (cap_cmim) | the next stage |
+
+The sign-off runs its rows at four corners, with the kit's worst-case passives at the slow corners and best-case passives at the fast one:
+
+| Corner | Devices | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| tt | typical | 1.2 V | 27 C | typical |
+| ss_cold | slow | 1.14 V | -40 C | worst case |
+| ss_hot | slow | 1.14 V | 85 C | worst case |
+| ff_hot | fast | 1.26 V | 85 C | best case |
+
+The ends of the VICM and input common-mode ranges and the crossings of process, supply, temperature and passives were run once outside CI on loops and function, and every row of the sign-off configuration held there (Crossings, section "Core as drawn and extracted", commit d18ffff).
+
+## Timing
+
+The phase generator counts master periods (T = 12.5 ns) from 0 to N-1, with N = 16 at 5 MS/s and N = 64 when SLOW is high. Each output and each complement comes from its own register, so both gates of a switch move on the same clock edge.
+
+| Phase | High on counts | 5 MS/s | 1.25 MS/s | Drives |
+|---|---|---|---|---|
+| phi1 (track) | 0 to N/2-2 | 87.5 ns | 387.5 ns | input switches, C1 refresh in both SC-CMFB |
+| phi1e (early) | 0 to N/2-3 | 75 ns | 375 ns | top-plate switches to VICM, whose falling edge is the sampling instant |
+| gap | N/2-1 | 12.5 ns | 12.5 ns | nothing |
+| phi2 (hold) | N/2 to N-2 | 87.5 ns | 387.5 ns | flip switches, C1 across in both SC-CMFB |
+| HOLD | N/2 to N-3 | 75 ns | 375 ns | the ADC, on its falling edge |
+| gap | N-1 | 12.5 ns | 12.5 ns | nothing |
+
+The output short and the stage-1 short are on whenever phi2 is low, so every hold starts from the same state. Hold starts on the clock edge that raises phi2, and HOLD falls one master period before phi2 does, so the flip switches are still closed when the ADC samples. The output therefore has 75 ns (375 ns) to settle, and the specification asks for 0.05% within 70 ns (300 ns).
+
+In reset the generator holds the track state (phi1 and phi1e high) and counts from 0 once RST_N rises. The held samples are good within 5 periods of the reset release at the worst corner (see the results). SLOW must only change while RST_N is low.
+
+## Results
+
+The limits are the specification's. Each figure is the worst over tt, ss_cold, ss_hot and ff_hot (and both ranges where the row has them) from the whole sign-off run of commit b44dea0 on a clean clone, with the OTA core extracted. The rows marked "project" are the project's own design targets, kept as margin on the specification's rows.
+
+| Row | Limit | Worst | Where | Figure from |
+|---|---|---|---|---|
+| Differential loop phase margin in hold | at least 55 deg | 63.8 deg | ff_hot, 5 MS/s | extracted, b44dea0 |
+| The same, on the drawn core's own configuration | at least 55 deg | 63.8 deg | ff_hot, 5 MS/s | extracted, b44dea0 |
+| Stage-1 CM loop phase margin | at least 45 deg | 92.5 deg | ss_cold, 5 MS/s | extracted, b44dea0 |
+| Stage-2 CM loop phase margin | at least 45 deg | 116.8 deg | ss_cold, 5 MS/s | extracted, b44dea0 |
+| Bias servo phase margin | at least 45 deg | 51.9 deg | ff_hot, 1.25 MS/s | extracted, b44dea0 |
+| Stage-2 CM loop gain at dc | at least 20 dB | 26.3 dB | ff_hot, 5 MS/s | extracted, b44dea0 |
+| Settling to 0.05%, 5 MS/s | at most 70 ns | 50.9 ns | ss_hot | extracted, b44dea0 |
+| Settling to 0.05%, 1.25 MS/s | at most 300 ns | 150.7 ns | ss_hot | extracted, b44dea0 |
+| SFDR, 64 points, 11/64 fs, full scale | at least 62 dBc | 85.2 dBc | ss_cold | extracted, b44dea0 |
+| Output common mode, corners | within 20 mV | 5.7 mV | ss_cold | extracted, b44dea0 |
+| Output common mode, ten mismatch seeds | within 20 mV | 8.7 mV | tt, seed 4 | extracted, b44dea0 |
+| Output noise in hold (.noise estimate plus kT/C) | at most 300 uV | 259.2 uV | ff_hot | extracted, b44dea0 |
+| Supply power at 5 MS/s, logic included | at most 1.4 mW | 0.63 mW | tt | extracted, b44dea0 |
+| Held-sample error, both ranges | at most 6 mV | 2.4 mV | tt, 5 MS/s | extracted, b44dea0 |
+| Held-sample error, corners | at most 6 mV | 2.7 mV | ff_hot | extracted, b44dea0 |
+| Start-up | at most 20 periods | 5 periods | ss_cold, 5 MS/s | extracted, b44dea0 |
+| Supply power at 1.25 MS/s (stretch) | below 0.4 mW | 0.20 mW | tt | extracted, b44dea0 |
+| HOLD falls ahead of phi2 (project) | at least 10 ns | 12.5 ns | tt, both ranges | extracted, b44dea0 |
+| SFDR design target (project) | at least 68 dBc | 85.2 dBc | ss_cold | extracted, b44dea0 |
+| Noise design target (project) | at most 270 uV | 259.2 uV | ff_hot | extracted, b44dea0 |
+| CM2 loop gain design target (project) | at least 23 dB | 26.3 dB | ff_hot, 5 MS/s | extracted, b44dea0 |
+| Output and stage-1 differences at the end of track (project) | within 20 mV | 4.1 and 3.9 mV | ss_cold | extracted, b44dea0 |
+| Model 0.05% settling time against the extracted transistors | within 15% | to be filled from the final run | | model |
+| SNDR over a 4096-point record (stretch) | at least 62 dB | to be filled from the final run | | model |
+| Phase generator bench failures | 0 | to be filled from the final run | | logic |
+| Unknown outputs after reset | 0 | to be filled from the final run | | logic |
+| Routing violations of the phase generator | 0 | to be filled from the final run | | flow |
+| Worst setup slack, slow and fast, 5% derate | at least 0 ns | to be filled from the final run | | flow |
+| Worst hold slack, slow and fast, 5% derate | at least 0 ns | to be filled from the final run | | flow |
+
+The drawn core has no DRC error in the kit's deck and matches its schematic in LVS. The design notes (section "Schematic against extracted") give each row's schematic figure beside the extracted one. Extraction costs the differential loop 1.2 to 1.8 deg of phase margin and slows settling by up to 6.4 ns.
+
+### Offset and mismatch
+
+The flip-around stage cancels no offset, so the input pair's offset reaches the output unchanged. Over ten fixed mismatch seeds its spread is 1.9 to 2.0 mV (one sigma) at tt, ss_cold and ff_hot, and the worst seed reads -3.8 mV. The gain error is -0.33 to -0.44% and hardly moves with the seed. The output common mode stays within 10.8 mV of 0.6 V over the seeds at the three corners (ss_cold, seed 4). These figures are from `make seeds` on commit d18ffff, with the core extracted and 5 MS/s (design notes, section "Mismatch").
+
+With the offset included the held-sample error reaches 6.25 mV at ff_hot and 6.07 mV at ss_cold (seed 7), over the 6 mV that the error rows hold without mismatch. An application that needs an offset well under 4 mV must calibrate it.
+
+### Power
+
+| Range | Schematic | Extracted |
+|---|---|---|
+| 5 MS/s | 0.657 mW | 0.629 mW |
+| 1.25 MS/s | 0.210 mW | 0.196 mW |
+
+Both are the mean supply power at tt over whole sample periods after start-up, with the phase generator simulated as its synthesised gates on sg13g2_stdcell. The extracted figures are from the whole run of b44dea0 and the schematic ones from the power bench on the same commit. Power was not run at the other corners.
+
+### SFDR across the Nyquist zone
+
+SFDR stays above 81 dBc across the first Nyquist zone at tt and ss_cold, with a full-scale input at bins 3 to 31 of the 64-point record (0.23 to 2.42 MHz at 5 MS/s). The worst figure is 81.3 dBc at ss_cold, bin 23 (1.80 MHz).
+
+| Corner | bin 3 | bin 7 | bin 11 | bin 19 | bin 23 | bin 27 | bin 31 |
+|---|---|---|---|---|---|---|---|
+| tt | 99.8 | 92.9 | 91.7 | 88.5 | 85.2 | 87.0 | 89.8 |
+| ss_cold | 85.7 | 88.6 | 86.3 | 82.1 | 81.3 | 83.0 | 85.6 |
+
+These figures are in dBc from `make sfdr-sweep SFDR_FLAGS=--schematic` on commit 8c42ec1, on the schematic. The log's header reads the tree as dirty because the log itself was being rewritten. ss_hot and ff_hot were swept on an earlier sizing of the output stage only (worst 75.9 dBc at ss_hot, bin 23, commit 50e8515), and the sweep has not been run on the extracted core.
+
+### Noise
+
+The output noise in hold is a .noise estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench freezes the hold state, runs .noise on the differential output and adds the sampled kT/C term 2kT(CH + Cp)/CH^2, with Cp the OTA input capacitance at the sampling instant. The worst figure is 259.2 uV rms at ff_hot (extracted, b44dea0), where the fast passives make CH the smallest. On the schematic at ff_hot the kT/C term is 159.3 uV and the OTA in hold gives 206.2 uV (noise, commit 6197e0f). Against a full-scale sine (424 mV rms) the worst estimate corresponds to an SNR of about 64 dB.
+
+### Unmet rows and open cases
+
+These rows and parts are not met or not built yet, and stand as open items of the sign-off. Each is given with its best figure so far.
+
+| Item | Wanted | Best figure | Run |
+|---|---|---|---|
+| Model settling agreement | within 15% | model not built | |
+| SNDR on the model (stretch) | at least 62 dB | model not built | |
+| Phase generator bench and reset test | 0 failures, 0 unknowns | bench not built | |
+| OpenROAD flow of the phase generator | no violation, no negative slack | flow not built | |
+| Stage-2 NMOS current against the PMOS load at VB2, frozen hold | within 3% | 3.51% (ss_cold, 5 MS/s) | `make diagnostics`, schematic, 6197e0f |
+| Output common mode at the end of track | within 20 mV | 25.6 mV (ff_hot, ten seeds) | `make seeds`, extracted, d18ffff |
+| Lowest OTA input in the first 10 ns of hold | above 50 mV | -71.9 mV (ss_cold, VICM 0.25 V, input CM 0.65 V) | `make crossings`, extracted, d18ffff |
+| Open-loop gain at mid-swing | 60 dB | 49.8 to 55.9 dB over corners and crossings | `make crossings`, extracted, d18ffff |
+| Phase margins of the two ranges within 3 deg | 3 deg | 3.6 deg apart at ff_hot (63.8 and 67.4 deg) | whole run of b44dea0, extracted |
+| Held-sample error with mismatch | 6 mV | 6.25 mV (ff_hot, seed 7) | `make seeds`, extracted, d18ffff |
+| Drain-to-source voltage in the bootstrapped switch | at most 1.26 V | 1.41 V drain to source on XMNP at ff_hot, input at 0.9 V | stress sweep of the switch, schematic, log of commit 336d566 |
+
+Only the first four items are rows of the sign-off. The others are cases of the design review or of the design itself, which no row judges. The last is compared with the top of the supply range only, because the kit's voltage rating could not be read, so it stays open.
+
+## What the model leaves out
+
+To be filled from the model bench and its runs.
+
+## Plots
+
+Each plot is made by `make plots` (scripts/plots.py) from the run folders named in its title, and is committed with that script.
+
+![Settling of the 1.2 V step at tt](plot_settle.png)
+
+The settle bench steps the input between -0.6 and +0.6 V differential and stops the clock in a hold. The upper panel shows OUTP - OUTN from the start of hold, the lower one its error to the final value with the 0.05% band. The outputs are shorted in track, so the held value starts from zero. At tt the output settles in 39.7 ns (settle, tt, 5 MS/s, core extracted, commit 767f7f0), and at the worst corner, ss_hot, in 50.9 ns.
+
+![Spectrum of the held output at 11/64 fs](plot_spectrum.png)
+
+The 64 held samples of the sfdr bench, read at the falling edges of HOLD, in dB against a full-scale sine. The largest spur is the third harmonic, which folds to bin 31, and the SFDR at tt is 89.5 dBc (sfdr, tt, 5 MS/s, core extracted, commit 767f7f0).
+
+![SFDR against input frequency](plot_sfdr_sweep.png)
+
+SFDR against input frequency at tt and ss_cold, on the schematic (`make sfdr-sweep`, commit 8c42ec1), with the specification's 62 dBc.
+
+![Loop gains in hold](plot_loops.png)
+
+Return ratio of the differential loop and both common-mode loops in the frozen hold. At tt the differential loop has 65.2 deg of phase margin at 31.6 MHz and the stage-2 CM loop 26.8 dB of gain at dc (loops, tt, 5 MS/s, core extracted, commit 767f7f0).
+
+![Drawn OTA core](ota_layout.png)
+
+The OTA core with both SC-CMFB networks as drawn by layout/ota.py, 73.0 um by 154.8 um (`make picture`).
