@@ -609,3 +609,17 @@ The flip-around stage cancels no offset, so the input pair's offset reaches the 
 | mean | 3.99 | 0.15 | -0.435 | 0.54 | 4.80 |
 | sigma | 1.19 | 1.92 | 0.004 | 0.01 | 2.48 |
 
+
+## Datasheet plots
+
+scripts/plots.py draws the datasheet's plots from the run folder of each bench, which may be a single run (`make plot-runs`) or a corner of a whole sign-off run. It reads the corner, the range and whether the core was extracted from the run's own deck and cells, and prints them with the run's name into each figure. Every figure that a plot shows beside its curve (settling time, SFDR, the three phase margins) is computed again from the bench's data files with the project's measurement code and must agree with what the bench's post printed for that run within 1e-4, so a plot can't drift from the signed-off figure. A missing file, an unparsed line of the sweep log or a disagreement fails the script.
+
+The committed plots come from `make plot-runs` at tt, 5 MS/s, with the core extracted, on commit 767f7f0 (run by hand with the same commands, two ngspice runs at a time):
+
+| Bench | Figures |
+|---|---|
+| settle | settle_ns 39.73 |
+| sfdr | sfdr_dbc 89.51, sndr_db 86.85 |
+| loops | dm_pm_deg 65.18 at 31.6 MHz, cm1_pm_deg 96.40, cm2_pm_deg 131.37, cm2_gain_db 26.76, servo_pm_deg 58.42, ol_gain_db 52.89 |
+
+The SFDR plot against input frequency is drawn from sweeps/sfdr_sweep.log, the schematic run of commit 8c42ec1 at tt and ss_cold. The model's output on the settling step can be drawn over the transistors' with PLOTS_MODEL, once the model bench writes it as time from the start of hold and OUTP - OUTN.
