@@ -328,15 +328,14 @@ module sampler_model (
         phi2_last = phi2;
 
         // Hold: the OTA closes the flip-around loop, with its dc gain following the output swing. The
-        // second pole comes ahead of the Miller integrator, so slewing limits the output itself.
+        // second pole comes ahead of the Miller integrator, so slewing limits the output itself, and
+        // the input pair's tanh turns the linear rate into SR as its tail current runs out.
         if (phi2) begin
             vid = beta * (vod - hold_noise - held);
             target = -grid_value(vod, gain_first, gain_scale, 2) * vid;
             drive = target + (drive - target) * decay2;
             change = (drive - vod) * (1.0 - decay1);
-            if (change > slew_step) change = slew_step;
-            if (change < -slew_step) change = -slew_step;
-            vod = vod + change;
+            vod = vod + slew_step * $tanh(change / slew_step);
         end else begin
             // the output and stage-1 shorts
             drive = 0.0;

@@ -36,7 +36,8 @@ module step_tb;
         flip_ns = 2.5 * MASTER + (samples_per_period / 2 - 1) * MASTER + sample_ns / 4;
         last_ns = 2.5 * MASTER + (samples_per_period / 2 - 1) * MASTER + 2 * sample_ns;
         clock_stop_ns = last_ns + MASTER;
-        stop_ns = clock_stop_ns + 0.75 * sample_ns;
+        // longer than the bench's record, so a slow model still shows its final value
+        stop_ns = clock_stop_ns + 2.0 * sample_ns;
         print_ns = 0.1;
 
         out = $fopen(path, "w");

@@ -12,13 +12,6 @@ if [ ! -f "$params" ]; then
     exit 1
 fi
 
-# A step under the model's 1 ps precision rounds to a zero delay, which stalls the
-# simulation at time zero with no clock edge to count, so it is refused here.
-if awk '$1 == "step_ns" && $2 < 0.001 { short = 1 } END { exit !short }' "$params"; then
-    echo "tb/run.sh: step_ns in $params is under 1 ps" >&2
-    exit 1
-fi
-
 # compile
 iverilog -g2012 -Wall -o "$out/phase_gen_tb.vvp" tb/phase_gen_tb.sv rtl/phase_gen.sv model/sampler_model.sv
 iverilog -g2012 -Wall -o "$out/reset_tb.vvp" tb/reset_tb.sv rtl/phase_gen.sv

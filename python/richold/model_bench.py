@@ -53,9 +53,10 @@ def inline(path, given):
             lines.append(line.replace("$ROOT", str(ROOT)))
             continue
         target = (path.parent / match.group(1).strip("\"'")).resolve()
-        if target.parent == ROOT / "circuit" and target.stem in given:
-            continue
-        lines += inline(target, given)
+        if target.parent != ROOT / "circuit":
+            lines += inline(target, given)
+        elif target.stem not in given:
+            lines.append(f".include {target}")
     return lines
 
 
@@ -112,6 +113,30 @@ def icarus(directory, top, arguments):
         raise MeasurementError(f"vvp {top} {' '.join(arguments)}: {(result.stdout + result.stderr).strip()}")
 
 
+def switch_table(folder):
+    t, clock, vin, vout = read_wrdata(folder / "ron.dat", ["clock", "vin", "vout"])
+    current = post.log_number(post.read_log(folder), "itest")
+    return ron_table(t, clock, vin, vout, current, post.digital_threshold())
+
+
+def swing_table(folder):
+    t, hold, vod, vid = read_wrdata(folder / "swing.dat", ["hold", "vod", "vid"])
+    edges = crossings(t, hold, post.digital_threshold(), rising=False)
+    if edges.size < SWING_LEVELS:
+        raise MeasurementError(f"swing.dat holds {edges.size} held samples, {SWING_LEVELS} needed")
+    edges = edges[-SWING_LEVELS:]
+    return gain_table(value_at(t, vod, edges), value_at(t, vid, edges))
+
+
+def step_slew(folder):
+    """Steepest output slope of the transistors' step in its last hold."""
+    t, phi2, vod = read_wrdata(folder / "settle.dat", ["phi2", "vod"])
+    rises = crossings(t, phi2, post.digital_threshold(), rising=True)
+    if rises.size == 0:
+        raise MeasurementError("settle.dat has no phi2 rising edge")
+    return steepest_slope(t, vod, rises[-1], SLEW_WINDOW)
+
+
 def parameters(runs, temperature):
     """Every model parameter from the block runs, and the figures that the bench prints for them."""
     loops = dict(post.loops_figures(runs["loops"]))
@@ -134,20 +159,9 @@ def parameters(runs, temperature):
         error = post.log_number(loops_log, node) - post.log_number(loops_log, level)
         cm[loop] = (gain, 1e6 * loops[f"{loop}_ugf_mhz"], error * (1 + gain))
 
-    t, clock, vin, vout = read_wrdata(runs["ron"] / "ron.dat", ["clock", "vin", "vout"])
-    current = post.log_number(post.read_log(runs["ron"]), "itest")
-    levels, ohms = ron_table(t, clock, vin, vout, current, post.digital_threshold())
-
-    t, hold, vod, vid = read_wrdata(runs["swing"] / "swing.dat", ["hold", "vod", "vid"])
-    edges = crossings(t, hold, post.digital_threshold(), rising=False)
-    if edges.size < SWING_LEVELS:
-        raise MeasurementError(f"swing.dat holds {edges.size} held samples, {SWING_LEVELS} needed")
-    edges = edges[-SWING_LEVELS:]
-    swings, gains, offset = gain_table(value_at(t, vod, edges), value_at(t, vid, edges))
-
-    t, phi2, vod = read_wrdata(runs["settle"] / "settle.dat", ["phi2", "vod"])
-    start = crossings(t, phi2, post.digital_threshold(), rising=True)[-1]
-    slew = steepest_slope(t, vod, start, SLEW_WINDOW)
+    levels, ohms = switch_table(runs["ron"])
+    swings, gains, offset = swing_table(runs["swing"])
+    slew = step_slew(runs["settle"])
 
     values = {
         "step_ns": STEP_NS,
@@ -235,9 +249,10 @@ def settle_ns(folder):
 
 
 def main():
-    """With a range named (the rows that compare), the transistors' step and record run beside the
-    model's. With none (the SNDR row), the model runs its long record at 5 MS/s instead, so neither
-    kind of run repeats the other's longest part."""
+    """With a range named (the rows that compare), the transistors' settling time and record are
+    taken beside the model's. With none (the model's own rows), the model runs its long record at
+    5 MS/s instead, so neither kind of run repeats the other's longest part. Both take the slew rate
+    from the transistors' step."""
     directory = post.run_directory()
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -256,13 +271,13 @@ def main():
     write_parameters(params, values, tables, corner)
 
     model = settle_ns(model_step(directory, params, slow, vdd))
-    transistors = settle_ns(runs["settle"])
-    figures = printed + [
-        ("model_settle_ns", model),
-        ("transistor_settle_ns", transistors),
-        ("settle_error_pct", 100 * abs(model - transistors) / transistors),
-    ]
+    figures = printed + [("model_settle_ns", model)]
     if compare:
+        transistors = settle_ns(runs["settle"])
+        figures += [
+            ("transistor_settle_ns", transistors),
+            ("settle_error_pct", 100 * abs(model - transistors) / transistors),
+        ]
         model_sfdr = sfdr_dbc(model_record(directory, params, slow, SHORT_RECORD, SHORT_BIN, noiseless=True), SHORT_BIN)
         transistor_sfdr = dict(post.sfdr_figures(runs["sfdr"]))["sfdr_dbc"]
         figures += [

@@ -38,8 +38,11 @@ def two_pole_fit(dc_gain, unity_hz, margin_deg):
 
 
 def loop_fit(frequency, gain, dc_gain, unity_hz, margin_deg):
-    """Poles f1 < f2 of a two-pole loop with the given dc gain, fitted to a measured loop gain in
-    magnitude and phase from a decade below its unity-gain frequency to three times above it."""
+    """Poles f1 < f2 of a two-pole loop with the given dc gain, fitted to a measured loop gain T.
+
+    The fit matches the error transfer 1/(1 + T), which sets the small-signal settling, in
+    magnitude and phase from a decade below the unity-gain frequency to three times above it.
+    """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     band = (frequency >= unity_hz / 10) & (frequency <= 3 * unity_hz)
@@ -52,7 +55,7 @@ def loop_fit(frequency, gain, dc_gain, unity_hz, margin_deg):
         first, second = np.exp(logs)
         s = 1j * frequency[band]
         model = dc_gain / ((1 + s / first) * (1 + s / second))
-        ratio = np.log(model / gain[band])
+        ratio = np.log((1 + gain[band]) / (1 + model))
         return np.concatenate([ratio.real, ratio.imag])
 
     start = np.log(two_pole_fit(dc_gain, unity_hz, margin_deg))

@@ -716,7 +716,7 @@ A parameter file with the open-loop gain cut to 20 gave 22 held-sample failures 
 
 Icarus 13 returns 1 for $isunknown of a concatenation even when every bit is known, which made the first reset test count 782 unknowns on a sound design. The reset test takes the parity of the outputs instead, which is X for any X or Z bit.
 
-The model reads a single parameter set and has no slow input, so the held samples of the slow range are judged on the 5 MS/s parameters with a four times longer hold. A step_ns under the model's 1 ps time precision rounds to a zero delay, and its integration loop then stalls the simulation at time zero (seen with 0.1 ps). tb/run.sh refuses such a step so that the bench fails instead of hanging.
+The model reads a single parameter set and has no slow input, so the held samples of the slow range are judged on the 5 MS/s parameters with a four times longer hold. A step_ns under the model's 1 ps time precision rounds to a zero delay, and its integration loop then stalled the simulation at time zero (seen with 0.1 ps). The model now stops with an error on such a step, and on tables that are not in rising order.
 
 ## Datasheet plots
 
