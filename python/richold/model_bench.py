@@ -283,7 +283,7 @@ def main():
         figures += [
             ("model_sfdr_dbc", model_sfdr),
             ("transistor_sfdr_dbc", transistor_sfdr),
-            ("sfdr_gap_db", abs(model_sfdr - transistor_sfdr)),
+            ("sfdr_excess_db", model_sfdr - transistor_sfdr),
         ]
     else:
         record = model_record(directory, params, slow, LONG_RECORD, LONG_BIN, noiseless=False)

@@ -74,7 +74,7 @@ The phase generator divides CLK by 16 (or 64). phi1 tracks on counts 0 to N/2-2,
 
 ## Building and testing
 
-The project needs ngspice 45 with Icarus co-simulation, Icarus Verilog, Yosys, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 kit in $PDK_ROOT, Python 3 with numpy and scipy, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
+The project needs ngspice 45 with Icarus co-simulation, Icarus Verilog, Yosys, KLayout with its Python module, Magic and Netgen, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, the IHP SG13G2 kit in $PDK_ROOT, Python 3 with numpy, scipy and matplotlib, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -84,6 +84,10 @@ The project needs ngspice 45 with Icarus co-simulation, Icarus Verilog, Yosys, K
 | `make rules` | measures LU.b and the wide-line spacing on the drawn core |
 | `make picture` | draws doc/ota_layout.png from the GDS |
 | `make sim` | the whole circuit at tt, printing the held-sample error against the input |
+| `make logic` | the phase generator's testbench around the model and its reset test in Icarus, into build/logic |
+| `make flow` | the phase generator through the stock OpenROAD flow to detailed routing, into build/flow, printing violations and the worst slack at the slow and fast corners |
+| `make plot-runs` | settle, sfdr and loops at one corner (PLOTS_CORNER, default tt), 5 MS/s, for the datasheet's plots |
+| `make plots` | the datasheet's PNGs under doc/ from those runs (or a whole run's folders) and the SFDR sweep log |
 | `make sfdr-sweep` | SFDR at input bins 3 to 31 at tt and ss_cold, into sweeps/sfdr_sweep.log (SFDR_FLAGS=--schematic for the schematic) |
 | `make crossings` | loops and function at the crossings of sweeps/crossings.toml (doc/crossings.md) |
 | `make seeds` | function with the ten mismatch seeds at tt, ss_cold and ff_hot |
@@ -101,13 +105,16 @@ CI runs only `make test`. The sweeps, the crossings, the seeds at ss_cold and ff
 | circuit/ | one SPICE block a file: ota, sccmfb, bias, tgate, bootswitch, load, and sampler_core on top |
 | layout/ | the drawing of the OTA core (ota.py) and the rule script (rules.py) |
 | rtl/ | the phase generator |
-| benches/ | plain ngspice decks, one a bench, and their shared includes |
-| python/richold/ | measurement code (SFDR, settling, kT/C and noise split, held samples, loop gain) |
-| scripts/ | synthesis, the layout picture and the tables of the records |
+| tb/ | the phase generator's testbench around the model, its reset test and their runner |
+| model/ | the real-number model (sampler_model.sv), its step and record testbenches, and tt.params, the parameters of a tt run |
+| flow/ | the stock OpenROAD flow's configuration, constraints and script for the phase generator |
+| benches/ | plain ngspice decks, one a bench, the model's block runs (ron.sp, swing.sp), and their shared includes |
+| python/richold/ | measurement code (SFDR, settling, kT/C and noise split, held samples, loop gain) and the model bench with its parameter extraction |
+| scripts/ | synthesis, the layout picture, the datasheet's plots and the tables of the records |
 | signoff/ | the configurations that CI runs, the locked limits and the open items |
 | tests/ | tests of the measurement code and the rule script, and planted faults under tests/faults/ |
 | sweeps/ | switch sweeps with their logs, and the crossings and diagnostics configurations |
-| doc/ | design notes, crossings, the design review table and the layout picture |
+| doc/ | the datasheet with its plots, design notes, crossings, the design review table and the layout picture |
 
 ## CPU time
 
