@@ -45,7 +45,7 @@ picture: $(BUILD)/gds/ota.gds
 # Datasheet plots. plot-runs makes settle, sfdr and loops at one corner, 5 MS/s,
 # and notes the tree they ran on. The PLOTS_ folders may instead name the runs of
 # a whole sign-off run (build/signoff/sampler/spec/BENCH/CORNER_slow_0), and
-# PLOTS_MODEL the model's output on the settling step.
+# PLOTS_MODEL a run folder of the model bench at the same corner, for its step.
 PLOTS_RUNS ?= $(BUILD)/plots_runs
 PLOTS_CORNER ?= tt
 PLOTS_SETTLE ?= $(PLOTS_RUNS)/settle/spec/settle/$(PLOTS_CORNER)_slow_0.0

@@ -152,3 +152,8 @@ Review of the plan for the drawn core
      - medium
      - The crossings are corners of sweeps/crossings.toml, run by ``make crossings``, which CI does not run.
      - doc/crossings.md, with the run that made each table.
+   * - X5
+     - A model with only kT/C noise, a constant Ron and a constant A0 would read an SNDR 6 to 8 dB above what the transistors point to, and settling agreement cannot see it.
+     - medium
+     - The model takes the OTA's hold noise from .noise as a draw each hold beside the kT/C draw, the switch's Ron as a table over 0.3 to 0.9 V and the open-loop gain as a table over the swing, each from a block run at the corner. The model bench prints the model's SFDR at 11/64 fs on the 64-point record beside the transistors', and the row model_sfdr_excess holds the model to at most 3 dB above them.
+     - The model bench at every corner (CI). The model's SFDR reads 0.3 to 7.7 dB below the transistors', and its SNDR (64.4 dB at worst, ff_hot) is set by its noise part, which adds to the 259 uV of the noise row, while the harmonics alone allow over 81 dB (model, commits 44df638 and 4ccde74).

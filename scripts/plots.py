@@ -118,21 +118,13 @@ def save(figure, path, run_label):
 
 # settling
 
-def read_trace(path):
-    """Two columns, time from the start of hold in s and the differential output in V."""
-    try:
-        table = np.loadtxt(path, dtype=float, ndmin=2)
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read ({error})") from error
-    except ValueError as error:
-        raise MeasurementError(f"{path}: garbled row ({error})") from error
-    if table.shape[1] != 2 or table.shape[0] < 2:
-        raise MeasurementError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, two columns and two rows wanted")
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: value that is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: time does not increase")
-    return table[:, 0], table[:, 1]
+def model_step(directory, vdd):
+    """The model's output on the same step, from a run folder of the model bench, timed from its hold."""
+    t, phi2, vod = read_wrdata(Path(directory) / "model_step" / "settle.dat", ["phi2", "vod"])
+    rises = crossings(t, phi2, vdd / 2, rising=True)
+    if rises.size == 0:
+        raise MeasurementError(f"{directory}/model_step/settle.dat has no phi2 rising edge")
+    return t - rises[-1], vod
 
 
 def settle_step(run):
@@ -157,7 +149,7 @@ def plot_settle(run, path, model=None):
     lower.plot(1e9 * time[shown], 1e3 * (vod[shown] - final), label="transistors")
 
     if model is not None:
-        model_time, model_vod = read_trace(model)
+        model_time, model_vod = model_step(model, run.vdd)
         upper.plot(1e9 * model_time, model_vod, "--", label="model")
         lower.plot(1e9 * model_time, 1e3 * (model_vod - model_vod[-1]), "--", label="model, to its own final value")
 
@@ -362,7 +354,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", required=True, help="name of the run printed into each figure, such as its commit")
     parser.add_argument("--settle", help="run folder of the settle bench")
-    parser.add_argument("--model", help="model output on the same step: time from the start of hold (s) and VOUTP - VOUTN (V)")
+    parser.add_argument("--model", help="run folder of the model bench at the settle run's corner, for the model's step")
     parser.add_argument("--sfdr", help="run folder of the sfdr bench")
     parser.add_argument("--loops", help="run folder of the loops bench")
     parser.add_argument("--sweep", help="log of make sfdr-sweep")

@@ -299,32 +299,20 @@ module phase_gen_tb;
         check(samples == periods, $sformatf("%0d held samples in %0d periods", samples, periods));
     endtask
 
-    task automatic wait_for_fall(input integer which);
+    // waits for the phase to reach level from the other one, for two periods at most
+    task automatic wait_for_edge(input integer which, input logic level);
         integer cycles;
         cycles = 0;
-        while (phase(which) !== 1'b1 && cycles < 2 * n) begin
+        while (phase(which) !== !level && cycles < 2 * n) begin
             @(posedge clk) #0.001;
             cycles = cycles + 1;
         end
-        while (phase(which) !== 1'b0 && cycles < 2 * n) begin
+        while (phase(which) !== level && cycles < 2 * n) begin
             @(posedge clk) #0.001;
             cycles = cycles + 1;
         end
-        check(phase(which) === 1'b0, $sformatf("no fall of %0s in %0d clock periods", phase_name(which), cycles));
-    endtask
-
-    task automatic wait_for_rise(input integer which);
-        integer cycles;
-        cycles = 0;
-        while (phase(which) !== 1'b0 && cycles < 2 * n) begin
-            @(posedge clk) #0.001;
-            cycles = cycles + 1;
-        end
-        while (phase(which) !== 1'b1 && cycles < 2 * n) begin
-            @(posedge clk) #0.001;
-            cycles = cycles + 1;
-        end
-        check(phase(which) === 1'b1, $sformatf("no rise of %0s in %0d clock periods", phase_name(which), cycles));
+        check(phase(which) === level, $sformatf("no %0s of %0s in %0d clock periods",
+                                                level ? "rise" : "fall", phase_name(which), cycles));
     endtask
 
     // The reset lands 3.3 ns after a clock edge, so the check 1 ps later sees the track
@@ -347,12 +335,12 @@ module phase_gen_tb;
         release_reset();
         run_periods(periods);
 
-        wait_for_rise(PHI2);
+        wait_for_edge(PHI2, 1'b1);
         repeat (3) @(posedge clk);
         reset_in_count("in hold");
         run_periods(2);
 
-        wait_for_fall(PHI1E);
+        wait_for_edge(PHI1E, 1'b0);
         reset_in_count("between the falls of phi1e and phi1");
         run_periods(2);
     endtask

@@ -100,27 +100,41 @@ def test_settle_step_starts_at_the_phi2_rise(tmp_path):
     assert time[np.argmax(vod < -0.3)] == pytest.approx(5e-9 * np.log(2), abs=0.1e-9)
 
 
-def test_settle_plot_with_a_model_trace(tmp_path):
+def model_run(directory, start=20e-9, tau=6e-9):
+    folder = directory / "model_step"
+    folder.mkdir(parents=True)
+    t = np.arange(0, 200e-9, 0.1e-9)
+    phi2 = np.where(t >= start, 1.2, 0.0)
+    vod = np.where(t >= start, -0.6 * (1 - np.exp(-(t - start) / tau)), 0.0)
+    rows = "\n".join(f"{a:.6e} {b:.6e} {c:.9e}" for a, b, c in zip(t, phi2, vod))
+    (folder / "settle.dat").write_text("time phi2 vod\n" + rows + "\n")
+
+
+def test_settle_plot_with_the_model_step(tmp_path):
     settle_run(tmp_path / "run")
-    model = tmp_path / "model.txt"
-    t = np.linspace(0, 100e-9, 201)
-    np.savetxt(model, np.column_stack([t, -0.6 * (1 - np.exp(-t / 6e-9))]))
-    code = plots.main(["--run", "abc1234", "--settle", str(tmp_path / "run"), "--model", str(model), "--out", str(tmp_path)])
+    model_run(tmp_path / "model")
+    code = plots.main(["--run", "abc1234", "--settle", str(tmp_path / "run"), "--model", str(tmp_path / "model"), "--out", str(tmp_path)])
     assert code == 0
     assert (tmp_path / "plot_settle.png").stat().st_size > 10000
 
 
-@pytest.mark.parametrize("text", ["0 0.1\n1e-9 oops\n", "0 0.1 3\n1e-9 0.2 3\n", "0 0.1\n", "1e-9 0.1\n0 0.2\n", "0 nan\n1e-9 0.2\n"])
-def test_model_trace_refuses_garbled_files(tmp_path, text):
-    path = tmp_path / "model.txt"
-    path.write_text(text)
-    with pytest.raises(MeasurementError):
-        plots.read_trace(path)
+def test_model_step_is_timed_from_its_hold(tmp_path):
+    model_run(tmp_path, start=20e-9, tau=6e-9)
+    time, vod = plots.model_step(tmp_path, 1.2)
+    assert time[np.argmax(vod < -0.3)] == pytest.approx(6e-9 * np.log(2), abs=0.15e-9)
 
 
-def test_model_trace_missing(tmp_path):
+@pytest.mark.parametrize("text", ["time phi2 vod\n0 0 oops\n", "time vod\n0 0.1\n1e-9 0.2\n", "time phi2 vod\n0 0 0\n1e-9 0 0.1\n"])
+def test_model_step_refuses_garbled_files(tmp_path, text):
+    (tmp_path / "model_step").mkdir()
+    (tmp_path / "model_step" / "settle.dat").write_text(text)
     with pytest.raises(MeasurementError):
-        plots.read_trace(tmp_path / "none.txt")
+        plots.model_step(tmp_path, 1.2)
+
+
+def test_model_step_missing(tmp_path):
+    with pytest.raises(MeasurementError):
+        plots.model_step(tmp_path, 1.2)
 
 
 # spectrum

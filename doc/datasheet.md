@@ -172,9 +172,21 @@ These rows and parts are not met or not built yet, and stand as open items of th
 
 Only the first four items are rows of the sign-off. The others are cases of the design review or of the design itself, which no row judges. The last is compared with the top of the supply range only, because the kit's voltage rating could not be read, so it stays open.
 
-## What the model leaves out
+## Model
 
-To be filled from the model bench and its runs.
+model/sampler_model.sv is a real-number SystemVerilog model of the whole IP for system simulation in Icarus. In track each bottom plate follows its input through the switch's resistance, taken from a table over 0.3 to 0.9 V. When phi1e falls it keeps the sample with a seeded kT/C draw of sqrt(2kT(CH + Cp))/CH. In hold a two-stage Miller OTA with beta = CH/(CH + Cp) slews through its input pair's tanh at SR and then settles with its GBW, second pole and dc gain, the gain being a table over the output swing. Each hold adds a seeded draw of the OTA's own noise from .noise. Both common-mode loops are first order. Its parameters come from block runs on the extracted core at each corner (the model bench), and model/tt.params holds those of the tt run.
+
+The model settles within 0.3 to 12.3% of the transistors over the corners, always a little faster. Its SFDR at 11/64 fs reads 0.3 to 7.7 dB below the transistors', and its SNDR over 4096 points is 64.4 dB at worst, set by noise.
+
+### What the model leaves out
+
+- The charge shared at the flip, which moves the output by about 5% of the step in the first nanosecond of hold, and the flip switches' own turn-on.
+- Every pole and zero of the loop beyond the two fitted ones, among them a doublet below 3 MHz, which gives the transistors a slower tail after the overshoot. This is why the model settles faster, most of all at ss_cold.
+- Charge injection and clock feedthrough of the switches, the bootstrap's own dynamics, and the top-plate switch's resistance in track.
+- Offset and mismatch. The model's held sample has no offset, while the circuit's spread is 2 mV (one sigma).
+- Any coupling between the common-mode loops and the differential output. The loops only set the output and stage-1 common modes.
+- Correlation of the noise from one sample to the next. Each hold draws its noise afresh, so flicker noise appears as white.
+- Leakage, supply and temperature other than through the parameters of the corner.
 
 ## Plots
 

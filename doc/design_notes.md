@@ -684,13 +684,13 @@ The 10 mV tolerance covers the model's finite-gain error of up to 1/(1 + A beta)
 
 ### Figures
 
-With the provisional model parameters the bench gives the figures below (`signoff sim signoff/sampler.toml logic --corner tt -j 1`, commit 4316033). These parameters are design values for a first test and not the ones that the model bench writes at tt, because that file was not yet on main. The bench must be run again once it lands.
+The bench reads model/tt.params, the parameters that the model bench wrote in its tt run of commit 4ccde74. With them it gives the figures below (tb/run.sh, commit 26ad768). The first runs, on provisional design values before that file existed, gave the same counts and a worst held sample of 2.52 mV (commit 4316033).
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
 | checks | 24754 |
-| held samples, worst error | 25, 2.52 mV |
+| held samples, worst error | 25, 1.98 mV |
 | unknowns | 0 |
 | edges read | 790 |
 
@@ -698,7 +698,7 @@ No fault was found in rtl/phase_gen.sv.
 
 ### Sensitivity
 
-To see that each part of the bench can fail, slips were put by hand into scratch copies of the RTL, outside the repository, and both testbenches were run on them with the provisional parameters (commit c8d1b51). The planted fault phi1e_with_phi1 is the first row, applied to a copy of the tree with `patch -p1`.
+To see that each part of the bench can fail, slips were put by hand into scratch copies of the RTL, outside the repository, and both testbenches were run on them with the provisional parameters (commit c8d1b51). The planted fault phi1e_with_phi1 is the first row, applied to a copy of the tree with `patch -p1`, and it gives the same 177 failures with model/tt.params (commit 26ad768).
 
 | Slip | failures | unknowns |
 |---|---|---|
@@ -731,3 +731,51 @@ The committed plots come from `make plot-runs` at tt, 5 MS/s, with the core extr
 | loops | dm_pm_deg 65.18 at 31.6 MHz, cm1_pm_deg 96.40, cm2_pm_deg 131.37, cm2_gain_db 26.76, servo_pm_deg 58.42, ol_gain_db 52.89 |
 
 The SFDR plot against input frequency is drawn from sweeps/sfdr_sweep.log, the schematic run of commit 8c42ec1 at tt and ss_cold. The model's output on the settling step can be drawn over the transistors' with PLOTS_MODEL, once the model bench writes it as time from the start of hold and OUTP - OUTN.
+
+## Model
+
+model/sampler_model.sv is integrated on a fixed 0.1 ns step. Its parameters come from block runs that the model bench (python/richold/model_bench.py) makes at the corner on the extracted core, through the netlist and header that the sign-off command gives it:
+
+| Parameter | Block run | How it is read |
+|---|---|---|
+| A0 | loops | open-loop gain at 10 kHz in the frozen hold |
+| GBW, second pole | loops | two poles fitted to the error transfer 1/(1 + T) of the differential loop, from a decade below its unity-gain frequency to three times above, with the dc loop gain held at A0 beta |
+| Cp, beta | noise | Cp at the sampling instant for kT/C, Cp in hold (with the input pair's Miller part) for beta = CH/(CH + Cp) |
+| SR | settle | steepest slope of the transistors' full-scale step over 1 ns |
+| CM loop gains and UGFs | loops | return ratios of both networks; the gap is the frozen hold's common-mode error times one plus the loop gain |
+| Ron table | ron.sp | the bootstrapped switch alone in track at 0.3 to 0.9 V, with 50 uA drawn through it |
+| gain table | swing.sp | held output and OTA input over a staircase of seven dc inputs, -0.6 to +0.6 V; static gain less the offset |
+| OTA noise | noise | the .noise estimate of the frozen hold, drawn once a hold |
+
+### Settling agreement
+
+Three versions of the hold dynamics were tried against the transistors' step of the settle bench. The figures are the settling time to 0.05% from the model bench.
+
+| Attempt | Commit | Hold dynamics | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| 1 | 4fbac37 | second pole after a slew-clamped integrator, poles matched to the unity-gain frequency and the phase margin (p2 67.8 MHz at tt), input held over each 0.05 ns step | 16.8% | not run | not run | not run |
+| 2 | 4fbac37 + | second pole ahead of the integrator, so slewing limits the output; poles fitted to T over a decade around crossover (84 MHz at tt); 0.1 ns step, input taken as a ramp over each step | 7.8% | 16.7% | 9.7% | 7.2% |
+| 3 | 44df638 | the input pair's tanh in place of the hard clamp, poles fitted to 1/(1 + T) | 1.3% | 12.3% | 2.9% | 0.3% |
+
+In attempt 1 the output lagged the slewing state by SR over the second pole's rate (70 mV at tt), so the model kept going once slewing ended and overshot by 1.45% against the transistors' 0.36%. The phase-matched second pole also put the loop's magnitude above crossover well under the measured one. Attempt 2 fixed the order but switched from slewing to linear settling abruptly, which the transistors' input pair does not do.
+
+Attempt 3 is the design. The model reads faster than the transistors at every corner. At ss_cold the two slopes agree within 1 V/us over the whole slew (24.1 V/us), and the gap comes from the tail. The transistors' overshoot of 0.23% decays with about 5 ns, the model's with about 2.7 ns. The measured loop gain has a doublet that two poles cannot follow (0.73 of the fitted magnitude near 300 kHz and 6 deg of lead at 1 to 2 MHz, ss_cold), and the flip adds a 4.7% jump in the first nanosecond that the model lacks. The ss_cold figure keeps 2.7 points of margin on the 15% row.
+
+| Corner | A0 | loop UGF, PM | GBW, p2 | SR | beta | model, transistors | error |
+|---|---|---|---|---|---|---|---|
+| tt | 52.9 dB | 31.6 MHz, 65.2 deg | 45.6, 80.9 MHz | 29.7 V/us | 0.721 | 39.2, 39.7 ns | 1.3% |
+| ss_cold | 53.7 dB | 31.2 MHz, 67.1 deg | 43.6, 84.7 MHz | 24.1 V/us | 0.740 | 43.5, 49.6 ns | 12.3% |
+| ss_hot | 51.9 dB | 24.5 MHz, 65.2 deg | 33.2, 63.0 MHz | 25.0 V/us | 0.770 | 49.4, 50.9 ns | 2.9% |
+| ff_hot | 51.9 dB | 33.0 MHz, 63.8 deg | 49.1, 79.5 MHz | 36.0 V/us | 0.698 | 35.3, 35.1 ns | 0.3% |
+
+The tt row is from the model bench at commit 4ccde74 and the others at 44df638 (`signoff sim signoff/sampler.toml model --corner C`, 5 MS/s, core extracted).
+
+### Spectrum and SNDR
+
+On the 64-point record at 11/64 fs, with both noise draws off because the transistors' transient is noiseless, the model reads 86.2, 84.8, 80.9 and 85.8 dBc at tt, ss_cold, ss_hot and ff_hot, against the transistors' 89.5, 85.2, 88.6 and 89.2 dBc. The model's distortion is the gain table's (the gain falls by 0.4 to 0.8 dB from mid-swing to the ends) and the switch table's (37 to 56 ohm over the range), and it reads 0.3 to 7.7 dB below the transistors, so it does not flatter the spectrum. The row model_sfdr_excess holds the model to at most 3 dB above the transistors.
+
+Over 4096 points at bin 703 the model's SNDR reads 65.6, 66.7, 65.0 and 64.4 dB. The noise sets it at every corner (64.4 dB at ff_hot, where the OTA's 205 uV and kT/C's 158 uV add to 259 uV, as on the noise row), and the harmonics alone would allow 81.5 to 86.2 dB.
+
+### Planted fault
+
+The bias fault draws the PMOS bias diode at twice its width, so every mirror of BP carries half its current. At ss_hot the slew rate falls to 19.2 V/us and the GBW to 19.6 MHz, the model settles in 73.1 ns and model_settling fails. The transistors then need 85 ns, longer than the settle bench's record, so the agreement row cannot be judged on the faulty circuit. Run on a patched copy of commit 44df638 with `signoff sim ... model --corner ss_hot`.
