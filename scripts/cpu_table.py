@@ -1,8 +1,8 @@
 """CPU table for the README, from the run folders of a whole `signoff run`.
 
-Each run counts from its netlist (run.sp) to the last file that it or its post
-script wrote, so the span includes the post script. Every run is one ngspice
-thread, so the spans add up to CPU time.
+Each run counts from its netlist (run.sp, or header.spice for a command bench) to
+the last file that it, its post script or its command wrote, so the span includes
+them. Every run is one thread at a time, so the spans add up to CPU time.
 """
 
 import sys
@@ -12,13 +12,15 @@ from pathlib import Path
 
 def spans(spec):
     runs = defaultdict(list)
-    for netlist in sorted(spec.glob("*/*/run.sp")):
-        folder = netlist.parent
+    for folder in sorted(path for path in spec.glob("*/*") if path.is_dir()):
+        netlist = folder / "run.sp" if (folder / "run.sp").exists() else folder / "header.spice"
+        if not netlist.exists():
+            continue
         start = netlist.stat().st_mtime
-        end = max(path.stat().st_mtime for path in folder.iterdir())
+        end = max(path.stat().st_mtime for path in folder.rglob("*"))
         runs[folder.parent.name].append(end - start)
     if not runs:
-        sys.exit(f"{spec} holds no run folder with a run.sp")
+        sys.exit(f"{spec} holds no run folder with a run.sp or header.spice")
     return runs
 
 
