@@ -3,7 +3,7 @@ Design review
 
 The architecture was reviewed before design, and a second reading of it added case S1.
 Each row gives the failing case, its severity, the fix, and the test or run that covers it.
-"CI" means the whole ``signoff run`` of signoff/sampler.toml and signoff/ota.toml. The figures quoted are from its run of commit b44dea0 on a clean clone, with the OTA core extracted, unless a row names another run.
+"CI" means the whole ``signoff run`` of signoff/sampler.toml and signoff/ota.toml. The figures quoted are from its run of commit b44dea0 on a clean clone, with the OTA core extracted, unless a row names another run. The run of commit ef82afd, which added the model, logic and flow rows, reads the same figures on every row that both runs hold.
 
 .. list-table::
    :header-rows: 1
@@ -135,8 +135,8 @@ Review of the plan for the drawn core
    * - X1
      - A circuit fault that patches circuit/ota.spice alone is never simulated once ota has its layout key.
      - high
-     - cmfb2_reference patches circuit/ota.spice and layout/ota.py alike and rebuilds the GDS (``build = "make layout"``), so LVS stays clean and the extracted core carries the slip.
-     - The faults check of the whole run on signoff/sampler.toml: cmfb2_reference is caught on output_cm with the extracted core, at 144.6 to 245.7 mV against the 20 mV row.
+     - cmfb2_reference patches circuit/ota.spice and layout/ota.py alike and rebuilds the GDS (``build = "make layout"``), so LVS stays clean and the extracted core carries the slip. The model's fault, bias_reference_wide, sits in the bias block, which stays a schematic.
+     - The faults check of the whole run on signoff/sampler.toml: cmfb2_reference is caught on output_cm with the extracted core, at 144.6 to 245.7 mV against the 20 mV row, and bias_reference_wide on model_settling at ss_hot, 73.1 ns against 70 ns (whole run of ef82afd).
    * - X2
      - Device probes inside the core fail on the extracted netlist, which renumbers devices.
      - high
@@ -156,4 +156,4 @@ Review of the plan for the drawn core
      - A model with only kT/C noise, a constant Ron and a constant A0 would read an SNDR 6 to 8 dB above what the transistors point to, and settling agreement cannot see it.
      - medium
      - The model takes the OTA's hold noise from .noise as a draw each hold beside the kT/C draw, the switch's Ron as a table over 0.3 to 0.9 V and the open-loop gain as a table over the swing, each from a block run at the corner. The model bench prints the model's SFDR at 11/64 fs on the 64-point record beside the transistors', and the row model_sfdr_excess holds the model to at most 3 dB above them.
-     - The model bench at every corner (CI). The model's SFDR reads 0.3 to 7.7 dB below the transistors', and its SNDR (64.4 dB at worst, ff_hot) is set by its noise part, which adds to the 259 uV of the noise row, while the harmonics alone allow over 81 dB (model, commits 44df638 and 4ccde74).
+     - The model bench at every corner (CI, whole run of ef82afd). The model's SFDR reads 0.3 to 7.7 dB below the transistors', and its SNDR (64.4 dB at worst, ff_hot) is set by its noise part, which adds to the 259 uV of the noise row, while the harmonics alone allow over 81 dB.

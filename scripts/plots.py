@@ -150,8 +150,11 @@ def plot_settle(run, path, model=None):
 
     if model is not None:
         model_time, model_vod = model_step(model, run.vdd)
+        model_final = model_vod[-1]
+        window = (model_time >= -5e-9) & (model_time <= time[shown][-1])
+        model_time, model_vod = model_time[window], model_vod[window]
         upper.plot(1e9 * model_time, model_vod, "--", label="model")
-        lower.plot(1e9 * model_time, 1e3 * (model_vod - model_vod[-1]), "--", label="model, to its own final value")
+        lower.plot(1e9 * model_time, 1e3 * (model_vod - model_final), "--", label="model, to its own final value")
 
     for axis in (upper, lower):
         axis.axvline(1e9 * settle, color="gray", linestyle="--", linewidth=1, label="settled")

@@ -23,9 +23,9 @@ richold_sampler is a fully differential flip-around sample-and-hold for IHP SG13
 
 ## Results
 
-The limits are the specification's, in signoff/sampler.limits.toml and signoff/ota.limits.toml, and signoff/pending lists every row not yet met and every part not yet built. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot (and both ranges where the row has them), from the whole run of commit b44dea0 on a clean clone (`.ci/run`, 17.5 minutes on 8 cores, SIGNOFF PASS for signoff/ota.toml and SIGNOFF OPEN for signoff/sampler.toml). "Extracted" means that the OTA core with both SC-CMFB networks was simulated as extracted from its layout (capacitance only), while the switches, the bias block, the loads and the phase generator are their schematics. The sign-off command calls such a row "met on the schematic", because some cells are not drawn.
+The limits are the specification's, in signoff/sampler.limits.toml and signoff/ota.limits.toml, and signoff/pending lists every case that is still open. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot (and both ranges where the row has them), from the whole run of commit ef82afd on a clean clone (`.ci/run`, 26.5 minutes on 8 cores, SIGNOFF PASS for signoff/ota.toml and for signoff/sampler.toml). "Extracted" means that the OTA core with both SC-CMFB networks was simulated as extracted from its layout (capacitance only), while the switches, the bias block, the loads and the phase generator are their schematics. The sign-off command calls such a row "met on the schematic", because some cells are not drawn. "Model" rows are judged on the real-number model, with its parameters from block runs on the extracted core at the same corner.
 
-| Row | Limit | Worst | Where | Core |
+| Row | Limit | Worst | Where | Figure from |
 |---|---|---|---|---|
 | Differential loop phase margin in hold | at least 55 deg | 63.8 deg | ff_hot, 5 MS/s | extracted |
 | The same, on signoff/ota.toml | at least 55 deg | 63.8 deg | ff_hot, 5 MS/s | extracted |
@@ -49,9 +49,16 @@ The limits are the specification's, in signoff/sampler.limits.toml and signoff/o
 | Noise design target (project) | at most 270 uV | 259.2 uV | ff_hot | extracted |
 | CM2 loop gain design target (project) | at least 23 dB | 26.3 dB | ff_hot, 5 MS/s | extracted |
 | Output and stage-1 differences at the end of track (project) | within 20 mV | 4.1 and 3.9 mV | ss_cold | extracted |
-| Model settling agreement, SNDR on the model, logic bench and flow | | not built | | listed in signoff/pending |
+| Model 0.05% settling time against the transistors | within 15% | 12.3% | ss_cold, 5 MS/s | model and extracted |
+| SNDR over 4096 points (stretch) | at least 62 dB | 64.4 dB | ff_hot | model |
+| Model settling time (project) | at most 70 ns | 49.4 ns | ss_hot | model |
+| Model SFDR at 11/64 fs over the transistors' (project) | at most 3 dB | -0.3 dB | ss_cold | model and extracted |
+| Phase generator testbench failures | 0 | 0 | | RTL and model, Icarus |
+| Unknown outputs after reset | 0 | 0 | | RTL, Icarus |
+| Routing violations of the phase generator | 0 | 0 | | OpenROAD flow |
+| Worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 9.17 and 0.18 ns | | OpenROAD flow |
 
-The drawn core passes the kit's DRC with no error and LVS matches (signoff/ota.toml), and the rule script finds no LU.b or wide-line spacing violation. Noise is a .noise estimate of the frozen hold plus the sampled kT/C term, since ngspice has no periodic noise analysis. doc/design_notes.md gives each row's schematic figure beside the extracted one, except the mismatch seeds, which were run extracted only.
+The drawn core passes the kit's DRC with no error and LVS matches (signoff/ota.toml), and the rule script finds no LU.b or wide-line spacing violation. Four planted faults are caught: a quad finger strapped to the wrong input by LVS, the stage-2 network taking VCM1 as its reference by output_cm, the bias diode drawn at twice its width by the model's settling time, and phi1e ending with phi1 by the logic testbench. The model, its block runs and its agreement with the transistors are in doc/datasheet.md and in the design notes (section "Model"). Noise is a .noise estimate of the frozen hold plus the sampled kT/C term, since ngspice has no periodic noise analysis. doc/design_notes.md gives each row's schematic figure beside the extracted one, except the mismatch seeds, which were run extracted only.
 
 The flip-around stage cancels no offset, so the input pair's offset reaches the output. Over the ten mismatch seeds its spread is 1.9 to 2.0 mV (one sigma) at tt, ss_cold and ff_hot, and the worst seed reads -3.8 mV (`make seeds`, commit d18ffff). With it the held-sample error reaches 6.25 mV at ff_hot, over the 6 mV that the error rows hold without mismatch, which is listed. Across the first Nyquist zone the SFDR stays above 81 dBc at tt and ss_cold on the schematic (`make sfdr-sweep`, sweeps/sfdr_sweep.log), and the crossings of the ranges are in doc/crossings.md.
 
@@ -118,18 +125,21 @@ CI runs only `make test`. The sweeps, the crossings, the seeds at ss_cold and ff
 
 ## CPU time
 
-Single-threaded ngspice run times per bench, from the whole run of commit b44dea0 on a clean clone (`.ci/run`), tabulated by scripts/cpu_table.py. The run took 17.5 minutes on 8 cores: 0.9 minutes for signoff/ota.toml, 15.6 minutes for the spec check of signoff/sampler.toml and 46 s for its planted fault, whose runs are not in the table.
+Run times per bench, one thread each, from the whole run of commit ef82afd on a clean clone (`.ci/run`), tabulated by scripts/cpu_table.py. The run took 26.5 minutes on 8 cores: 1.1 minutes for signoff/ota.toml, 19.4 minutes for the spec check of signoff/sampler.toml and 5.7 minutes for its three planted faults, whose runs are not in the table. The model bench makes its own block runs and the transistors' step and record inside each of its runs.
 
 | Configuration | Bench | Runs | Total CPU | Longest run |
 |---|---|---|---|---|
-| ota | loops | 8 | 5.3 min | 0.8 min |
-| sampler | function | 15 | 13.2 min | 1.7 min |
-| sampler | loops | 8 | 3.1 min | 0.6 min |
-| sampler | noise | 4 | 1.3 min | 0.4 min |
-| sampler | power | 2 | 11.6 min | 8.4 min |
-| sampler | settle | 8 | 3.3 min | 0.6 min |
-| sampler | sfdr | 4 | 19.5 min | 5.1 min |
-| sampler | startup | 8 | 21.8 min | 3.7 min |
-| all | | 57 | 79.0 min | |
+| ota | loops | 8 | 5.5 min | 0.9 min |
+| sampler | flow | 1 | 0.8 min | 0.8 min |
+| sampler | function | 15 | 10.0 min | 1.4 min |
+| sampler | logic | 1 | 0.0 min | 0.0 min |
+| sampler | loops | 8 | 2.5 min | 0.4 min |
+| sampler | model | 8 | 34.5 min | 5.7 min |
+| sampler | noise | 4 | 0.9 min | 0.2 min |
+| sampler | power | 2 | 11.6 min | 9.1 min |
+| sampler | settle | 8 | 2.8 min | 0.5 min |
+| sampler | sfdr | 4 | 15.4 min | 4.0 min |
+| sampler | startup | 8 | 19.8 min | 3.5 min |
+| all | | 67 | 103.8 min | |
 
-The run times are the spans from each run's netlist to its last file, so they include the post scripts, and they stretch where runs share the cores.
+The run times are the spans from each run's netlist (or a command's header) to its last file, so they include the post scripts, and they stretch where runs share the cores.

@@ -86,41 +86,43 @@ In reset the generator holds the track state (phi1 and phi1e high) and counts fr
 
 ## Results
 
-The limits are the specification's. Each figure is the worst over tt, ss_cold, ss_hot and ff_hot (and both ranges where the row has them) from the whole sign-off run of commit b44dea0 on a clean clone, with the OTA core extracted. The rows marked "project" are the project's own design targets, kept as margin on the specification's rows.
+The limits are the specification's. Each figure is the worst over tt, ss_cold, ss_hot and ff_hot (and both ranges where the row has them) from the whole sign-off run of commit ef82afd on a clean clone, with the OTA core extracted, which ended SIGNOFF PASS. The rows marked "project" are the project's own rows, kept as margin on the specification's or as checks of the model. The model rows take the model's parameters from block runs on the extracted core at the same corner.
 
 | Row | Limit | Worst | Where | Figure from |
 |---|---|---|---|---|
-| Differential loop phase margin in hold | at least 55 deg | 63.8 deg | ff_hot, 5 MS/s | extracted, b44dea0 |
-| The same, on the drawn core's own configuration | at least 55 deg | 63.8 deg | ff_hot, 5 MS/s | extracted, b44dea0 |
-| Stage-1 CM loop phase margin | at least 45 deg | 92.5 deg | ss_cold, 5 MS/s | extracted, b44dea0 |
-| Stage-2 CM loop phase margin | at least 45 deg | 116.8 deg | ss_cold, 5 MS/s | extracted, b44dea0 |
-| Bias servo phase margin | at least 45 deg | 51.9 deg | ff_hot, 1.25 MS/s | extracted, b44dea0 |
-| Stage-2 CM loop gain at dc | at least 20 dB | 26.3 dB | ff_hot, 5 MS/s | extracted, b44dea0 |
-| Settling to 0.05%, 5 MS/s | at most 70 ns | 50.9 ns | ss_hot | extracted, b44dea0 |
-| Settling to 0.05%, 1.25 MS/s | at most 300 ns | 150.7 ns | ss_hot | extracted, b44dea0 |
-| SFDR, 64 points, 11/64 fs, full scale | at least 62 dBc | 85.2 dBc | ss_cold | extracted, b44dea0 |
-| Output common mode, corners | within 20 mV | 5.7 mV | ss_cold | extracted, b44dea0 |
-| Output common mode, ten mismatch seeds | within 20 mV | 8.7 mV | tt, seed 4 | extracted, b44dea0 |
-| Output noise in hold (.noise estimate plus kT/C) | at most 300 uV | 259.2 uV | ff_hot | extracted, b44dea0 |
-| Supply power at 5 MS/s, logic included | at most 1.4 mW | 0.63 mW | tt | extracted, b44dea0 |
-| Held-sample error, both ranges | at most 6 mV | 2.4 mV | tt, 5 MS/s | extracted, b44dea0 |
-| Held-sample error, corners | at most 6 mV | 2.7 mV | ff_hot | extracted, b44dea0 |
-| Start-up | at most 20 periods | 5 periods | ss_cold, 5 MS/s | extracted, b44dea0 |
-| Supply power at 1.25 MS/s (stretch) | below 0.4 mW | 0.20 mW | tt | extracted, b44dea0 |
-| HOLD falls ahead of phi2 (project) | at least 10 ns | 12.5 ns | tt, both ranges | extracted, b44dea0 |
-| SFDR design target (project) | at least 68 dBc | 85.2 dBc | ss_cold | extracted, b44dea0 |
-| Noise design target (project) | at most 270 uV | 259.2 uV | ff_hot | extracted, b44dea0 |
-| CM2 loop gain design target (project) | at least 23 dB | 26.3 dB | ff_hot, 5 MS/s | extracted, b44dea0 |
-| Output and stage-1 differences at the end of track (project) | within 20 mV | 4.1 and 3.9 mV | ss_cold | extracted, b44dea0 |
-| Model 0.05% settling time against the extracted transistors | within 15% | to be filled from the final run | | model |
-| SNDR over a 4096-point record (stretch) | at least 62 dB | to be filled from the final run | | model |
-| Phase generator bench failures | 0 | to be filled from the final run | | logic |
-| Unknown outputs after reset | 0 | to be filled from the final run | | logic |
-| Routing violations of the phase generator | 0 | to be filled from the final run | | flow |
-| Worst setup slack, slow and fast, 5% derate | at least 0 ns | to be filled from the final run | | flow |
-| Worst hold slack, slow and fast, 5% derate | at least 0 ns | to be filled from the final run | | flow |
+| Differential loop phase margin in hold | at least 55 deg | 63.8 deg | ff_hot, 5 MS/s | extracted, ef82afd |
+| The same, on the drawn core's own configuration | at least 55 deg | 63.8 deg | ff_hot, 5 MS/s | extracted, ef82afd |
+| Stage-1 CM loop phase margin | at least 45 deg | 92.5 deg | ss_cold, 5 MS/s | extracted, ef82afd |
+| Stage-2 CM loop phase margin | at least 45 deg | 116.8 deg | ss_cold, 5 MS/s | extracted, ef82afd |
+| Bias servo phase margin | at least 45 deg | 51.9 deg | ff_hot, 1.25 MS/s | extracted, ef82afd |
+| Stage-2 CM loop gain at dc | at least 20 dB | 26.3 dB | ff_hot, 5 MS/s | extracted, ef82afd |
+| Settling to 0.05%, 5 MS/s | at most 70 ns | 50.9 ns | ss_hot | extracted, ef82afd |
+| Settling to 0.05%, 1.25 MS/s | at most 300 ns | 150.7 ns | ss_hot | extracted, ef82afd |
+| SFDR, 64 points, 11/64 fs, full scale | at least 62 dBc | 85.2 dBc | ss_cold | extracted, ef82afd |
+| Output common mode, corners | within 20 mV | 5.7 mV | ss_cold | extracted, ef82afd |
+| Output common mode, ten mismatch seeds | within 20 mV | 8.7 mV | tt, seed 4 | extracted, ef82afd |
+| Output noise in hold (.noise estimate plus kT/C) | at most 300 uV | 259.2 uV | ff_hot | extracted, ef82afd |
+| Supply power at 5 MS/s, logic included | at most 1.4 mW | 0.63 mW | tt | extracted, ef82afd |
+| Held-sample error, both ranges | at most 6 mV | 2.4 mV | tt, 5 MS/s | extracted, ef82afd |
+| Held-sample error, corners | at most 6 mV | 2.7 mV | ff_hot | extracted, ef82afd |
+| Start-up | at most 20 periods | 5 periods | ss_cold, 5 MS/s | extracted, ef82afd |
+| Supply power at 1.25 MS/s (stretch) | below 0.4 mW | 0.20 mW | tt | extracted, ef82afd |
+| HOLD falls ahead of phi2 (project) | at least 10 ns | 12.5 ns | tt, both ranges | extracted, ef82afd |
+| SFDR design target (project) | at least 68 dBc | 85.2 dBc | ss_cold | extracted, ef82afd |
+| Noise design target (project) | at most 270 uV | 259.2 uV | ff_hot | extracted, ef82afd |
+| CM2 loop gain design target (project) | at least 23 dB | 26.3 dB | ff_hot, 5 MS/s | extracted, ef82afd |
+| Output and stage-1 differences at the end of track (project) | within 20 mV | 4.1 and 3.9 mV | ss_cold | extracted, ef82afd |
+| Model 0.05% settling time against the extracted transistors | within 15% | 12.3% (43.5 against 49.6 ns) | ss_cold, 5 MS/s | model and extracted, ef82afd |
+| SNDR over a 4096-point record (stretch) | at least 62 dB | 64.4 dB | ff_hot, 5 MS/s | model, ef82afd |
+| Model settling time (project) | at most 70 ns | 49.4 ns | ss_hot, 5 MS/s | model, ef82afd |
+| Model SFDR at 11/64 fs over the transistors' (project) | at most 3 dB | -0.3 dB (84.8 against 85.2 dBc) | ss_cold, 5 MS/s | model and extracted, ef82afd |
+| Phase generator testbench failures | 0 | 0 of 24754 checks | both ranges | RTL and model in Icarus, ef82afd |
+| Unknown outputs after reset | 0 | 0 of 790 clock edges | both ranges | RTL in Icarus, ef82afd |
+| Routing violations of the phase generator | 0 | 0 | | OpenROAD flow, ef82afd |
+| Worst setup slack, slow and fast, 5% derate | at least 0 ns | 9.17 ns | | OpenROAD flow, ef82afd |
+| Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.18 ns | | OpenROAD flow, ef82afd |
 
-The drawn core has no DRC error in the kit's deck and matches its schematic in LVS. The design notes (section "Schematic against extracted") give each row's schematic figure beside the extracted one. Extraction costs the differential loop 1.2 to 1.8 deg of phase margin and slows settling by up to 6.4 ns.
+The drawn core has no DRC error in the kit's deck and matches its schematic in LVS. The four planted faults of the sign-off (a quad finger on the wrong input, the stage-2 network's reference, the bias diode at twice its width and phi1e ending with phi1) are each caught. The design notes (section "Schematic against extracted") give each row's schematic figure beside the extracted one. Extraction costs the differential loop 1.2 to 1.8 deg of phase margin and slows settling by up to 6.4 ns.
 
 ### Offset and mismatch
 
@@ -135,7 +137,7 @@ With the offset included the held-sample error reaches 6.25 mV at ff_hot and 6.0
 | 5 MS/s | 0.657 mW | 0.629 mW |
 | 1.25 MS/s | 0.210 mW | 0.196 mW |
 
-Both are the mean supply power at tt over whole sample periods after start-up, with the phase generator simulated as its synthesised gates on sg13g2_stdcell. The extracted figures are from the whole run of b44dea0 and the schematic ones from the power bench on the same commit. Power was not run at the other corners.
+Both are the mean supply power at tt over whole sample periods after start-up, with the phase generator simulated as its synthesised gates on sg13g2_stdcell. The extracted figures are from the whole run of ef82afd (the same as that of b44dea0, since the circuit has not changed) and the schematic ones from the power bench on commit b44dea0. Power was not run at the other corners.
 
 ### SFDR across the Nyquist zone
 
@@ -150,33 +152,29 @@ These figures are in dBc from `make sfdr-sweep SFDR_FLAGS=--schematic` on commit
 
 ### Noise
 
-The output noise in hold is a .noise estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench freezes the hold state, runs .noise on the differential output and adds the sampled kT/C term 2kT(CH + Cp)/CH^2, with Cp the OTA input capacitance at the sampling instant. The worst figure is 259.2 uV rms at ff_hot (extracted, b44dea0), where the fast passives make CH the smallest. On the schematic at ff_hot the kT/C term is 159.3 uV and the OTA in hold gives 206.2 uV (noise, commit 6197e0f). Against a full-scale sine (424 mV rms) the worst estimate corresponds to an SNR of about 64 dB.
+The output noise in hold is a .noise estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench freezes the hold state, runs .noise on the differential output and adds the sampled kT/C term 2kT(CH + Cp)/CH^2, with Cp the OTA input capacitance at the sampling instant. The worst figure is 259.2 uV rms at ff_hot (extracted, ef82afd), where the fast passives make CH the smallest. On the schematic at ff_hot the kT/C term is 159.3 uV and the OTA in hold gives 206.2 uV (noise, commit 6197e0f). Against a full-scale sine (424 mV rms) the worst estimate corresponds to an SNR of about 64 dB.
 
 ### Unmet rows and open cases
 
-These rows and parts are not met or not built yet, and stand as open items of the sign-off. Each is given with its best figure so far.
+Every row of the specification is met. The cases below come from the design review or from the design itself, no row judges them, and they stand as open items of the sign-off. Each is given with its best figure so far.
 
 | Item | Wanted | Best figure | Run |
 |---|---|---|---|
-| Model settling agreement | within 15% | model not built | |
-| SNDR on the model (stretch) | at least 62 dB | model not built | |
-| Phase generator bench and reset test | 0 failures, 0 unknowns | bench not built | |
-| OpenROAD flow of the phase generator | no violation, no negative slack | flow not built | |
 | Stage-2 NMOS current against the PMOS load at VB2, frozen hold | within 3% | 3.51% (ss_cold, 5 MS/s) | `make diagnostics`, schematic, 6197e0f |
 | Output common mode at the end of track | within 20 mV | 25.6 mV (ff_hot, ten seeds) | `make seeds`, extracted, d18ffff |
 | Lowest OTA input in the first 10 ns of hold | above 50 mV | -71.9 mV (ss_cold, VICM 0.25 V, input CM 0.65 V) | `make crossings`, extracted, d18ffff |
 | Open-loop gain at mid-swing | 60 dB | 49.8 to 55.9 dB over corners and crossings | `make crossings`, extracted, d18ffff |
-| Phase margins of the two ranges within 3 deg | 3 deg | 3.6 deg apart at ff_hot (63.8 and 67.4 deg) | whole run of b44dea0, extracted |
+| Phase margins of the two ranges within 3 deg | 3 deg | 3.6 deg apart at ff_hot (63.8 and 67.4 deg) | whole run of ef82afd, extracted |
 | Held-sample error with mismatch | 6 mV | 6.25 mV (ff_hot, seed 7) | `make seeds`, extracted, d18ffff |
 | Drain-to-source voltage in the bootstrapped switch | at most 1.26 V | 1.41 V drain to source on XMNP at ff_hot, input at 0.9 V | stress sweep of the switch, schematic, log of commit 336d566 |
 
-Only the first four items are rows of the sign-off. The others are cases of the design review or of the design itself, which no row judges. The last is compared with the top of the supply range only, because the kit's voltage rating could not be read, so it stays open.
+The last is compared with the top of the supply range only, because the kit's voltage rating could not be read, so it stays open.
 
 ## Model
 
 model/sampler_model.sv is a real-number SystemVerilog model of the whole IP for system simulation in Icarus. In track each bottom plate follows its input through the switch's resistance, taken from a table over 0.3 to 0.9 V. When phi1e falls it keeps the sample with a seeded kT/C draw of sqrt(2kT(CH + Cp))/CH. In hold a two-stage Miller OTA with beta = CH/(CH + Cp) slews through its input pair's tanh at SR and then settles with its GBW, second pole and dc gain, the gain being a table over the output swing. Each hold adds a seeded draw of the OTA's own noise from .noise. Both common-mode loops are first order. Its parameters come from block runs on the extracted core at each corner (the model bench), and model/tt.params holds those of the tt run.
 
-The model settles within 0.3 to 12.3% of the transistors over the corners, always a little faster. Its SFDR at 11/64 fs reads 0.3 to 7.7 dB below the transistors', and its SNDR over 4096 points is 64.4 dB at worst, set by noise.
+The model settles within 0.3 to 12.3% of the transistors over the corners, faster at three of them. Its SFDR at 11/64 fs reads 0.3 to 7.7 dB below the transistors', and its SNDR over 4096 points is 64.4 dB at worst (ff_hot), set by noise, with 64.4 dB of SNR and 85.5 dB of SDR there (whole run of ef82afd).
 
 ### What the model leaves out
 
@@ -194,11 +192,11 @@ Each plot is made by `make plots` (scripts/plots.py) from the run folders named 
 
 ![Settling of the 1.2 V step at tt](plot_settle.png)
 
-The settle bench steps the input between -0.6 and +0.6 V differential and stops the clock in a hold. The upper panel shows OUTP - OUTN from the start of hold, the lower one its error to the final value with the 0.05% band. The outputs are shorted in track, so the held value starts from zero. At tt the output settles in 39.7 ns (settle, tt, 5 MS/s, core extracted, commit 767f7f0), and at the worst corner, ss_hot, in 50.9 ns.
+The settle bench steps the input between -0.6 and +0.6 V differential and stops the clock in a hold. The upper panel shows OUTP - OUTN from the start of hold, the lower one its error to the final value with the 0.05% band. The outputs are shorted in track, so the held value starts from zero. The dashed trace is the model on the same step, from the model bench's run at the same corner. At tt the transistors settle in 39.7 ns and the model in 39.2 ns, and at the worst corner, ss_hot, the transistors take 50.9 ns (whole run of ef82afd).
 
 ![Spectrum of the held output at 11/64 fs](plot_spectrum.png)
 
-The 64 held samples of the sfdr bench, read at the falling edges of HOLD, in dB against a full-scale sine. The largest spur is the third harmonic, which folds to bin 31, and the SFDR at tt is 89.5 dBc (sfdr, tt, 5 MS/s, core extracted, commit 767f7f0).
+The 64 held samples of the sfdr bench, read at the falling edges of HOLD, in dB against a full-scale sine. The largest spur is the third harmonic, which folds to bin 31, and the SFDR at tt is 89.5 dBc (sfdr, tt, 5 MS/s, core extracted, whole run of ef82afd).
 
 ![SFDR against input frequency](plot_sfdr_sweep.png)
 
@@ -206,7 +204,7 @@ SFDR against input frequency at tt and ss_cold, on the schematic (`make sfdr-swe
 
 ![Loop gains in hold](plot_loops.png)
 
-Return ratio of the differential loop and both common-mode loops in the frozen hold. At tt the differential loop has 65.2 deg of phase margin at 31.6 MHz and the stage-2 CM loop 26.8 dB of gain at dc (loops, tt, 5 MS/s, core extracted, commit 767f7f0).
+Return ratio of the differential loop and both common-mode loops in the frozen hold. At tt the differential loop has 65.2 deg of phase margin at 31.6 MHz and the stage-2 CM loop 26.8 dB of gain at dc (loops, tt, 5 MS/s, core extracted, whole run of ef82afd).
 
 ![Drawn OTA core](ota_layout.png)
 

@@ -722,15 +722,14 @@ The model reads a single parameter set and has no slow input, so the held sample
 
 scripts/plots.py draws the datasheet's plots from the run folder of each bench, which may be a single run (`make plot-runs`) or a corner of a whole sign-off run. It reads the corner, the range and whether the core was extracted from the run's own deck and cells, and prints them with the run's name into each figure. Every figure that a plot shows beside its curve (settling time, SFDR, the three phase margins) is computed again from the bench's data files with the project's measurement code and must agree with what the bench's post printed for that run within 1e-4, so a plot can't drift from the signed-off figure. A missing file, an unparsed line of the sweep log or a disagreement fails the script.
 
-The committed plots come from `make plot-runs` at tt, 5 MS/s, with the core extracted, on commit 767f7f0 (run by hand with the same commands, two ngspice runs at a time):
+The committed plots were first drawn from `make plot-runs` at tt, 5 MS/s, with the core extracted, on commit 767f7f0 (settle_ns 39.73, sfdr_dbc 89.51, dm_pm_deg 65.18 at 31.6 MHz, cm2_gain_db 26.76). They are now drawn from the tt folders of the whole run of commit ef82afd, which read the same, with the model bench's run at tt for the model's step (PLOTS_MODEL):
 
-| Bench | Figures |
-|---|---|
-| settle | settle_ns 39.73 |
-| sfdr | sfdr_dbc 89.51, sndr_db 86.85 |
-| loops | dm_pm_deg 65.18 at 31.6 MHz, cm1_pm_deg 96.40, cm2_pm_deg 131.37, cm2_gain_db 26.76, servo_pm_deg 58.42, ol_gain_db 52.89 |
+```
+make plots PLOTS_SETTLE=$S/settle/tt_slow_0 PLOTS_SFDR=$S/sfdr/tt_slow_0 PLOTS_LOOPS=$S/loops/tt_slow_0 \
+    PLOTS_MODEL=$S/model/tt_slow_0 PLOTS_RUN="whole run of commit ef82afd"
+```
 
-The SFDR plot against input frequency is drawn from sweeps/sfdr_sweep.log, the schematic run of commit 8c42ec1 at tt and ss_cold. The model's output on the settling step can be drawn over the transistors' with PLOTS_MODEL, once the model bench writes it as time from the start of hold and OUTP - OUTN.
+with S the run's build/signoff/sampler/spec. The SFDR plot against input frequency is drawn from sweeps/sfdr_sweep.log, the schematic run of commit 8c42ec1 at tt and ss_cold.
 
 ## Model
 
@@ -768,7 +767,7 @@ Attempt 3 is the design. The model reads faster than the transistors at every co
 | ss_hot | 51.9 dB | 24.5 MHz, 65.2 deg | 33.2, 63.0 MHz | 25.0 V/us | 0.770 | 49.4, 50.9 ns | 2.9% |
 | ff_hot | 51.9 dB | 33.0 MHz, 63.8 deg | 49.1, 79.5 MHz | 36.0 V/us | 0.698 | 35.3, 35.1 ns | 0.3% |
 
-The tt row is from the model bench at commit 4ccde74 and the others at 44df638 (`signoff sim signoff/sampler.toml model --corner C`, 5 MS/s, core extracted).
+The tt row is from the model bench at commit 4ccde74 and the others at 44df638 (`signoff sim signoff/sampler.toml model --corner C`, 5 MS/s, core extracted). The whole run of commit ef82afd on a clean clone gave the same figures at every corner.
 
 ### Spectrum and SNDR
 
@@ -778,4 +777,4 @@ Over 4096 points at bin 703 the model's SNDR reads 65.6, 66.7, 65.0 and 64.4 dB.
 
 ### Planted fault
 
-The bias fault draws the PMOS bias diode at twice its width, so every mirror of BP carries half its current. At ss_hot the slew rate falls to 19.2 V/us and the GBW to 19.6 MHz, the model settles in 73.1 ns and model_settling fails. The transistors then need 85 ns, longer than the settle bench's record, so the agreement row cannot be judged on the faulty circuit. Run on a patched copy of commit 44df638 with `signoff sim ... model --corner ss_hot`.
+The bias fault draws the PMOS bias diode at twice its width, so every mirror of BP carries half its current. At ss_hot the slew rate falls to 19.2 V/us and the GBW to 19.6 MHz, the model settles in 73.1 ns and model_settling fails. The transistors then need 85 ns, longer than the settle bench's record, so the agreement row cannot be judged on the faulty circuit. Run on a patched copy of commit 44df638 with `signoff sim ... model --corner ss_hot`. In the faults check of the whole run of ef82afd the fault reads 57.4 to 73.1 ns over the corners and fails the row at ss_hot only, so it is caught with 3.1 ns to spare.
