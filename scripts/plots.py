@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from richold import MeasurementError
 from richold.loopgain import db, margin, read_ac, return_ratio
+from richold import post
 from richold.post import RECORD_LENGTH, signal_bin
 from richold.settling import SETTLING_TOLERANCE, settling_time
 from richold.spectrum import bin_powers, sfdr_dbc
@@ -281,60 +282,15 @@ def plot_sweep(log, path):
 
 # loop gains
 
-CLOSED_NAMES = {
-    "inp": "v(xdut.ota_inp)", "inn": "v(xdut.ota_inn)", "outp": "v(outp)", "outn": "v(outn)",
-    "x1": "v(xdut.xota.x1)", "x2": "v(xdut.xota.x2)", "ctrl1": "v(xdut.xota.ctrl1)", "ctrl2": "v(xdut.xota.ctrl2)",
-    "d1": "v(xdut.xbias.d1)", "d2": "v(xdut.xbias.d2)", "vb1": "v(xdut.vb1)", "vb2": "v(xdut.vb2)",
-}
-FORCED_NAMES = {
-    "dm": ["inp", "inn", "outp", "outn"],
-    "cm1": ["x1", "x2", "ctrl1"],
-    "cm2": ["outp", "outn", "ctrl2"],
-}
-
-
-def loop_gains(directory):
-    """Frequency and the return ratios of the differential and both common-mode loops in hold."""
-    directory = Path(directory)
-    frequency = None
-
-    def vectors(file, keys):
-        nonlocal frequency
-        axis, values = read_ac(directory / file, [CLOSED_NAMES[key] for key in keys])
-        if frequency is None:
-            frequency = axis
-        elif axis.shape != frequency.shape or np.any(axis != frequency):
-            raise MeasurementError(f"{file} has other frequencies than loops_closed_dm.dat")
-        return dict(zip(keys, values))
-
-    closed = {loop: vectors(f"loops_closed_{loop}.dat", list(CLOSED_NAMES)) for loop in FORCED_NAMES}
-    forced = {loop: vectors(f"loops_{loop}.dat", keys) for loop, keys in FORCED_NAMES.items()}
-
-    def differential(values):
-        return values["outp"] - values["outn"], values["inp"] - values["inn"]
-
-    def first_stage(values):
-        return values["ctrl1"], (values["x1"] + values["x2"]) / 2
-
-    def second_stage(values):
-        return values["ctrl2"], (values["outp"] + values["outn"]) / 2
-
-    gains = {}
-    for loop, split in (("dm", differential), ("cm1", first_stage), ("cm2", second_stage)):
-        closed_node, closed_ahead = split(closed[loop])
-        forced_node, forced_ahead = split(forced[loop])
-        gains[loop] = return_ratio(closed_node, closed_ahead, forced_ahead, forced_node)
-    return frequency, gains
-
-
 LOOP_LABELS = {"dm": "differential", "cm1": "stage-1 CM", "cm2": "stage-2 CM"}
 
 
 def plot_loops(run, path):
-    frequency, gains = loop_gains(run.directory)
+    frequency, gains, _ = post.loop_gains(run.directory)
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
-    for loop, gain in gains.items():
+    for loop in LOOP_LABELS:
+        gain = gains[loop]
         unity, phase_margin = margin(frequency, gain)
         run.check(f"{loop}_pm_deg", phase_margin)
         label = f"{LOOP_LABELS[loop]}, {db(gain[0]):.1f} dB, PM {phase_margin:.1f} deg at {unity / 1e6:.1f} MHz"

@@ -254,12 +254,25 @@ def write_ac(path, values):
     write_columns(path, ["frequency", *names], columns)
 
 
+CLOSED_NAMES = {
+    "inp": "v(xdut.ota_inp)", "inn": "v(xdut.ota_inn)", "outp": "v(outp)", "outn": "v(outn)",
+    "x1": "v(xdut.xota.x1)", "x2": "v(xdut.xota.x2)", "ctrl1": "v(xdut.xota.ctrl1)", "ctrl2": "v(xdut.xota.ctrl2)",
+    "d1": "v(xdut.xbias.d1)", "d2": "v(xdut.xbias.d2)", "vb1": "v(xdut.vb1)", "vb2": "v(xdut.vb2)",
+}
+
+
 def loops_run(directory):
-    """Closed runs with k = -0.5 at the broken node, forced runs with a = -2 T, so T is known."""
+    """Closed runs with k = -0.5 at the broken node, forced runs with a = -2 T, so T is known.
+    The servo loops, which the plot leaves out, get flat values."""
     write_run(directory)
-    names = plots.CLOSED_NAMES
+    (directory / "run.log").write_text("frozen_vod_mv = 0.01\nfrozen_voc_mv = -0.02\n")
+    names = CLOSED_NAMES
     k = -0.5
     closed = {key: np.full(FREQUENCY.shape, 0.1 + 0.01 * index, dtype=complex) for index, key in enumerate(names)}
+    for servo in ("servo1", "servo2"):
+        write_ac(directory / f"loops_closed_{servo}.dat", {names[key]: closed[key] for key in names})
+    write_ac(directory / "loops_servo1.dat", {names["d1"]: 0.3, names["vb1"]: 1.0})
+    write_ac(directory / "loops_servo2.dat", {names["d2"]: 0.4, names["vb2"]: 1.0})
     for loop in LOOP_GAINS:
         values = dict(closed)
         if loop == "dm":
@@ -278,7 +291,7 @@ def loops_run(directory):
 
 def test_loop_gains_known_answer(tmp_path):
     loops_run(tmp_path)
-    frequency, gains = plots.loop_gains(tmp_path)
+    frequency, gains, _ = plots.post.loop_gains(tmp_path)
     assert np.allclose(frequency, FREQUENCY, rtol=1e-10)
     for loop, poles in LOOP_GAINS.items():
         expected = two_poles(*poles)
@@ -303,10 +316,10 @@ def test_loop_gains_refuse_a_missing_or_mismatched_file(tmp_path):
     loops_run(tmp_path)
     (tmp_path / "loops_cm2.dat").unlink()
     with pytest.raises(MeasurementError):
-        plots.loop_gains(tmp_path)
+        plots.post.loop_gains(tmp_path)
 
     loops_run(tmp_path)
     text = (tmp_path / "loops_cm1.dat").read_text().splitlines()
     (tmp_path / "loops_cm1.dat").write_text("\n".join(text[:-1]) + "\n")
     with pytest.raises(MeasurementError):
-        plots.loop_gains(tmp_path)
+        plots.post.loop_gains(tmp_path)
