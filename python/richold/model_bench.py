@@ -139,7 +139,8 @@ def step_slew(folder):
 
 def parameters(runs, temperature):
     """Every model parameter from the block runs, and the figures that the bench prints for them."""
-    loops = dict(post.loops_figures(runs["loops"]))
+    frequency, gains, open_loop = post.loop_gains(runs["loops"])
+    loops = dict(post.loop_figures(frequency, gains, open_loop))
     loops_log = post.read_log(runs["loops"])
     noise = dict(post.noise_figures(runs["noise"]))
     noise_log = post.read_log(runs["noise"])
@@ -150,7 +151,6 @@ def parameters(runs, temperature):
     beta = ch / (ch + cp_hold)
 
     a0 = 10 ** (loops["ol_gain_db"] / 20)
-    frequency, gains, _ = post.loop_gains(runs["loops"])
     pole1, pole2 = loop_fit(frequency, gains["dm"], a0 * beta, 1e6 * loops["dm_ugf_mhz"], loops["dm_pm_deg"])
 
     cm = {}

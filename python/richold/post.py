@@ -299,7 +299,11 @@ def loop_gains(directory):
 
 
 def loops_figures(directory):
-    frequency, loops, open_loop = loop_gains(directory)
+    return loop_figures(*loop_gains(directory))
+
+
+def loop_figures(frequency, loops, open_loop):
+    """Margin, unity-gain frequency and dc gain of each loop, from loop_gains."""
     figures = []
     for name, gain in loops.items():
         unity, phase_margin = margin(frequency, gain)
