@@ -775,6 +775,13 @@ On the 64-point record at 11/64 fs, with both noise draws off because the transi
 
 Over 4096 points at bin 703 the model's SNDR reads 65.6, 66.7, 65.0 and 64.4 dB. The noise sets it at every corner (64.4 dB at ff_hot, where the OTA's 205 uV and kT/C's 158 uV add to 259 uV, as on the noise row), and the harmonics alone would allow 81.5 to 86.2 dB.
 
+### Failures of the bench and their fixes
+
+- The first runs stopped with "unknown subckt: sampler_core". The netlist that the sign-off command gives a command bench holds only its cell, the extracted ota, so the block-run decks now include the project's other circuit files themselves and the kit's standard cells, and drop only the files of the cells that the netlist defines.
+- benches/ron.sp instantiated the bootstrapped switch without including its file, which the deck benches get through core.inc. It now includes circuit/bootswitch.spice.
+- The 4096-point record took 4.5 minutes in Icarus at a 0.05 ns step. Two table look-ups a step with a search loop and $exp took a third of it. The tables are now resampled once onto uniform 64-point grids that hold the switch's time constant and its decay over one step, and the step is 0.1 ns, which moves the settling time by under 0.2 ns (0.025 to 0.2 ns tried at tt). The record now takes about 1.8 minutes.
+- With the bias fault applied, the transistors settled in 85 ns, longer than the settle bench's record allows, and the whole command failed, so model_settling was not measured. The runs with no range named now take only the slew rate from the transistors' step, and the model's own step runs two sample periods past the clock stop, so the model's settling time is measured however slow it is.
+
 ### Planted fault
 
 The bias fault draws the PMOS bias diode at twice its width, so every mirror of BP carries half its current. At ss_hot the slew rate falls to 19.2 V/us and the GBW to 19.6 MHz, the model settles in 73.1 ns and model_settling fails. The transistors then need 85 ns, longer than the settle bench's record, so the agreement row cannot be judged on the faulty circuit. Run on a patched copy of commit 44df638 with `signoff sim ... model --corner ss_hot`. In the faults check of the whole run of ef82afd the fault reads 57.4 to 73.1 ns over the corners and fails the row at ss_hot only, so it is caught with 3.1 ns to spare.
