@@ -23,7 +23,7 @@ richold_sampler is a fully differential flip-around sample-and-hold for IHP SG13
 
 ## Results
 
-The limits are the specification's, in signoff/sampler.limits.toml and signoff/ota.limits.toml, and signoff/pending lists every case that is still open. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot (and both ranges where the row has them), from the whole run of commit ef82afd on a clean clone (`.ci/run`, 26.5 minutes on 8 cores, SIGNOFF PASS for signoff/ota.toml and for signoff/sampler.toml). "Extracted" means that the OTA core with both SC-CMFB networks was simulated as extracted from its layout (capacitance only), while the switches, the bias block, the loads and the phase generator are their schematics. The sign-off command calls such a row "met on the schematic", because some cells are not drawn. "Model" rows are judged on the real-number model, with its parameters from block runs on the extracted core at the same corner.
+The limits are the specification's, in signoff/sampler.limits.toml and signoff/ota.limits.toml, and signoff/pending lists every case that is still open. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot (and both ranges where the row has them), from the whole run of commit ef82afd on a clean clone (`.ci/run`, 26.5 minutes on 8 cores, SIGNOFF PASS for signoff/ota.toml and for signoff/sampler.toml). The whole run of commit bb27583, which only reorganised the measurement code, read the same figure on every row and fault (24.0 minutes, SIGNOFF PASS for both). "Extracted" means that the OTA core with both SC-CMFB networks was simulated as extracted from its layout (capacitance only), while the switches, the bias block, the loads and the phase generator are their schematics. The sign-off command calls such a row "met on the schematic", because some cells are not drawn. "Model" rows are judged on the real-number model, with its parameters from block runs on the extracted core at the same corner.
 
 | Row | Limit | Worst | Where | Figure from |
 |---|---|---|---|---|
