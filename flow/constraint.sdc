@@ -5,11 +5,11 @@ current_design phase_gen
 # 80 MHz master clock
 create_clock -name clk -period 12.5 [get_ports clk]
 
-# rst_n is released and slow is set by the chip's own logic on clk, so a fifth of the period covers its clock-to-output and wiring
-set_input_delay 2.5 -clock clk [get_ports {rst_n slow}]
+# rst_n is released and slow and fast are set by the chip's own logic on clk, so a fifth of the period covers its clock-to-output and wiring
+set_input_delay 2.5 -clock clk [get_ports {rst_n slow fast}]
 
 # a small kit buffer drives each of those inputs
-set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {rst_n slow}]
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {rst_n slow fast}]
 
 # the kit buffers after the outputs and their wires to the switch gates get a fifth of the period, the same budget as the inputs
 set_output_delay 2.5 -clock clk [all_outputs]

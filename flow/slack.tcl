@@ -36,6 +36,20 @@ if {[llength $untimed] > 0} {
   error "untimed endpoints: [join $untimed {, }]"
 }
 
+# Likewise every data input must start a timed path, since an input without an
+# input delay starts none and its paths drop out unseen.
+set untimed {}
+foreach port [all_inputs -no_clocks] {
+  foreach kind {max min} {
+    if {[llength [find_timing_paths -from $port -path_delay $kind]] == 0} {
+      lappend untimed "[get_full_name $port] $kind"
+    }
+  }
+}
+if {[llength $untimed] > 0} {
+  error "inputs that start no timed path: [join $untimed {, }]"
+}
+
 # reports for the record
 set reports $::env(SLACK_REPORTS)
 report_checks -path_delay max -fields {slew cap input_pins} -digits 3 > $reports.setup.rpt

@@ -12,6 +12,7 @@ module record_tb;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic slow;
+    logic fast = 1'b0;      // the model is fitted at 5 and 1.25 MS/s only
     logic phi1, phi1_b, phi1e, phi1e_b, phi2, phi2_b, hold;
     real inp, inn, outp, outn, stage1_cm;
 

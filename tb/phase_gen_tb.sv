@@ -23,18 +23,25 @@ module phase_gen_tb;
     localparam integer PHI2 = 2;
     localparam integer HOLD = 3;
 
+    localparam integer RANGE_FAST = 0;
+    localparam integer RANGE_NORMAL = 1;
+    localparam integer RANGE_SLOW = 2;
+
     logic clk = 1'b0;
     logic rst_n;
     logic slow = 1'b0;
+    logic fast = 1'b0;
     logic phi1, phi1_b, phi1e, phi1e_b, phi2, phi2_b, hold;
     real inp, inn, outp, outn, stage1_cm;
 
     integer failures = 0;
     integer checks = 0;
+    integer range_failures [RANGE_FAST:RANGE_SLOW];
+    integer range_checks [RANGE_FAST:RANGE_SLOW];
     logic armed = 1'b0;
 
     phase_gen dut (
-        .clk, .rst_n, .slow,
+        .clk, .rst_n, .slow, .fast,
         .phi1, .phi1_b, .phi1e, .phi1e_b, .phi2, .phi2_b, .hold
     );
 
@@ -59,11 +66,32 @@ module phase_gen_tb;
         end
     end
 
+    // slow overrides fast
+    integer range;
+    assign range = slow ? RANGE_SLOW : (fast ? RANGE_FAST : RANGE_NORMAL);
+
+    function automatic string range_name(input integer which_range);
+        case (which_range)
+            RANGE_FAST:   range_name = "10 MS/s";
+            RANGE_NORMAL: range_name = "5 MS/s";
+            default:      range_name = "1.25 MS/s";
+        endcase
+    endfunction
+
+    initial
+        for (int which_range = RANGE_FAST; which_range <= RANGE_SLOW; which_range++) begin
+            range_failures[which_range] = 0;
+            range_checks[which_range] = 0;
+        end
+
     task automatic check(input logic ok, input string message);
         checks = checks + 1;
+        range_checks[range] = range_checks[range] + 1;
         if (ok !== 1'b1) begin
             failures = failures + 1;
-            $display("FAIL at %0.3f ns, slow = %0d: %0s", $realtime, slow, message);
+            range_failures[range] = range_failures[range] + 1;
+            $display("FAIL at %0.3f ns, slow %b fast %b (%0s): %0s",
+                     $realtime, slow, fast, range_name(range), message);
         end
     endtask
 
@@ -75,20 +103,43 @@ module phase_gen_tb;
         inverse = (a === 1'b1 && b === 1'b0) || (a === 1'b0 && b === 1'b1);
     endfunction
 
-    // phase table
+    // The phase table is written out for each range instead of being derived from N and K,
+    // so that a slip in the RTL's rule is not copied into the bench.
     integer n;
-    assign n = slow ? 64 : 16;
+    integer start;
+    assign n = range == RANGE_FAST ? 8 : (range == RANGE_NORMAL ? 16 : 64);
+    assign start = range == RANGE_FAST ? 3 : (range == RANGE_NORMAL ? 8 : 32);
 
     function automatic integer first_count(input integer which);
-        first_count = (which == PHI1 || which == PHI1E) ? 0 : n / 2;
+        case (which)
+            PHI1, PHI1E: first_count = 0;
+            default:     first_count = start;
+        endcase
     endfunction
 
     function automatic integer last_count(input integer which);
-        case (which)
-            PHI1:    last_count = n / 2 - 2;
-            PHI1E:   last_count = n / 2 - 3;
-            PHI2:    last_count = n - 2;
-            default: last_count = n - 3;
+        case (range)
+            RANGE_FAST:
+                case (which)
+                    PHI1:    last_count = 1;
+                    PHI1E:   last_count = 0;
+                    PHI2:    last_count = 6;
+                    default: last_count = 5;
+                endcase
+            RANGE_NORMAL:
+                case (which)
+                    PHI1:    last_count = 6;
+                    PHI1E:   last_count = 5;
+                    PHI2:    last_count = 14;
+                    default: last_count = 13;
+                endcase
+            default:
+                case (which)
+                    PHI1:    last_count = 30;
+                    PHI1E:   last_count = 29;
+                    PHI2:    last_count = 62;
+                    default: last_count = 61;
+                endcase
         endcase
     endfunction
 
@@ -209,7 +260,7 @@ module phase_gen_tb;
             if (which == PHI2) begin
                 order_after(PHI1, 1'b0, "phi2 rises");
                 if (first_phi2_rise)
-                    check(edges_since_release == n / 2,
+                    check(edges_since_release == start,
                           $sformatf("first phi2 rise %0d clock edges after release", edges_since_release));
                 first_phi2_rise = 1'b0;
             end
@@ -225,7 +276,7 @@ module phase_gen_tb;
             if (which == PHI1) begin
                 order_after(PHI1E, 1'b0, "phi1 falls");
                 if (first_phi1_fall)
-                    check(edges_since_release == n / 2 - 1,
+                    check(edges_since_release == start - 1,
                           $sformatf("first phi1 fall %0d clock edges after release", edges_since_release));
                 first_phi1_fall = 1'b0;
             end
@@ -246,11 +297,13 @@ module phase_gen_tb;
     always @(posedge hold) if (armed && rst_n === 1'b1) on_edge(HOLD, 1'b1);
     always @(negedge hold) if (armed && rst_n === 1'b1) on_edge(HOLD, 1'b0);
 
-    // held samples against the input
+    // Held samples against the input. The model is fitted to the 5 and 1.25 MS/s ranges only,
+    // so at 10 MS/s the samples are counted but their values are not judged.
     real sampled_input;
     logic sampled = 1'b0;
     integer samples = 0;
     integer all_samples = 0;
+    integer unjudged_samples = 0;
     real worst_error = 0.0;
 
     always @(negedge phi1e) if (armed && rst_n === 1'b1) begin
@@ -262,7 +315,9 @@ module phase_gen_tb;
         real error;
         error = (outp - outn) - sampled_input;
         check(sampled, "hold falls with no sample taken since reset");
-        if (sampled) begin
+        if (range == RANGE_FAST)
+            unjudged_samples = unjudged_samples + 1;
+        else if (sampled) begin
             check(error <= TOLERANCE && error >= -TOLERANCE,
                   $sformatf("held output %0.4f V against input %0.4f V", outp - outn, sampled_input));
             if (error > worst_error) worst_error = error;
@@ -317,26 +372,44 @@ module phase_gen_tb;
 
     // The reset lands 3.3 ns after a clock edge, so the check 1 ps later sees the track
     // state only if the reset acts without a clock.
-    task automatic reset_in_count(input string where);
+    task automatic reset_now(input string where);
         #3.3 enter_reset();
         #0.001;
         check(phi1 === 1'b1 && phi1_b === 1'b0 && phi1e === 1'b1 && phi1e_b === 1'b0
               && phi2 === 1'b0 && phi2_b === 1'b1 && hold === 1'b0,
               $sformatf("outputs %b%b %b%b %b%b %b, not the track state, at once after a reset %0s",
                         phi1, phi1_b, phi1e, phi1e_b, phi2, phi2_b, hold, where));
+    endtask
+
+    task automatic reset_in_count(input string where);
+        reset_now(where);
         repeat (3) @(posedge clk);
         release_reset();
     endtask
 
-    task automatic exercise_range(input logic range, input integer periods);
-        enter_reset();
-        slow = range;
-        repeat (3) @(posedge clk);
+    // The range changes in the middle of a reset taken in hold, away from every clock edge.
+    task automatic change_range(input logic slow_level, input logic fast_level);
+        if (rst_n === 1'b1) begin
+            wait_for_edge(PHI2, 1'b1);
+            repeat (2) @(posedge clk);
+            reset_now("in hold, before a range change");
+        end else
+            enter_reset();
+        repeat (2) @(posedge clk);
+        @(negedge clk);
+        #3.0;
+        slow = slow_level;
+        fast = fast_level;
+        repeat (2) @(posedge clk);
         release_reset();
+    endtask
+
+    task automatic exercise_range(input logic slow_level, input logic fast_level, input integer periods);
+        change_range(slow_level, fast_level);
         run_periods(periods);
 
         wait_for_edge(PHI2, 1'b1);
-        repeat (3) @(posedge clk);
+        repeat (2) @(posedge clk);
         reset_in_count("in hold");
         run_periods(2);
 
@@ -351,12 +424,18 @@ module phase_gen_tb;
         #1.0 enter_reset();
         #0.001 armed = 1'b1;
 
-        exercise_range(1'b0, 8);
-        exercise_range(1'b1, 3);
-        exercise_range(1'b0, 2);
+        exercise_range(1'b0, 1'b0, 8);
+        exercise_range(1'b0, 1'b1, 8);
+        exercise_range(1'b1, 1'b0, 3);
+        exercise_range(1'b1, 1'b1, 2);
+        exercise_range(1'b0, 1'b1, 2);
+        exercise_range(1'b0, 1'b0, 2);
 
-        $display("%0d held samples against the input within %0.1f mV, worst %0.2f mV",
-                 all_samples, TOLERANCE * 1e3, worst_error * 1e3);
+        for (int which_range = RANGE_FAST; which_range <= RANGE_SLOW; which_range++)
+            $display("%0s range: %0d checks, %0d failures", range_name(which_range),
+                     range_checks[which_range], range_failures[which_range]);
+        $display("%0d held samples against the input within %0.1f mV, worst %0.2f mV, and %0d at 10 MS/s not judged",
+                 all_samples - unjudged_samples, TOLERANCE * 1e3, worst_error * 1e3, unjudged_samples);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

@@ -718,6 +718,27 @@ Icarus 13 returns 1 for $isunknown of a concatenation even when every bit is kno
 
 The model reads a single parameter set and has no slow input, so the held samples of the slow range are judged on the 5 MS/s parameters with a four times longer hold. A step_ns under the model's 1 ps time precision rounds to a zero delay, and its integration loop then stalled the simulation at time zero (seen with 0.1 ps). The model now stops with an error on such a step, and on tables that are not in rising order.
 
+### Three ranges
+
+With fast high the generator divides by 8 and hold starts at count 3, so phi1 lasts 25 ns, phi1e 12.5 ns, phi2 50 ns and HOLD 37.5 ns. The testbench writes the count table out for each of the three ranges instead of deriving it from N and K. It runs 8 periods at 5 MS/s, 8 at 10 MS/s, 3 at 1.25 MS/s, 2 with slow and fast both high (slow wins, so N = 64), 2 at 10 MS/s and 2 at 5 MS/s, each run followed by the two resets in mid-count. Every range change is made inside a reset that was asserted in hold. The held samples are judged against the input at 5 and 1.25 MS/s only, because the model is fitted to those two ranges, and the 18 samples taken at 10 MS/s are counted but not judged. The reset test powers up at 5 MS/s and then runs four periods each at 10 MS/s, 1.25 MS/s, both pins high, 10 MS/s and 5 MS/s.
+
+The fast port has the same input delay (2.5 ns) and driving cell (sg13g2_buf_2) as slow. flow/slack.tcl now also stops when an input other than the clock starts no timed path at either corner. With the input delay of fast taken out of a copy of the SDC, the session on the routed database stopped on "fast max, fast min".
+
+The logic figures are from `make logic` and the flow figures from `make flow`, both on the uncommitted tree on top of commit f418dd4. `signoff sim signoff/sampler.toml logic` and `signoff sim signoff/sampler.toml flow --corner tt -j 1` on the same tree gave the same figures. The fault count comes from tb/run.sh on a copy of rtl, tb and model with tests/faults/phi1e_with_phi1.patch applied by `patch -p1`, not from the sign-off's faults check.
+
+| Figure | Value |
+|---|---|
+| checks | 45647 (5680 at 10 MS/s, 10253 at 5 MS/s, 29714 at 1.25 MS/s including both pins high) |
+| failures | 0 |
+| held samples judged, worst error | 31, 2.07 mV |
+| edges read, unknowns | 1454, 0 |
+| failures with phi1e_with_phi1 | 378 (138 at 10 MS/s, 132 at 5 MS/s, 108 at 1.25 MS/s) |
+| routing violations | 0 |
+| setup slack | 8.743 ns at the slow corner, 9.489 ns at the fast corner |
+| hold slack | 0.613 ns at the slow corner, 0.255 ns at the fast corner |
+
+The worst setup path now runs from the slow input through the range decode to the phi1e flop, and the worst hold path is count bit 4 back into its own flop. Three slips in scratch copies of the RTL were caught as well: fast overriding slow gave 3615 failures, fast ignored 1582 and hold starting at count 4 at 10 MS/s gave 450, all with no unknown.
+
 ## Datasheet plots
 
 scripts/plots.py draws the datasheet's plots from the run folder of each bench, which may be a single run (`make plot-runs`) or a corner of a whole sign-off run. It reads the corner, the range and whether the core was extracted from the run's own deck and cells, and prints them with the run's name into each figure. Every figure that a plot shows beside its curve (settling time, SFDR, the three phase margins) is computed again from the bench's data files with the project's measurement code and must agree with what the bench's post printed for that run within 1e-4, so a plot can't drift from the signed-off figure. A missing file, an unparsed line of the sweep log or a disagreement fails the script.
