@@ -1,11 +1,8 @@
-// Phase generator of the richold_sampler sample-and-hold: it divides the master clock by
-// N = 16, or by N = 64 when slow is high, into the track phase phi1 (counts 0 to N/2-2), the
-// early phase phi1e (0 to N/2-3), the hold phase phi2 (N/2 to N-2) and the ADC strobe hold
-// (N/2 to N-3). A synchronous counter runs over master periods 0 to N-1, and every output,
-// each complement included, is its own register loaded from the next count, so both gates of
-// a transmission gate switch on the same clock edge. The asynchronous active-low reset holds
-// the track state at count 0, and the count runs on from 0 once rst_n rises; slow is static
-// and is changed only in reset.
+// Phase generator of the richold_sampler sample-and-hold. A synchronous counter runs over
+// N master periods (8 when fast is high, 64 when slow is high, 16 otherwise), and hold starts
+// at count K (3, 32 and 8): phi1 is high on counts 0 to K-2, phi1e on 0 to K-3, phi2 on K to
+// N-2 and the ADC strobe hold on K to N-3. Every output and each complement is its own register
+// loaded from the next count, so both gates of a transmission gate switch on the same edge.
 
 `timescale 1ns / 1ps
 
@@ -13,6 +10,7 @@ module phase_gen (
     input  logic clk,
     input  logic rst_n,
     input  logic slow,
+    input  logic fast,
     output logic phi1,
     output logic phi1_b,
     output logic phi1e,
@@ -24,27 +22,24 @@ module phase_gen (
 
     logic [5:0] count;
     logic [5:0] count_next;
-    logic [5:0] half;        // N/2
-    logic       last;        // count_next == N-1
+    logic [5:0] last;        // N-1
+    logic [5:0] start;       // K
     logic       phi1_next;
     logic       phi1e_next;
     logic       phi2_next;
     logic       hold_next;
 
-    // N = 16 keeps the two upper bits at 0, so the count wraps from 15 to 0.
-    always_comb begin
-        count_next = count + 6'd1;
-        if (!slow) count_next[5:4] = 2'b00;
-    end
+    // slow overrides fast; both are static and change only in reset
+    assign last  = slow ? 6'd63 : (fast ? 6'd7 : 6'd15);
+    assign start = slow ? 6'd32 : (fast ? 6'd3 : 6'd8);
 
-    assign half       = slow ? 6'd32 : 6'd8;
-    assign last       = slow ? (count_next == 6'd63) : (count_next[3:0] == 4'd15);
-    assign phi1_next  = count_next <= half - 6'd2;
-    assign phi1e_next = count_next <= half - 6'd3;
-    assign phi2_next  = (count_next >= half) && !last;
-    assign hold_next  = (count_next >= half) && !last
-                        && (count_next != (slow ? 6'd62 : 6'd14));
+    assign count_next = (count >= last) ? 6'd0 : count + 6'd1;
+    assign phi1_next  = count_next <= start - 6'd2;
+    assign phi1e_next = count_next <= start - 6'd3;
+    assign phi2_next  = (count_next >= start) && (count_next != last);
+    assign hold_next  = phi2_next && (count_next != last - 6'd1);
 
+    // reset holds the track state at count 0
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             count   <= 6'd0;

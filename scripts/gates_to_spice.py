@@ -14,7 +14,7 @@ import sys
 
 TOP = "phase_gen"
 SUBCKT = "phase_gen_gates"
-PORTS = ["clk", "rst_n", "slow", "phi1", "phi1_b", "phi1e", "phi1e_b",
+PORTS = ["clk", "rst_n", "slow", "fast", "phi1", "phi1_b", "phi1e", "phi1e_b",
          "phi2", "phi2_b", "hold"]
 SUPPLIES = ["VDD", "VSS"]
 
