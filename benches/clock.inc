@@ -7,5 +7,5 @@ vrstsrc rst_n 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
 .param trst = 22n
 
 * the first clock edge after reset is at 2.5 tmaster, so sample k (k = 0, 1, ...) enters hold at
-* 2.5 tmaster + (nper/2 - 1) tmaster + k tsample
+* 2.5 tmaster + (khold - 1) tmaster + k tsample
 .param tclkstop = 1

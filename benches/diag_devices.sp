@@ -20,10 +20,10 @@ set worst = none
 foreach side 1 2
   if $side = 1
     set model = nsg13_lv_pmos
-    set devices = ( xmt xm1a xm1b xm2a xm2b xm7 xm8 )
+    set devices = ( xmt xmtf xm1a xm1b xm2a xm2b xm7 xm8 )
   else
     set model = nsg13_lv_nmos
-    set devices = ( xm3 xm4 xm5 xm6 xmz1 xmz2 )
+    set devices = ( xm3 xm4 xm3f xm4f xm5 xm6 xm5f xm6f xmz1 xmz2 )
   end
   foreach device $devices
     let ids = 1e6*abs(@n.xdut.xota.{$device}.{$model}[ids])

@@ -1,8 +1,8 @@
 * frozen hold: run to a hold, keep its charges, freeze the switches
 
-* two samples and three quarters of the next, so the run stops in hold
+* the lead samples and three quarters of the next, so the run stops in hold
 let shape = @vphi1[pulse]
-let stop = 2.75*shape[6]
+let stop = (nlead + 0.75)*shape[6]
 tran 0.5n $&stop
 
 * capacitor voltages at the end of the run

@@ -15,9 +15,9 @@ vinnsrc inn_src 0 sin({vincm} -0.3 {fin} 0 0 30)
 save v(inp) v(inn) v(outp) v(outn) v(xdut.p1e) v(xdut.p2) v(hold_adc) v(xdut.ota_inp) v(xdut.ota_inn) v(vdd)
 save v(xdut.xota.x1) v(xdut.xota.x2)
 
-* two samples to settle and eight measured, and half a sample more for the last phi2 falling edge
+* lead samples to settle and eight measured, and half a sample more for the last phi2 falling edge
 let input = @vinpsrc[sin]
-let stop = 10.5*3/(16*input[2])
+let stop = (nlead + 8.5)*3/(16*input[2])
 tran 0.5n $&stop
 let phi1e = v(xdut.p1e)
 let phi2 = v(xdut.p2)

@@ -12,11 +12,11 @@ vinnsrc inn_src 0 sin({vincm} -0.3 {fin} 0 0 30)
 .control
 save i(vsupply) v(vdd)
 
-* two samples to settle, two measured
+* lead samples to settle, two measured
 let input = @vinpsrc[sin]
 let sample = 3/(16*input[2])
-let stop = 4*sample
-let start = 2*sample
+let stop = (nlead + 2)*sample
+let start = nlead*sample
 tran 0.5n $&stop
 meas tran supply_a avg i(vsupply) from=$&start to=$&stop
 let power_mw = -1e3*supply_a*v(vdd)[0]

@@ -5,14 +5,14 @@
 .include phases_cosim.inc
 
 * +0.6 V and -0.6 V differential on alternate samples, switching in mid-hold
-.param tflip = {2.5*tmaster + (nper/2 - 1)*tmaster + tsample/4}
+.param tflip = {2.5*tmaster + (khold - 1)*tmaster + tsample/4}
 vinpsrc inp_src 0 pulse({vincm-0.3} {vincm+0.3} {tflip} 1n 1n {tsample-1n} {2*tsample})
 vinnsrc inn_src 0 pulse({vincm+0.3} {vincm-0.3} {tflip} 1n 1n {tsample-1n} {2*tsample})
 .include core.inc
 .include designed.inc
 
-* third hold starts at tlast; the clock stops one master period later
-.param tlast = {2.5*tmaster + (nper/2 - 1)*tmaster + 2*tsample}
+* the hold after the lead samples starts at tlast; the clock stops one master period later
+.param tlast = {2.5*tmaster + (khold - 1)*tmaster + nlead*tsample}
 .param tclkstop = {tlast + tmaster}
 
 .control

@@ -13,7 +13,7 @@ vinnsrc inn_src 0 sin({vincm} -0.3 {fin} 0 0 30)
 .include designed.inc
 
 .csparam fbin = {fbin}
-.csparam record_stop = {66*tsample}
+.csparam record_stop = {(nlead + 64)*tsample}
 
 .control
 save v(outp) v(outn) v(hold_adc)
@@ -21,7 +21,7 @@ save v(outp) v(outn) v(hold_adc)
 * the post reads the bin from this line
 print fbin
 
-* two samples to settle and 64 recorded
+* lead samples to settle and 64 recorded
 tran 0.5n $&record_stop
 let hold = v(hold_adc)
 let vod = v(outp) - v(outn)

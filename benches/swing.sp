@@ -4,8 +4,8 @@
 .include clock.inc
 .include phases_cosim.inc
 
-* two samples at -0.6 V, then -0.6 to +0.6 V differential in 0.2 V steps, changed in mid-hold
-.param tflip = {2.5*tmaster + (nper/2 - 1)*tmaster + tsample/4}
+* lead samples at -0.6 V, then -0.6 to +0.6 V differential in 0.2 V steps, changed in mid-hold
+.param tflip = {2.5*tmaster + (khold - 1)*tmaster + tsample/4 + (nlead - 2)*tsample}
 vinpsrc inp_src 0 pwl(0 {vincm-0.3}
 + {tflip+2*tsample} {vincm-0.3} {tflip+2*tsample+1n} {vincm-0.2}
 + {tflip+3*tsample} {vincm-0.2} {tflip+3*tsample+1n} {vincm-0.1}
