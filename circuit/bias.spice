@@ -1,6 +1,6 @@
 * Bias: IBIAS mirror, stage-2 and stage-1 replicas with their servos, and the Rz gate
 
-.subckt bias VDD VSS IBIAS SLOW VCM BP VB1 VCM1 VB2 VRZ
+.subckt bias VDD VSS IBIAS SLOW FAST VCM BP VB1 VCM1 VB2 VRZ FASTON FASTONB
 
 * IBIAS input diode and its four legs; SLOW turns legs 1 to 3 off
 XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
@@ -10,12 +10,17 @@ XML2 leg2 IBIAS VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XML3 leg3 IBIAS VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * leg 0 switch always on, so every leg sees the same drop
 XMS0 BP VDD leg0 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMS1 BP fast leg1 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMS2 BP fast leg2 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMS3 BP fast leg3 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XINV fast SLOW VDD VSS sg13g2_inv_1
+XMS1 BP wide leg1 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS2 BP wide leg2 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS3 BP wide leg3 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XINV wide SLOW VDD VSS sg13g2_inv_1
 
-* PMOS bias diode, 10 uA fast and 2.5 uA slow
+* Fast range enable, FAST unless SLOW. The fast range keeps these currents
+* and doubles the width of every stage of the OTA and of both replicas.
+XFON FASTON SLOW FAST VDD VSS sg13g2_nor2b_1
+XFONB FASTONB FASTON VDD VSS sg13g2_inv_1
+
+* PMOS bias diode, 10 uA, or 2.5 uA slow
 XMBP BP BP VDD VDD sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XCBP BP VDD cap_cmim w=18.26u l=18.26u
 
@@ -29,6 +34,10 @@ XCV1 VCM1 VSS cap_cmim w=18.26u l=18.26u
 * stage-2 half replica at half size; its drain d2 is held at VCM
 XMR2P d2 VB2 VDD VDD sg13_lv_pmos w=19.3u l=0.3u ng=5 as=4.246p ad=4.246p ps=25.36u pd=25.36u
 XMR2N d2 VCM1 VSS VSS sg13_lv_nmos w=15u l=1u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+* its fast-range half, like the OTA's switched stage-2 halves
+XMR2F d2 g2f VSS VSS sg13_lv_nmos w=15u l=1u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+XGR2 VCM1 g2f FASTON FASTONB VDD VSS tgate wn=1u wp=1u
+XMR2O g2f FASTONB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * servo 2: NMOS pair, output VB2; d2 on the diode side so a high d2 raises VB2
 XMA2T s2t IBIAS VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -40,7 +49,14 @@ XCB2 VB2 VDD cap_cmim w=36.5u l=36.5u
 
 * stage-1 load replica at half size; its drain d1 is held at VCM1
 XMR1P d1 BP VDD VDD sg13_lv_pmos w=12.5u l=1u ng=3 as=3p ad=3p ps=18.1u pd=18.1u
+* its fast-range part, twice XMR1P, for the OTA's switched tail
+XMR1F d1 g1f VDD VDD sg13_lv_pmos w=15u l=1u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+XGR1 BP g1f FASTON FASTONB VDD VSS tgate wn=1u wp=1u
+XMR1O g1f FASTON VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMR1N d1 VB1 VSS VSS sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMR1M d1 g1m VSS VSS sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XGR1M VB1 g1m FASTON FASTONB VDD VSS tgate wn=1u wp=1u
+XMR1Q g1m FASTONB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * servo 1: PMOS pair, output VB1; d1 on the diode side so a high d1 raises VB1
 XMA1T s1t BP VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,6 +1,6 @@
 * richold_sampler core: flip-around sample-and-hold with its switches, buffers and bias
 
-.subckt sampler_core VDD VSS INP INN OUTP OUTN VCM VICM IBIAS SLOW PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B HOLDD HOLD
+.subckt sampler_core VDD VSS INP INN OUTP OUTN VCM VICM IBIAS SLOW FAST PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B HOLDD HOLD
 
 * switch drivers, edges of 100 to 300 ps at ss_cold
 XB1 p1 PHI1 VDD VSS sg13g2_buf_16
@@ -32,7 +32,7 @@ XSFN botn OUTN p2 p2b VDD VSS tgate wn=40u wp=40u ng=8
 * the residue on x1 - x2 drives, so 30u keeps OUTP - OUTN under 20 mV at ss_cold.
 XSO OUTP OUTN p2b p2 VDD VSS tgate wn=30u wp=30u ng=6
 
-XOTA VDD VSS ota_inp ota_inn OUTP OUTN bp vb1 vcm1 vb2 vrz VCM p1 p1b p2 p2b ota
-XBIAS VDD VSS IBIAS SLOW VCM bp vb1 vcm1 vb2 vrz bias
+XOTA VDD VSS ota_inp ota_inn OUTP OUTN bp vb1 vcm1 vb2 vrz VCM p1 p1b p2 p2b faston fastonb ota
+XBIAS VDD VSS IBIAS SLOW FAST VCM bp vb1 vcm1 vb2 vrz faston fastonb bias
 
 .ends sampler_core
