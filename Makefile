@@ -90,7 +90,7 @@ logic:
 sweeps:
 	cd sweeps && for deck in *.sp; do ngspice -b $$deck > $${deck%.sp}.log; done
 
-# SFDR against input frequency over the first Nyquist zone, 5 MS/s, outside CI.
+# SFDR against input frequency over the first Nyquist zone, 5 and 10 MS/s, outside CI.
 # Every corner runs even when one misses, and the target fails if any run did.
 SFDR_CORNERS ?= tt ss_cold
 SFDR_BINS ?= 3,7,11,19,23,27,31
@@ -101,16 +101,16 @@ TREE := $(shell git describe --always --dirty)
 
 sfdr-sweep: build
 	@mkdir -p $(BUILD)/sfdr_sweep
-	@{ echo "sfdr at bins $(SFDR_BINS) of 64, 5 MS/s, $(if $(findstring --schematic,$(SFDR_FLAGS)),schematic,core as drawn and extracted), tree $(TREE)"; \
+	@{ echo "sfdr at bins $(SFDR_BINS) of 64, 5 MS/s (fast = 0) and 10 MS/s (fast = 1), $(if $(findstring --schematic,$(SFDR_FLAGS)),schematic,core as drawn and extracted), tree $(TREE)"; \
 	  status=0; \
 	  for corner in $(SFDR_CORNERS); do \
-	    $(SIGNOFF) sim signoff/sampler.toml sfdr -j 2 $(SFDR_FLAGS) --corner $$corner --at fbin=$(SFDR_BINS) \
+	    $(SIGNOFF) sim signoff/sampler.toml sfdr -j 2 $(SFDR_FLAGS) --corner $$corner --at slow=0 --at fast=0,1 --at fbin=$(SFDR_BINS) \
 	      --out $(BUILD)/sfdr_sweep/$$corner || status=1; \
 	  done; \
 	  exit $$status; } 2>&1 | tee sweeps/sfdr_sweep.log; exit $${PIPESTATUS[0]}
 
 # Crossings of the ranges, outside CI: the shortest bench of each block at every
-# corner of sweeps/crossings.toml, two runs at a time. A run that fails or misses
+# corner of sweeps/crossings.toml in each range, two runs at a time. A run that fails or misses
 # a row still lets the others finish, and then fails the target.
 # CROSSINGS_FLAGS=--schematic runs them before the core is drawn
 CROSSINGS_FLAGS ?=
@@ -118,20 +118,23 @@ CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' sweeps/crossings.toml)
 
 crossings: build
 	rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
-	printf '%s\n' $(foreach corner,$(CROSSINGS),"loops $(corner) 0" "loops $(corner) 1" "function $(corner) 0") | \
-	  xargs -P 2 -L 1 sh -c '$(SIGNOFF) sim -j 1 --samples 0 $(CROSSINGS_FLAGS) --out $(BUILD)/crossings/$$0.$$1.$$2 sweeps/crossings.toml $$0 --corner $$1 --at slow=$$2 > $(BUILD)/crossings/$$0.$$1.$$2.txt 2>&1'; \
+	printf '%s\n' $(foreach corner,$(CROSSINGS),"loops $(corner) 0 0" "loops $(corner) 1 0" "loops $(corner) 0 1" "function $(corner) 0 0" "function $(corner) 0 1") | \
+	  xargs -P 2 -L 1 sh -c '$(SIGNOFF) sim -j 1 --samples 0 $(CROSSINGS_FLAGS) --out $(BUILD)/crossings/$$0.$$1.$$2.$$3 sweeps/crossings.toml $$0 --corner $$1 --at slow=$$2 --at fast=$$3 > $(BUILD)/crossings/$$0.$$1.$$2.$$3.txt 2>&1'; \
 	  status=$$?; cat $(BUILD)/crossings/*.txt | grep -v '^Not a sign-off' > $(BUILD)/crossings.txt; \
 	  echo 'rows not met:'; grep '^row' $(BUILD)/crossings.txt | grep -v ', met ' || true; exit $$status
 
-# the ten mismatch seeds of function at three corners, outside CI
+# the ten mismatch seeds of function at three corners, and at tt in the fast range, outside CI
 seeds: build
 	$(SIGNOFF) sim -j 2 --samples 10 --out $(BUILD)/seeds signoff/sampler.toml function --corner tt,ss_cold,ff_hot --at slow=0
+	$(SIGNOFF) sim -j 2 --samples 10 --out $(BUILD)/seeds_fast signoff/sampler.toml function --corner tt --at slow=0 --at fast=1
 
 # OTA devices on the schematic, outside CI: every corner, then the VICM and
-# input common-mode ends at ff_hot and ss_cold
+# input common-mode ends at ff_hot and ss_cold, in the three ranges
 diagnostics: build
-	$(SIGNOFF) sim sweeps/diagnostics.toml diag_devices --schematic -j 2 --corner tt,ss_cold,ss_hot,ff_hot --at slow=0,1 --out $(BUILD)/diagnostics/corners
-	$(SIGNOFF) sim sweeps/diagnostics.toml diag_devices --schematic -j 2 --corner ff_hot,ss_cold --at slow=0,1 --at vicm=0.25,0.32 --at vincm=0.55,0.65 --out $(BUILD)/diagnostics/crossings
+	$(SIGNOFF) sim sweeps/diagnostics.toml diag_devices --schematic -j 2 --corner tt,ss_cold,ss_hot,ff_hot --at slow=0,1 --at fast=0 --out $(BUILD)/diagnostics/corners
+	$(SIGNOFF) sim sweeps/diagnostics.toml diag_devices --schematic -j 2 --corner ff_hot,ss_cold --at slow=0,1 --at fast=0 --at vicm=0.25,0.32 --at vincm=0.55,0.65 --out $(BUILD)/diagnostics/crossings
+	$(SIGNOFF) sim sweeps/diagnostics.toml diag_devices --schematic -j 2 --corner tt,ss_cold,ss_hot,ff_hot --at slow=0 --at fast=1 --out $(BUILD)/diagnostics/corners_fast
+	$(SIGNOFF) sim sweeps/diagnostics.toml diag_devices --schematic -j 2 --corner ff_hot,ss_cold --at slow=0 --at fast=1 --at vicm=0.25,0.32 --at vincm=0.55,0.65 --out $(BUILD)/diagnostics/crossings_fast
 
 # the phase generator through the stock OpenROAD flow to detailed routing, into
 # build/flow; outside make test, since the sign-off run calls it as its flow bench

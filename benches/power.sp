@@ -8,15 +8,17 @@ vinpsrc inp_src 0 sin({vincm} 0.3 {fin} 0 0 30)
 vinnsrc inn_src 0 sin({vincm} -0.3 {fin} 0 0 30)
 .include core.inc
 .include designed.inc
+.csparam measured = {slow > 0.5 ? 1 : 2}
 
 .control
 save i(vsupply) v(vdd)
 
-* lead samples to settle, two measured
+* Lead samples to settle, then two measured, or one in the slow range, whose
+* 800 ns period makes this the longest run of the sign-off.
 let input = @vinpsrc[sin]
 let sample = 3/(16*input[2])
-let stop = (nlead + 2)*sample
 let start = nlead*sample
+let stop = start + measured*sample
 tran 0.5n $&stop
 meas tran supply_a avg i(vsupply) from=$&start to=$&stop
 let power_mw = -1e3*supply_a*v(vdd)[0]

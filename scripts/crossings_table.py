@@ -8,7 +8,9 @@ LOOPS = [("dm_pm_deg", "DM PM (deg)"), ("cm1_pm_deg", "CM1 PM (deg)"), ("cm2_pm_
          ("servo_pm_deg", "servo PM (deg)"), ("cm2_gain_db", "CM2 gain (dB)"), ("ol_gain_db", "open-loop gain (dB)")]
 FUNCTION = [("error_mv", "error (mV)"), ("vocm_err_mv", "output CM (mV)"), ("track_vod_mv", "track vod (mV)"),
             ("track_vx_mv", "track vx (mV)"), ("cm_track_mv", "CM in track (mV)"), ("ota_in_min_mv", "lowest OTA input (mV)")]
-FIGURES = re.compile(r"^(loops|function) (\S+) slow=(\S+): (.*)$")
+FIGURES = re.compile(r"^(loops|function) (\S+) (?:fast=(\S+) )?slow=(\S+): (.*)$")
+# (fast, slow) of each range
+RANGES = {"10 MS/s": (1.0, 0.0), "5 MS/s": (0.0, 0.0), "1.25 MS/s": (0.0, 1.0)}
 ROW = re.compile(r"^row (\S+), (.*)$")
 
 
@@ -22,9 +24,9 @@ def read(folder):
         for line in path.read_text().splitlines():
             match = FIGURES.match(line)
             if match:
-                bench, corner, slow, text = match.groups()
+                bench, corner, fast, slow, text = match.groups()
                 values = dict(item.split("=") for item in text.split(", "))
-                figures[bench, corner, float(slow)] = values
+                figures[bench, corner, (float(fast or 0), float(slow))] = values
                 found = True
             elif ROW.match(line):
                 rows.append(line)
@@ -33,12 +35,12 @@ def read(folder):
     return figures, rows
 
 
-def table(figures, bench, columns, slow):
-    corners = sorted({corner for (name, corner, range_), _ in figures.items() if name == bench and range_ == slow})
+def table(figures, bench, columns, range_):
+    corners = sorted({corner for (name, corner, run), _ in figures.items() if name == bench and run == range_})
     lines = ["| Corner | " + " | ".join(title for _, title in columns) + " |",
              "|---|" + "---|" * len(columns)]
     for corner in corners:
-        values = figures[bench, corner, slow]
+        values = figures[bench, corner, range_]
         cells = [f"{float(values[key]):.2f}" if key in values else "not printed" for key, _ in columns]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
@@ -47,12 +49,11 @@ def table(figures, bench, columns, slow):
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/crossings")
     figures, rows = read(folder)
-    print("#### loops, 5 MS/s\n")
-    print(table(figures, "loops", LOOPS, 0.0))
-    print("\n#### loops, 1.25 MS/s\n")
-    print(table(figures, "loops", LOOPS, 1.0))
-    print("\n#### function, 5 MS/s\n")
-    print(table(figures, "function", FUNCTION, 0.0))
+    tables = [("loops", LOOPS, name) for name in ("5 MS/s", "1.25 MS/s", "10 MS/s")]
+    tables += [("function", FUNCTION, name) for name in ("5 MS/s", "10 MS/s")]
+    for index, (bench, columns, name) in enumerate(tables):
+        print(("\n" if index else "") + f"#### {bench}, {name}\n")
+        print(table(figures, bench, columns, RANGES[name]))
     missed = [line for line in rows if ", met " not in line]
     print(f"\n{len(rows)} row judgements, {len(missed)} not met.")
     for line in missed:

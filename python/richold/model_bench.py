@@ -249,10 +249,10 @@ def settle_ns(folder):
 
 
 def main():
-    """With a range named (the rows that compare), the transistors' settling time and record are
-    taken beside the model's. With none (the model's own rows), the model runs its long record at
-    5 MS/s instead, so neither kind of run repeats the other's longest part. Both take the slew rate
-    from the transistors' step."""
+    """With a range named (the rows that compare), the transistors' settling time is taken beside
+    the model's, and at 5 MS/s their record too. With none (the model's own rows), the model runs
+    its long record at 5 MS/s instead, so neither kind of run repeats the other's longest part. Both
+    take the slew rate from the transistors' step."""
     directory = post.run_directory()
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -264,7 +264,9 @@ def main():
     temperature = post.environment_number("SIGNOFF_TEMP")
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
-    decks = [name for name in DECKS if compare or name != "sfdr"]
+    # Only the 5 MS/s comparison has a row on the spectrum, so only it takes the transistors' record.
+    spectrum = compare and slow == 0
+    decks = [name for name in DECKS if spectrum or name != "sfdr"]
     runs = {name: simulate(name, directory, header, netlist, slow) for name in decks}
     values, tables, printed = parameters(runs, temperature)
     params = directory / "model.params"
@@ -278,6 +280,7 @@ def main():
             ("transistor_settle_ns", transistors),
             ("settle_error_pct", 100 * abs(model - transistors) / transistors),
         ]
+    if spectrum:
         model_sfdr = sfdr_dbc(model_record(directory, params, slow, SHORT_RECORD, SHORT_BIN, noiseless=True), SHORT_BIN)
         transistor_sfdr = dict(post.sfdr_figures(runs["sfdr"]))["sfdr_dbc"]
         figures += [
@@ -285,7 +288,7 @@ def main():
             ("transistor_sfdr_dbc", transistor_sfdr),
             ("sfdr_excess_db", model_sfdr - transistor_sfdr),
         ]
-    else:
+    if not compare:
         record = model_record(directory, params, slow, LONG_RECORD, LONG_BIN, noiseless=False)
         sndr, snr, sdr = sndr_parts(record, LONG_BIN)
         figures += [("sndr_db", sndr), ("sndr_noise_db", snr), ("sndr_distortion_db", sdr)]
