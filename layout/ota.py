@@ -5,16 +5,24 @@ import pya
 
 # Device sizes, as in circuit/ota.spice, circuit/sccmfb.spice and circuit/tgate.spice, where
 # each size has its reason. w and l in um. "unit" is the fingers of one drawn PCell, so a
-# device is drawn as ng/unit PCells in parallel.
+# device is drawn as ng/unit PCells in parallel. MTF has no unit: it is drawn in two halves,
+# one each side of MT, and an odd finger count puts the extra finger on the right.
 SIZES = {
     "MT": dict(kind="pmos", w=50, l=1.0, ng=10, unit=10),
+    "MTF": dict(kind="pmos", w=60, l=1.0, ng=12),
     "M1": dict(kind="pmos", w=12, l=0.3, ng=2, unit=1),
     "M3": dict(kind="nmos", w=6, l=1.0, ng=2, unit=1),
+    "M3F": dict(kind="nmos", w=6, l=1.0, ng=2, unit=2),
     "M5": dict(kind="nmos", w=30, l=1.0, ng=6, unit=3),
+    "M5F": dict(kind="nmos", w=30, l=1.0, ng=6, unit=6),
     "M7": dict(kind="pmos", w=38.6, l=0.3, ng=10, unit=5),
     "MZ": dict(kind="nmos", w=11, l=0.5, ng=2, unit=2),
     "S1": dict(wn=20, wp=20, ng=4),
     "SW": dict(wn=2, wp=2, ng=1),
+    "GT": dict(wn=1, wp=1, ng=1),
+    "G3": dict(wn=1, wp=1, ng=1),
+    "G5": dict(wn=6, wp=6, ng=2),
+    "PULL": dict(w=1, ng=1),
     "CC": dict(w=34.64, l=34.64),
     "CD": dict(w=9.13, l=9.13),
     "C1": dict(w=12.65, l=12.65),
@@ -120,6 +128,15 @@ def mos(kind, w, l, ng, x, y):
                 width=width, finger=finger, x=x, y=y, kind=kind)
 
 
+def switch_width(name):
+    return SIZES[name]["ng"] * (SWITCH_LENGTH + 0.38) + 0.3
+
+
+def inward(outer, name):
+    """Left edge of a small device whose outer edge is given, on either side of the axis."""
+    return outer if outer < 0 else outer - switch_width(name)
+
+
 def tap(kind, x0, y0, x1, y1):
     pcell(kind, {"w": f"{x1 - x0:g}u", "l": f"{y1 - y0:g}u"}, x0, y0)
 
@@ -155,9 +172,10 @@ def bar_level(y, finger, side):
 
 # Rows of transistors, wired on Metal2 tracks over the active
 class Row:
-    def __init__(self, y, units, tracks, x_center=0.0, gap=0.6):
+    def __init__(self, y, units, tracks, x_center=0.0, gap=0.6, halves=()):
         self.y = y
         self.tracks = {}
+        self.halves = halves
         self.bars = []
         self.units = units
         widths = [self.unit_width(u) for u in units]
@@ -190,7 +208,12 @@ class Row:
     def unit_width(unit):
         return unit["ng"] * (unit["l"] + 0.38) + 0.3
 
+    def key(self, net, x):
+        """Nets in halves keep one track each side of the axis, joined outside the row."""
+        return (net, x > 0) if net in self.halves else net
+
     def extend(self, net, level, x):
+        net = self.key(net, x)
         low, high = self.tracks.get(net, (level, x, x))[1:]
         self.tracks[net] = (level, min(low, x), max(high, x))
 
@@ -239,7 +262,7 @@ class Row:
             box("m2", low - 0.2, level - 0.14, high + 0.2, level + 0.14)
 
     def connect(self, net, x):
-        level = self.tracks[net][0]
+        level = self.tracks[self.key(net, x)][0]
         self.extend(net, level, x)
         drop(x, level)
         return level
@@ -276,7 +299,7 @@ def column(net, x, y0, y1, pin=None):
 
 def mirror(net):
     pairs = {"x1": "x2", "INP": "INN", "OUTP": "OUTN", "zp": "zn", "topp1": "topn1", "botp1": "botn1",
-             "topp2": "topn2", "botp2": "botn2"}
+             "topp2": "topn2", "botp2": "botn2", "g5f": "g6f"}
     pairs.update({b: a for a, b in pairs.items()})
     return pairs.get(net, net)
 
@@ -310,10 +333,15 @@ quad_y0, quad_y1 = -2.0, quad_high.y + finger + 2.0
 ring("ntap1", -QUAD_X - 1, quad_y0, QUAD_X + 1, quad_y1)
 box("nwell", -QUAD_X - 1.24, quad_y0 - 0.24, QUAD_X + 1.24, quad_y1 + 0.24)
 
-# tail source and stage-2 loads in the VDD well
+# tail source with its fast-range halves, and the stage-2 loads, in the VDD well
 ntap_y0 = quad_y1 + 4.0
-tail = Row(ntap_y0 + 2.5, [mosfet("MT", g="BP", d="tail", s="VDD", side="bot")], ["VDD", "tail"])
-y = tail.y + SIZES["MT"]["w"] / SIZES["MT"]["ng"] + GAP
+fast_fingers = SIZES["MTF"]["ng"]
+tail = Row(ntap_y0 + 2.5, [mosfet("MTF", g="gtf", d="tail", s="VDD", side="top", count=fast_fingers // 2),
+                           mosfet("MT", g="BP", d="tail", s="VDD", side="bot"),
+                           mosfet("MTF", g="gtf", d="tail", s="VDD", side="top",
+                                  count=fast_fingers - fast_fingers // 2)],
+           ["VDD", "tail"])
+y = tail.y + tail.finger + GAP
 loads = Row(y, interdigitate(split("M7", g="ctrl2", d="OUTP", s="VDD", side="top"),
                              split("M7", g="ctrl2", d="OUTN", s="VDD", side="top")),
             ["OUTP", "VDD", "OUTN"])
@@ -322,18 +350,103 @@ ntap_y1 = y + loads.finger + 2.0
 ring("ntap1", -NTAP_X - 1, ntap_y0, NTAP_X + 1, ntap_y1)
 box("nwell", -NTAP_X - 1.24, ntap_y0 - 0.24, NTAP_X + 1.24, ntap_y1 + 0.24)
 
+# FASTON and FASTONB are static. Their columns run up between the CMFB switches' columns, clear
+# of the input quad, and each collects the levels it lands on. FASTONB has a mirror column for
+# XM6O, labelled on the left only.
+FAST_X = {"FASTON": -12.5, "FASTONB": -13.25}
+fast_levels = {(net, x): [] for net, x in FAST_X.items()}
+fast_levels[("FASTONB", -FAST_X["FASTONB"])] = []
+
+
+def gate_via(device, side="top"):
+    """Gate strap with a Metal1 bar and a via to Metal2 at its middle."""
+    first, last, level = strap(device, side)
+    box("m1", first, level - 0.14, last, level + 0.14)
+    via1((first + last) / 2, level, pad1=False)
+    return (first + last) / 2, level
+
+
+def down(strip, top, level):
+    """Metal1 from a strip down to a track below its device."""
+    box("m1", strip - 0.08, level, strip + 0.08, top)
+    via1(strip, level)
+
+
+# Tail switch at the left end of the well. The PMOS halves of XGT and XMTO stand beside the
+# loads and the NMOS half of XGT outside the ring. Their strips reach gtf over the tail row in
+# Metal1, and BP under it, XGT's PMOS through the gap between MTF and the ring. XMTO keeps
+# 0.7 um from XGT, since their own pSD would otherwise stand closer than pSD.b allows.
+bp_level, gtf_level = tail.tracks["BP"][0], tail.tracks["gtf"][0]
+vdd_level = loads.tracks["VDD"][0]
+gap_x = (tail.units[0]["device"]["x"] - NTAP_X) / 2
+tail_switch_p = mos("pmos", SIZES["GT"]["wp"], SWITCH_LENGTH, 1, gap_x - 0.15, loads.y)
+pull_up = mos("pmos", SIZES["PULL"]["w"], SWITCH_LENGTH, 1,
+              tail_switch_p["x"] + switch_width("GT") + 0.7, vdd_level - 0.5)
+tail_switch_n = mos("nmos", SIZES["GT"]["wn"], SWITCH_LENGTH, 1,
+                    -NTAP_X - 1.24 - 0.6 - switch_width("GT"), pull_up["y"])
+for device in (tail_switch_p, tail_switch_n):
+    bp_strip, gtf_strip = device["strips"]
+    down(bp_strip, device["y"], bp_level)
+    down(gtf_strip, device["y"], gtf_level)
+    tail.extend("BP", bp_level, bp_strip)
+    tail.extend("gtf", gtf_level, gtf_strip)
+gtf_strip, vdd_strip = pull_up["strips"]
+down(gtf_strip, pull_up["y"], gtf_level)
+via1(vdd_strip, vdd_level)
+
+x, level = gate_via(tail_switch_p)
+via2(x, level)
+box("m3", FAST_X["FASTONB"] - 0.2, level - 0.14, x + 0.2, level + 0.14)
+via3(FAST_X["FASTONB"], level)
+fast_levels[("FASTONB", FAST_X["FASTONB"])].append(level)
+x, level = gate_via(tail_switch_n)
+gate_via(pull_up)
+box("m2", x - 0.2, level - 0.14, FAST_X["FASTON"] + 0.2, level + 0.14)
+drop(FAST_X["FASTON"], level)
+fast_levels[("FASTON", FAST_X["FASTON"])].append(level)
+
 # NMOS block in a ptap ring
 ptap_y0 = ntap_y1 + 1.5
 y = ptap_y0 + 1 + 1.2
-drivers = Row(y, interdigitate(split("M5", g="x1", d="OUTP", s="VSS", side="bot"),
-                               split("M5", g="x2", d="OUTN", s="VSS", side="top")),
+drivers = Row(y, split("M5F", g="g5f", d="OUTP", s="VSS", side="top")
+              + interdigitate(split("M5", g="x1", d="OUTP", s="VSS", side="bot"),
+                              split("M5", g="x2", d="OUTN", s="VSS", side="top"))
+              + split("M5F", g="g6f", d="OUTN", s="VSS", side="top"),
               ["OUTP", "VSS", "OUTN"])
 y += drivers.finger + GAP
 middle_units = ([mosfet("MZ", g="VRZ", d="x1", s="zp", side="bot")]
+                + split("M3F", g="g3f", d="x1", s="VSS", side="top")
                 + interdigitate(split("M3", g="ctrl1", d="x1", s="VSS", side="top"),
                                 split("M3", g="ctrl1", d="x2", s="VSS", side="top"))
+                + split("M3F", g="g3f", d="x2", s="VSS", side="top")
                 + [mosfet("MZ", g="VRZ", d="x2", s="zn", side="bot")])
-middle = Row(y, middle_units, ["zp", "x1", "VSS", "x2", "zn"])
+# the CTRL1 bar lies between the two halves of g3f, which join on the switch track
+middle = Row(y, middle_units, ["zp", "x1", "VSS", "x2", "zn"], halves=("g3f",))
+
+# Pull devices beside MZ1 and MZ2, across the middle row's VSS track. From the inner strip,
+# XM5O and XM6O drop onto the gate bars of the stage-2 halves and XM3O rises to the left half
+# of g3f. Their straps face away from the drains and reach the FASTONB columns on Metal2.
+PULLS = [("g5f", drivers, -15.0), ("g6f", drivers, 15.0), ("g3f", middle, -12.4)]  # drain, row, outer edge
+vss_level = middle.tracks["VSS"][0]
+for drain, row, outer in PULLS:
+    device = mos("nmos", SIZES["PULL"]["w"], SWITCH_LENGTH, 1, inward(outer, "PULL"),
+                 vss_level - SIZES["PULL"]["w"] / 2)
+    level = row.tracks[row.key(drain, outer)][0]
+    rising = level > device["y"]
+    drain_strip, source_strip = sorted(device["strips"], key=abs)
+    # a falling drain ends on the Metal1 gate bar, whose own vias stand too close for another
+    if rising:
+        box("m1", drain_strip - 0.08, device["y"] + device["finger"], drain_strip + 0.08, level)
+        via1(drain_strip, level)
+        row.extend(drain, level, drain_strip)
+    else:
+        box("m1", drain_strip - 0.08, level, drain_strip + 0.08, device["y"])
+    via1(source_strip, vss_level)
+    gate_x, gate_level = gate_via(device, "bot" if rising else "top")
+    column_x = FAST_X["FASTONB"] if outer < 0 else -FAST_X["FASTONB"]
+    box("m2", min(gate_x, column_x) - 0.2, gate_level - 0.14, max(gate_x, column_x) + 0.2, gate_level + 0.14)
+    drop(column_x, gate_level)
+    fast_levels[("FASTONB", column_x)].append(gate_level)
 y += middle.finger + GAP
 
 # Switches: NMOS row, then the PMOS row in its own NWell strip. Each switch's terminals
@@ -349,18 +462,20 @@ switch_n = y + 0.5
 switch_p = switch_n + tall_n + 1.5
 
 
-def switch_width(name):
-    return SIZES[name]["ng"] * (SWITCH_LENGTH + 0.38) + 0.3
-
-
-def switch_pair(name, x):
+def switch_pair(name, x, inner=False):
+    """Inner jumpers join the strips only across the gap between the rows. They reach fewer
+    tracks, but the jumpers of a tall switch then run beside each other for less length."""
     size = SIZES[name]
     n = mos("nmos", size["wn"], SWITCH_LENGTH, size["ng"], x, switch_n)
     p = mos("pmos", size["wp"], SWITCH_LENGTH, size["ng"], x, switch_p)
+    if inner:
+        low, high = switch_n + n["finger"] - 0.25, switch_p + 0.25
+    else:
+        low, high = switch_n + 0.25, switch_p + p["finger"] - 0.25
     for strip in n["strips"]:
-        via1(strip, switch_n + 0.25)
-        via1(strip, switch_p + p["finger"] - 0.25)
-        box("m2", strip - 0.14, switch_n + 0.1, strip + 0.14, switch_p + p["finger"] - 0.1)
+        via1(strip, low)
+        via1(strip, high)
+        box("m2", strip - 0.14, low - 0.15, strip + 0.14, high + 0.15)
     return n, p
 
 
@@ -425,17 +540,21 @@ for net, level in (("PHI1", strap_phi1), ("PHI1B", strap_phi1b)):
     via3(-PHASE_X[net], level)
     via3(PHASE_X[net], level)
 
-# Metal3 tracks of the switch nets, each switch terminal on its own jumper
-SWITCH_TRACKS = ["ctrl1", "topp1", "VB1", "botp1", "VCM1", "x1", "x2", "ctrl2", "topp2", "VB2",
-                 "botp2", "VCM", "OUTP"]
+# Metal3 tracks of the switch nets, each switch terminal on its own jumper. The fast-range nets
+# share the levels of CMFB nets that stop short of the gaps beside the stage-1 short: g3f lies
+# between botp1 and botn1, and g5f and g6f between topp2 and topn2, within reach of XG5's
+# inner jumpers.
+SWITCH_TRACKS = ["ctrl1", "topp1", "VB1", ("botp1", "g3f"), "VCM1", "x1", "x2", "ctrl2", ("topp2", "g5f"),
+                 "VB2", "botp2", "VCM", "OUTP"]
 track_low = switch_n + 0.5
 track_step = (switch_p + SIZES["SW"]["wp"] - 0.5 - track_low) / (len(SWITCH_TRACKS) - 1)
 assert track_step >= 0.5, "switch tracks do not fit"
 switch_levels = {}
-for i, net in enumerate(SWITCH_TRACKS):
-    switch_levels[net] = track_low + i * track_step
-    if net not in ("x1", "x2"):
-        switch_levels[mirror(net)] = switch_levels[net]
+for i, nets in enumerate(SWITCH_TRACKS):
+    for net in nets if isinstance(nets, tuple) else (nets,):
+        switch_levels[net] = track_low + i * track_step
+        if net not in ("x1", "x2"):
+            switch_levels[mirror(net)] = switch_levels[net]
 switch_spans = {}
 
 
@@ -453,6 +572,51 @@ for i, strip in enumerate(s1_n["strips"]):
     net = "x1" if i % 2 == 0 else "x2"
     via2(strip, switch_levels[net], narrow=True)
     switch_extend(net, strip)
+
+# Fast-range switches in the gaps beside the stage-1 short: XG5 and its mirror image XG6, and
+# XG3 with its CTRL1 strip under the CTRL1 column. Positions are outer edges.
+FAST_SWITCHES = [("G5", "x1", "g5f", -8.35), ("G5", "x2", "g6f", 8.35), ("G3", "g3f", "ctrl1", -4.26)]
+level_on = strap_phi1 - 0.6
+level_onb = s1_high[2] - 1.0
+fast_spans = {}
+
+
+def fast_line(net, x, level):
+    """Metal2 from a gate via to the FASTON line under the block, or up to the FASTONB line over it."""
+    line = level_on if net == "FASTON" else level_onb
+    box("m2", x - 0.14, min(line, level) - 0.16, x + 0.14, max(line, level) + 0.16)
+    if net == "FASTONB":
+        via2(x, line, narrow=True)
+    low, high = fast_spans.get(net, (x, x))
+    fast_spans[net] = (min(low, x), max(high, x))
+
+
+for name, a, b, outer in FAST_SWITCHES:
+    n, p = switch_pair(name, inward(outer, name), inner=name == "G5")
+    for i, strip in enumerate(n["strips"]):
+        net = a if i % 2 == 0 else b
+        if name == "G5":
+            assert n["y"] + n["finger"] < switch_levels[net] < p["y"], "XG5 jumpers miss their tracks"
+        via2(strip, switch_levels[net], narrow=True)
+        switch_extend(net, strip)
+    for device, side, net in ((n, "bot", "FASTON"), (p, "top", "FASTONB")):
+        x, level = gate_via(device, side)
+        fast_line(net, x, level)
+        assert level_on < level < level_onb - 0.5, "fast gate straps do not clear their lines"
+
+# FASTON and FASTONB lines, out to their columns
+for (net, x), levels in fast_levels.items():
+    line = level_on if net == "FASTON" else level_onb
+    low, high = fast_spans[net]
+    fast_spans[net] = (min(low, x), max(high, x))
+    if net == "FASTON":
+        drop(x, line)
+    else:
+        via3(x, line)
+    levels.append(line)
+for net, (low, high) in fast_spans.items():
+    level = level_on if net == "FASTON" else level_onb
+    box("m2" if net == "FASTON" else "m3", low - 0.2, level - 0.14, high + 0.2, level + 0.14)
 
 switch_top = switch_p + tall_p + 0.5
 sntap_y = switch_top + 0.5
@@ -584,6 +748,17 @@ for net, rows in LONG.items():
         labelled = name in ("OUTP", "OUTN", "x1", "x2") or name in ("ctrl1", "ctrl2") and sign < 0
         column(name, x, min(levels), max(levels), pin=name if labelled else None)
 
+# fast-range gates, each column from its row to its switch track
+FAST_COLUMNS = [("g5f", -9.4, drivers), ("g6f", 9.4, drivers), ("g3f", -6.7, middle), ("g3f", 6.7, middle)]
+for net, x, row in FAST_COLUMNS:
+    level = row.connect(net, x)
+    switch_extend(net, x)
+    via3(x, switch_levels[net])
+    column(net, x, level, switch_levels[net])
+
+for (net, x), levels in fast_levels.items():
+    column(net, x, min(levels), max(levels), pin=net if x < 0 else None)
+
 # switch-only nets: one column each, on the left
 for k, net in enumerate(["VCM1", "VB1", "VCM", "VB2"]):
     x = -(14.5 + 0.7 * k)
@@ -595,6 +770,12 @@ for net, (low, high) in switch_spans.items():
     level = switch_levels[net]
     box("m3", low - 0.2, level - 0.14, high + 0.2, level + 0.14)
 
+# nets that share a level must keep Metal3 space between their tracks and pads
+for net, (low, high) in switch_spans.items():
+    for other, (low2, high2) in switch_spans.items():
+        if other != net and switch_levels[other] == switch_levels[net] and low < low2 < high + 0.75:
+            raise RuntimeError(f"switch tracks {net} and {other} meet at y = {switch_levels[net]:.2f}")
+
 # phase columns
 for net, x in PHASE_X.items():
     levels = {"PHI2": [level_phi2, s1_high[2]], "PHI2B": [level_phi2b, s1_low[2]],
@@ -603,7 +784,9 @@ for net, x in PHASE_X.items():
     if net in ("PHI1", "PHI1B"):
         column(net, x, min(levels), max(levels))
 
-# Supplies: source tracks run out to the rings; the switch NWell takes VDD on two columns
+# Supplies: source tracks run out to the rings; the switch NWell takes VDD on two columns,
+# which drop onto the top of the VDD ring between the first two CMFB switches of each side, so
+# that they stay clear of the other columns however wide the tail row is drawn
 for row, net, ring_x in ((tail, "VDD", NTAP_X), (loads, "VDD", NTAP_X),
                          (quad_low, "tail", QUAD_X), (quad_high, "tail", QUAD_X)):
     for sign in (-1, 1):
@@ -614,7 +797,7 @@ for row in (drivers, middle):
         row.extend("VSS", row.tracks["VSS"][0], sign * (PTAP_X + 0.5))
         via1(sign * (PTAP_X + 0.5), row.tracks["VSS"][0], pad1=False)
 for sign in (-1, 1):
-    x = sign * (NTAP_X + 0.5)
+    x = sign * (SWITCH_START + SWITCH_PITCH / 2)
     for level in (ntap_y1 - 0.5, sntap_y + 0.5):
         via1(x, level, pad1=False)
         drop(x, level)
