@@ -1,16 +1,16 @@
 # richold_sampler
 
-richold_sampler is a fully differential flip-around sample-and-hold for IHP SG13G2 at 1.2 V. It takes a 1.2 Vpp differential input and hands a settled sample to the ADC of a mixed-signal chip at 5 MS/s, or at 1.25 MS/s with a quarter of the OTA current when SLOW is high. The ADC samples the output on the falling edge of HOLD. Each input is sampled through a bootstrapped NMOS switch, so its on-resistance hardly moves with the signal. Both OTA stages have their own switched-capacitor common-mode feedback, and the second-stage network drives the whole PMOS load pair, so that loop has real gain (26 dB or more) where the usual two-stage design leaves it about 4 dB. The OTA with both networks is drawn (layout/ota.py) and every whole-circuit bench simulates it as extracted from its layout.
+richold_sampler is a fully differential flip-around sample-and-hold for IHP SG13G2 at 1.2 V. It takes a 1.2 Vpp differential input and hands a settled sample to the ADC of a mixed-signal chip at 5 MS/s, at 1.25 MS/s with a quarter of the OTA current when SLOW is high, or at 10 MS/s when FAST is high. In the 10 MS/s range switched halves of the tail, the stage-1 loads and stage 2 double the OTA's widths at their 5 MS/s densities, so the bias levels and the headroom stay those of 5 MS/s. The ADC samples the output on the falling edge of HOLD. Each input is sampled through a bootstrapped NMOS switch, so its on-resistance hardly moves with the signal. Both OTA stages have their own switched-capacitor common-mode feedback, and the second-stage network drives the whole PMOS load pair, so that loop has real gain (26 dB or more) where the usual two-stage design leaves it about 4 dB. The OTA with both networks is drawn (layout/ota.py) and every whole-circuit bench simulates it as extracted from its layout.
 
 ```
- SLOW  RST_N  CLK 80 MHz
-   |     |     |
-   |   +-------------+  phi1 phi1e phi2 HOLD (+ inverted)   +-------------+
-   +-->| phase_gen   |------------------------------------->| kit buffers |--> switch gates, HOLD
-   |   +-------------+                                      +-------------+
-   |   +-------------+  BP VB1 VCM1 VB2 VRZ
-   +-->| bias        |<-- IBIAS 10 uA, VCM 0.6 V
-       +-------------+       |
+ SLOW FAST  RST_N  CLK 80 MHz
+   |    |     |     |
+   |    |   +-------------+  phi1 phi1e phi2 HOLD (+ inverted)   +-------------+
+   +----+-->| phase_gen   |------------------------------------->| kit buffers |--> switch gates, HOLD
+   |    |   +-------------+                                      +-------------+
+   |    |   +-------------+  BP VB1 VCM1 VB2 VRZ FASTON
+   +----+-->| bias        |<-- IBIAS 10 uA, VCM 0.6 V
+            +-------------+       |
  INP --boot phi1--+--||CH--+---+--- NMOS phi1e --- VICM
                   |        |
                   |      +-----------------------------+
@@ -75,9 +75,10 @@ The flip-around stage cancels no offset, so the input pair's offset reaches the 
 | VICM | in | 0.25 to 0.32 V OTA input common mode in hold |
 | IBIAS | in | 10 uA into the IP |
 | SLOW | in | static; high selects 1.25 MS/s, changed only in reset |
+| FAST | in | static; high selects 10 MS/s unless SLOW is high, changed only in reset |
 | CLK, RST_N | in | 80 MHz master clock and active-low reset of the phase generator |
 
-The phase generator divides CLK by 16 (or 64). phi1 tracks on counts 0 to N/2-2, phi1e opens the top plates one period earlier, phi2 holds on counts N/2 to N-2, and HOLD falls one master period before phi2, at 75 ns (375 ns) into hold.
+The phase generator divides CLK by N = 16, 64 with SLOW or 8 with FAST, and hold starts at count K = 8, 32 or 3. phi1 tracks on counts 0 to K-2, phi1e opens the top plates one period earlier, phi2 holds on counts K to N-2, and HOLD falls one master period before phi2, at 75 ns (375 ns, 37.5 ns) into hold.
 
 ## Building and testing
 
@@ -95,10 +96,10 @@ The project needs ngspice 45 with Icarus co-simulation, Icarus Verilog, Yosys, K
 | `make flow` | the phase generator through the stock OpenROAD flow to detailed routing, into build/flow, printing violations and the worst slack at the slow and fast corners |
 | `make plot-runs` | settle, sfdr and loops at one corner (PLOTS_CORNER, default tt), 5 MS/s, for the datasheet's plots |
 | `make plots` | the datasheet's PNGs under doc/ from those runs (or a whole run's folders) and the SFDR sweep log |
-| `make sfdr-sweep` | SFDR at input bins 3 to 31 at tt and ss_cold, into sweeps/sfdr_sweep.log (SFDR_FLAGS=--schematic for the schematic) |
-| `make crossings` | loops and function at the crossings of sweeps/crossings.toml (doc/crossings.md) |
-| `make seeds` | function with the ten mismatch seeds at tt, ss_cold and ff_hot |
-| `make diagnostics` | every OTA device's headroom, the stage-2 gap and the noise by device, on the schematic (sweeps/diagnostics.toml) |
+| `make sfdr-sweep` | SFDR at input bins 3 to 31 at tt and ss_cold, 5 and 10 MS/s, into sweeps/sfdr_sweep.log (SFDR_FLAGS=--schematic for the schematic) |
+| `make crossings` | loops and function at the crossings of sweeps/crossings.toml in every range (doc/crossings.md) |
+| `make seeds` | function with the ten mismatch seeds at tt, ss_cold and ff_hot, and at tt in the 10 MS/s range |
+| `make diagnostics` | every OTA device's headroom, the stage-2 gap and the noise by device in each range, on the schematic (sweeps/diagnostics.toml) |
 | `make sweeps` | the switch sweeps under sweeps/ |
 
 CI runs only `make test`. The sweeps, the crossings, the seeds at ss_cold and ff_hot and the diagnostics are run by hand and recorded with the run that made them, because they would take CI well past its 30 minutes.

@@ -1,22 +1,22 @@
 # richold_sampler datasheet
 
-richold_sampler is a fully differential flip-around sample-and-hold for IHP SG13G2 at 1.2 V. It samples a 1.2 Vpp differential input and hands the held value to the ADC of a mixed-signal chip at 5 MS/s, or at 1.25 MS/s with a quarter of the OTA current when SLOW is high. The ADC samples OUTP and OUTN on the falling edge of HOLD, which the IP drives. Its main figure is SFDR at full scale.
+richold_sampler is a fully differential flip-around sample-and-hold for IHP SG13G2 at 1.2 V. It samples a 1.2 Vpp differential input and hands the held value to the ADC of a mixed-signal chip at 5 MS/s, at 1.25 MS/s with a quarter of the OTA current when SLOW is high, or at 10 MS/s when FAST is high. The ADC samples OUTP and OUTN on the falling edge of HOLD, which the IP drives. Its main figure is SFDR at full scale.
 
-Each input is sampled through a bootstrapped NMOS switch onto a 0.5 pF hold capacitor, whose OTA side sits at VICM during track. In hold the capacitor is flipped across a two-stage Miller OTA, which drives the next stage (0.5 pF a side) to the sampled value. Both OTA stages have their own switched-capacitor common-mode feedback. The second-stage network drives the whole PMOS load pair, so that loop has 26 dB of gain or more where the usual two-stage design leaves it about 4 dB. A synchronous phase generator on sg13g2_stdcell divides the 80 MHz master clock into the switch phases and HOLD, and a bias block makes every OTA bias from IBIAS and VCM.
+Each input is sampled through a bootstrapped NMOS switch onto a 0.5 pF hold capacitor, whose OTA side sits at VICM during track. In hold the capacitor is flipped across a two-stage Miller OTA, which drives the next stage (0.5 pF a side) to the sampled value. Both OTA stages have their own switched-capacitor common-mode feedback. The second-stage network drives the whole PMOS load pair, so that loop has 26 dB of gain or more where the usual two-stage design leaves it about 4 dB. A synchronous phase generator on sg13g2_stdcell divides the 80 MHz master clock into the switch phases and HOLD, and a bias block makes every OTA bias from IBIAS and VCM. In the 10 MS/s range the bias levels stay those of 5 MS/s, and switched halves of the tail, the stage-1 loads and stage 2 raise the OTA's currents (2.2 times the tail, twice stage 2) at the same densities, so the OTA keeps its 5 MS/s headroom.
 
 Every figure below says whether it comes from the schematic, from the extracted core or from the model, and names the run that made it. "Extracted" means that the OTA with both SC-CMFB networks was simulated as extracted from its layout (capacitance only), while the switches, the bias block, the loads and the phase generator were simulated as schematics.
 
 ## Block diagram
 
 ```
- SLOW  RST_N  CLK 80 MHz
-   |     |     |
-   |   +-------------+  phi1 phi1e phi2 HOLD (+ inverted)   +-------------+
-   +-->| phase_gen   |------------------------------------->| kit buffers |--> switch gates, HOLD
-   |   +-------------+                                      +-------------+
-   |   +-------------+  BP VB1 VCM1 VB2 VRZ
-   +-->| bias        |<-- IBIAS 10 uA, VCM 0.6 V
-       +-------------+       |
+ SLOW FAST  RST_N  CLK 80 MHz
+   |    |     |     |
+   |    |   +-------------+  phi1 phi1e phi2 HOLD (+ inverted)   +-------------+
+   +----+-->| phase_gen   |------------------------------------->| kit buffers |--> switch gates, HOLD
+   |    |   +-------------+                                      +-------------+
+   |    |   +-------------+  BP VB1 VCM1 VB2 VRZ FASTON
+   +----+-->| bias        |<-- IBIAS 10 uA, VCM 0.6 V
+            +-------------+       |
  INP --boot phi1--+--||CH--+---+--- NMOS phi1e --- VICM
                   |        |
                   |      +-----------------------------+
@@ -39,6 +39,7 @@ Every figure below says whether it comes from the schematic, from the extracted 
 | VICM | in | level of the OTA side of the hold capacitors in track, which sets the OTA input common mode | 0.30 V (0.25 to 0.32 V) |
 | IBIAS | in | bias current, sunk by the IP | 10 uA |
 | SLOW | in | range select, high for 1.25 MS/s, static | CMOS, changed only while RST_N is low |
+| FAST | in | range select, high for 10 MS/s unless SLOW is high, static | CMOS, changed only while RST_N is low |
 | CLK | in | master clock | CMOS, 80 MHz |
 | RST_N | in | active-low reset of the phase generator | CMOS |
 
@@ -53,7 +54,7 @@ Every figure below says whether it comes from the schematic, from the extracted 
 | Input common mode | 0.6 V, 0.55 to 0.65 V | 50 ohm source on each input |
 | IBIAS | 10 uA | current source with 10 Mohm |
 | CLK | 80 MHz (12.5 ns) | 50 ohm source, 100 ps edges |
-| SLOW | low for 5 MS/s, high for 1.25 MS/s | |
+| SLOW, FAST | both low for 5 MS/s, SLOW high for 1.25 MS/s, FAST high and SLOW low for 10 MS/s | |
 | Load | 0.5 pF a side to VSS (cap_cmim) | the next stage |
 
 The sign-off runs its rows at four corners, with the kit's worst-case passives at the slow corners and best-case passives at the fast one:
@@ -69,20 +70,20 @@ The ends of the VICM and input common-mode ranges and the crossings of process, 
 
 ## Timing
 
-The phase generator counts master periods (T = 12.5 ns) from 0 to N-1, with N = 16 at 5 MS/s and N = 64 when SLOW is high. Each output and each complement comes from its own register, so both gates of a switch move on the same clock edge.
+The phase generator counts master periods (T = 12.5 ns) from 0 to N-1, with N = 16 at 5 MS/s, N = 64 when SLOW is high and N = 8 when FAST is high, and hold starts at count K = 8, 32 and 3. The 10 MS/s split is uneven because track needs far less time than hold. Each output and each complement comes from its own register, so both gates of a switch move on the same clock edge.
 
-| Phase | High on counts | 5 MS/s | 1.25 MS/s | Drives |
-|---|---|---|---|---|
-| phi1 (track) | 0 to N/2-2 | 87.5 ns | 387.5 ns | input switches, C1 refresh in both SC-CMFB |
-| phi1e (early) | 0 to N/2-3 | 75 ns | 375 ns | top-plate switches to VICM, whose falling edge is the sampling instant |
-| gap | N/2-1 | 12.5 ns | 12.5 ns | nothing |
-| phi2 (hold) | N/2 to N-2 | 87.5 ns | 387.5 ns | flip switches, C1 across in both SC-CMFB |
-| HOLD | N/2 to N-3 | 75 ns | 375 ns | the ADC, on its falling edge |
-| gap | N-1 | 12.5 ns | 12.5 ns | nothing |
+| Phase | High on counts | 5 MS/s | 1.25 MS/s | 10 MS/s | Drives |
+|---|---|---|---|---|---|
+| phi1 (track) | 0 to K-2 | 87.5 ns | 387.5 ns | 25 ns | input switches, C1 refresh in both SC-CMFB |
+| phi1e (early) | 0 to K-3 | 75 ns | 375 ns | 12.5 ns | top-plate switches to VICM, whose falling edge is the sampling instant |
+| gap | K-1 | 12.5 ns | 12.5 ns | 12.5 ns | nothing |
+| phi2 (hold) | K to N-2 | 87.5 ns | 387.5 ns | 50 ns | flip switches, C1 across in both SC-CMFB |
+| HOLD | K to N-3 | 75 ns | 375 ns | 37.5 ns | the ADC, on its falling edge |
+| gap | N-1 | 12.5 ns | 12.5 ns | 12.5 ns | nothing |
 
-The output short and the stage-1 short are on whenever phi2 is low, so every hold starts from the same state. Hold starts on the clock edge that raises phi2, and HOLD falls one master period before phi2 does, so the flip switches are still closed when the ADC samples. The output therefore has 75 ns (375 ns) to settle, and the specification asks for 0.05% within 70 ns (300 ns).
+The output short and the stage-1 short are on whenever phi2 is low, so every hold starts from the same state. Hold starts on the clock edge that raises phi2, and HOLD falls one master period before phi2 does, so the flip switches are still closed when the ADC samples. The output therefore has 75 ns (375 ns, 37.5 ns) to settle, and the specification asks for 0.05% within 70 ns (300 ns). The 10 MS/s range is held to 32.5 ns. In that range the SC-CMFB refresh has only 25 ns, so C1 moves part of the way each sample. That slows the convergence of the common-mode loops after start-up, not their settled level.
 
-In reset the generator holds the track state (phi1 and phi1e high) and counts from 0 once RST_N rises. The held samples are good within 5 periods of the reset release at the worst corner (see the results). SLOW must only change while RST_N is low.
+In reset the generator holds the track state (phi1 and phi1e high) and counts from 0 once RST_N rises. The held samples are good within 5 periods of the reset release at the worst corner (see the results). SLOW and FAST must only change while RST_N is low.
 
 ## Results
 

@@ -610,6 +610,62 @@ The flip-around stage cancels no offset, so the input pair's offset reaches the 
 | sigma | 1.19 | 1.92 | 0.004 | 0.01 | 2.48 |
 
 
+## The 10 MS/s range
+
+With FAST high the phase generator divides by 8 and hold starts at count 3, so the OTA has 50 ns of phi2 and 37.5 ns to the fall of HOLD, and settling must end within 32.5 ns. The track phase is 25 ns, which the bootstrapped switch and CH need only a small part of. The OTA and the bias block were sized for the range on the schematic before its rows were written, against two rules: settle with fast = 1 keeps at least 3 ns of margin at ss_hot and ss_cold, and every OTA device keeps 50 mV of Vds - Vdsat at the four corners and at the VICM (0.25, 0.32 V) and input common-mode (0.55, 0.65 V) ends at ff_hot and ss_cold.
+
+### How the current is raised
+
+Raising every current through the IBIAS legs also raises every density. The stage-1 outputs sit at VCM1, which is the Vgs of M5 at the stage-2 density, so twice the density puts VCM1 and the input pair's drains 70 to 80 mV higher, while the pair's source rises only by its own Vsg step. The tail's Vdsat grows with its density too. Both ends of the input window are lost that way (attempt 1 below).
+
+The fast range therefore keeps BP, VCM1 and VRZ at their 5 MS/s levels and switches in extra width instead. XMTF, a tail part of 60u/1u, gets its gate from BP through a transmission gate, so the tail carries 2.2 times its 5 MS/s current at the same density. XM5F and XM6F repeat M5 and M6 with their gates switched to x1 and x2, so stage 2 carries twice the current at the same density and VCM1 stays where it is. XM3F and XM4F repeat the stage-1 loads with their gates switched to CTRL1, so the loads run at 1.1 times their density. The bias block adds the same parts to its replicas (XMR1F to the stage-1 load replica's PMOS, XMR1M to its NMOS, XMR2F to the stage-2 half replica's NMOS), so VB1 and VB2 follow. Each switched gate has a small pull device that holds it off (at VDD or VSS) in the other two ranges. FASTON and FASTONB come from a kit nor2b and inverter in the bias block, so SLOW overrides FAST there as it does in the phase generator. The PMOS loads M7 and M8 are not repeated, since CTRL2 would carry twice their gate load and the CM2 loop gain would fall by the divider.
+
+In the other two ranges the parts are off and add only their drain junctions and overlaps to x1, x2, the tail and the outputs, which slows settling a little. On the schematic (`signoff sim signoff/sampler.toml settle --schematic --at slow=0,1`), settle reads 49.90 ns at ss_hot and 49.08 ns at ss_cold at 5 MS/s against 49.66 and 48.91 ns at commit c9a23bf, and 146.25 and 139.00 ns at 1.25 MS/s against 144.31 and 137.99 ns. Of the 1.9 ns at ss_hot in the slow range, the stage-2 halves take 1.1 ns, the tail part 0.5 ns and the load halves 0.25 ns (the same run with each group left out, in scratch copies of the tree). Transmission gates of 2u instead of 6u in front of XM5F and XM6F gave back only 0.3 ns in the slow range and cost 0.6 ns in the fast one, so they stay at 6u.
+
+### A bench fault found on the way
+
+The first runs gave slow settling with a creeping tail, and a long transient showed why: the CMFB levels of the fast range lie far from the 5 MS/s values that benches/designed.inc puts on CTRL1 and CTRL2 at time zero (CTRL2 0.48 to 0.70 V over the corners against 0.63 V), and a 25 ns refresh moves C1 only part of the way each sample. After the two lead samples of the 5 MS/s benches the output common mode was still 0.45 V at ss_hot when the measured hold began, and it settled only after the fifth sample. The benches now take the fast range's own designed levels (CTRL1 0.45 V, CTRL2 0.59 V, the tt values of the chosen sizes) and four lead samples (nlead), and the loops, noise and diagnostic benches stop in the hold after them. The first four attempts below ran before this fix, so their settling figures read slow.
+
+### Attempts
+
+Figures from `signoff sim signoff/sampler.toml settle --schematic --at slow=0 --at fast=1` and `signoff sim sweeps/diagnostics.toml diag_devices --schematic` with the same params, each on the working tree of its row on top of commit 182f8d9 (attempts 1 to 4) or fec41ba (the rest). Headroom is the least Vds - Vdsat of any OTA device over the corners and the eight crossings.
+
+| # | Sizes | settle ss_hot, ss_cold (ns) | least headroom (mV) | Result |
+|---|---|---|---|---|
+| 1 | every current doubled by four more IBIAS legs, no other change | 28.0, 24.5 (two lead samples) | 12.6 (input pair, ff_hot, VICM 0.25 V, input CM 0.65 V) and 26.0 (tail, ss_cold, VICM 0.32 V, input CM 0.55 V) | fails headroom; SFDR 73.5 dBc at ss_hot |
+| 2 | BP at its 5 MS/s level, switched tail part of 50u (2 times the tail), stage-2 halves of 30u | 34.3, 28.5 (two lead samples) | 118.9 at ss_hot | dm_pm_deg 78.4, UGF 39.7 MHz at ss_hot: overdamped |
+| 3 | as 2 with a tail part of 100u (3 times) | 41.8, 25.0 (two lead samples) | | the CM1 loop gain rose to 59 dB with a pole under 10 kHz, so loops gave no margin |
+| 4 | as 2 with a tail part of 75u (2.5 times) | 34.4, 26.0 (two lead samples) | | UGF 45.1 MHz, dm_pm_deg 77.2 |
+| 5 | as 4, after the bench fix | 23.8, 21.1 | 36.1 (stage-1 loads at 2.5 times their density, ff_hot) and 40.6 (tail, ss_cold crossing) | fails headroom |
+| 6 | as 2, after the bench fix | 29.8, 24.7 | 57.8 (tail, ss_cold crossing) | settle margin 2.7 ns, under 3 |
+| 7 | as 6 with stage-2 halves of 15u | 31.9, 32.3 | | the lower second pole slows the tail |
+| 8 | as 5 with stage-1 load halves of 6u | 25.1, 20.7 (CTRL1 level of attempt 5) | 43.9 (tail, ss_cold crossing) | fails headroom; the pair at 2.5 times its current takes 62 mV more Vsg |
+| 9 (chosen) | tail part 60u (2.2 times), stage-1 load halves 6u, stage-2 halves 30u | 28.2, 23.3 | 54.1 (tail, ss_cold, VICM 0.32 V, input CM 0.55 V) | both rules met |
+
+The tail sets both ends. Every extra part of tail current speeds the slew and the loop's UGF, but the input pair then runs at a higher density and its Vsg rises by about ln(ratio)/(gm/Id), 62 mV for 2.5 times at ss_cold, which comes straight off the tail's Vds at the high end of VICM. Attempt 9 keeps 4 mV over the rule there and 4.3 ns of settling margin at ss_hot.
+
+### Figures of the chosen sizes
+
+On the schematic, `signoff sim signoff/sampler.toml BENCH --schematic --corner tt,ss_cold,ss_hot,ff_hot --at slow=0 --at fast=1` on the tree of commit fec41ba with benches of 65b4bc3 (power at tt only):
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| settle_ns | 22.3 | 23.3 | 28.2 | 20.5 |
+| dm_pm_deg | 76.8 | 77.5 | 77.4 | 75.5 |
+| dm_ugf_mhz | 53.5 | 51.5 | 42.1 | 57.0 |
+| cm2_gain_db | 24.9 | 27.5 | 26.2 | 24.1 |
+| servo_pm_deg | 61.4 | 61.1 | 63.0 | 64.4 |
+| sfdr_dbc | 81.3 | 81.1 | 74.2 | 80.9 |
+| error_mv | 2.94 | 3.23 | 3.65 | 3.24 |
+| vocm_err_mv | 3.77 | 4.45 | 4.47 | 1.81 |
+| noise_uv | 218.2 | | | 270.0 |
+| startup periods | 6 | 9 | 8 | 4 |
+| power_mw | 1.206 | | | |
+
+The differential loop keeps over 75 deg in the fast range, so it is overdamped and its settling follows the UGF more than the second pole. A larger tail would settle faster but costs the tail's headroom, as above. Noise reads higher than at 5 MS/s because the larger input-pair and stage-2 currents widen the noise bandwidth with the same Cc.
+
+`make diagnostics` (schematic, commit fec41ba with the benches of 65b4bc3) gives the least headroom of each range: 125.1 mV at 5 MS/s over the corners (stage-1 loads, ff_hot) and 64.6 mV over the crossings (input pair, ff_hot, VICM 0.25 V, input CM 0.65 V), 69.2 mV at 1.25 MS/s (stage-1 loads, ff_hot), and 113.8 mV at 10 MS/s over the corners and 54.1 mV over the crossings. The stage-2 gap of the fast range reaches 8.22% at the ss_cold crossing with VICM 0.32 V and input CM 0.55 V (6.05% at VICM 0.25 V), where the tail sits nearest its edge, and 5.53% at ss_cold itself.
+
 ## Phase generator flow
 
 flow/run.sh takes rtl/phase_gen.sv through the kit's stock OpenROAD flow (platform ihp-sg13g2) to detailed routing, then times the routed block at the slow and the fast corner. The flow's own folders (logs, objects, reports, results) go to the run folder, which is $SIGNOFF_DIR when signoff runs the flow bench and build/flow otherwise (`make flow`), and every run starts them afresh. The script prints three figures:
