@@ -8,10 +8,15 @@ osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
 osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'
 setcs moslib = cornerMOSlv.lib
 setcs caplib = cornerCAP.lib
+setcs diolib = cornerDIO.lib
+
+* The log is rewritten by this very run, so it is left out of the dirty check.
+echo tree `git describe --always``git --no-optional-locks diff --quiet HEAD -- ':/' ':(exclude,top)sweeps/ron_bootswitch.log' || echo -dirty`
 
 set names = ( ss_cold tt ff_hot )
 set libs = ( mos_ss mos_tt mos_ff )
 set caps = ( cap_wcs cap_typ cap_bcs )
+set dios = ( dio_ss dio_tt dio_ff )
 set vdds = ( 1.14 1.2 1.26 )
 set temps = ( -40 27 85 )
 
@@ -19,6 +24,7 @@ foreach k 1 2 3
   circbyline ron $names[$k]
   circbyline .lib $moslib $libs[$k]
   circbyline .lib $caplib $caps[$k]
+  circbyline .lib $diolib $dios[$k]
   circbyline .temp $temps[$k]
   circbyline .include bootswitch.spice
   circbyline vdd vdd 0 $vdds[$k]

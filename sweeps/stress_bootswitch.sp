@@ -8,6 +8,7 @@ osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
 osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'
 setcs moslib = cornerMOSlv.lib
 setcs caplib = cornerCAP.lib
+setcs diolib = cornerDIO.lib
 
 * The log is rewritten by this very run, so it is left out of the dirty check.
 echo tree `git describe --always``git --no-optional-locks diff --quiet HEAD -- ':/' ':(exclude,top)sweeps/stress_bootswitch.log' || echo -dirty`
@@ -16,6 +17,7 @@ echo tree `git describe --always``git --no-optional-locks diff --quiet HEAD -- '
 set corners = ( tt ss_cold ss_hot ff_hot )
 set libs = ( mos_tt mos_ss mos_ss mos_ff )
 set caps = ( cap_typ cap_wcs cap_wcs cap_bcs )
+set dios = ( dio_tt dio_ss dio_ss dio_ff )
 set temps = ( 27 -40 85 85 )
 set vdds = ( 1.2 1.14 1.14 1.26 )
 
@@ -35,8 +37,11 @@ setcs devices = ( XMS XMPC XMNC XMNP XMNO XMNB XMPT XMPX XMNX XMNG )
 set drains = ( out xswitch.top xswitch.bottom xswitch.gate xswitch.pull xswitch.bottom xswitch.gate xswitch.steer xswitch.steer xswitch.steer )
 set gates = ( xswitch.gate xswitch.gate clkb vdd clkb xswitch.gate xswitch.steer clk clk xswitch.gate )
 set sources = ( in vdd vss xswitch.pull vss in xswitch.top vdd xswitch.bottom xswitch.bottom )
-set bulks = ( vss xswitch.top vss vss vss vss xswitch.top vdd vss vss )
+set bulks = ( xswitch.bottom xswitch.top vss xswitch.pull vss xswitch.bottom xswitch.top vdd vss xswitch.bottom )
 set pairs = ( gate-source gate-drain gate-bulk drain-source drain-bulk source-bulk )
+
+* devices in isolated p-wells
+set isolated = ( 1 0 0 1 0 1 0 0 0 1 )
 
 let worst = vector(6)*0
 let worst_device = vector(6)*0
@@ -44,6 +49,12 @@ let worst_corner = vector(6)*0
 let worst_range = vector(6)*0
 let worst_input = vector(6)*0
 let well = 0
+let forward = 0
+let forward_device = 1
+let forward_corner = 1
+let forward_range = 1
+let forward_input = 1
+let room = 10
 let runs = 0
 let failed = 0
 
@@ -63,6 +74,7 @@ foreach c 1 2 3 4
       circbyline stress $corners[$c] $ranges[$r] $inputs[$i]
       circbyline .lib $moslib $libs[$c]
       circbyline .lib $caplib $caps[$c]
+      circbyline .lib $diolib $dios[$c]
       circbyline .temp $temps[$c]
       circbyline .option noinit
       circbyline .include bootswitch.spice
@@ -113,11 +125,36 @@ foreach c 1 2 3 4
           end
           let p = p + 1
         end
+
+        * forward bias of source and drain against an isolated well
+        let inwell = $isolated[$d]
+        if inwell > 0
+          let bias = maximum(vb - vs)
+          let drain_bias = maximum(vb - vd)
+          if drain_bias > bias
+            let bias = drain_bias
+          end
+          if bias > forward
+            let forward = bias
+            let forward_device = $d
+            let forward_corner = $c
+            let forward_range = $r
+            let forward_input = $i
+          end
+        end
       end
 
       let top = maximum(v(xswitch.top))
       if top > well
         let well = top
+      end
+      let below = minimum(v(vdd) - v(xswitch.bottom))
+      let pull_below = minimum(v(vdd) - v(xswitch.pull))
+      if pull_below < below
+        let below = pull_below
+      end
+      if below < room
+        let room = below
       end
 
       destroy all
@@ -163,9 +200,21 @@ else
 end
 echo drain-source $verdict the 1.5 V maximum drain-source voltage with margin $&margin V
 
-* Not a MOS terminal pair, so not judged here.
+* Not MOS terminal pairs, so not judged here.
 let shown = floor(well * 1000 + 0.5) / 1000
 echo top plate and n-well of XMPC and XMPT at most $&shown V above the substrate
+let found = forward_device
+set d = "$&found"
+let found = forward_corner
+set c = "$&found"
+let found = forward_range
+set r = "$&found"
+let found = forward_input
+set i = "$&found"
+let shown = floor(forward * 1000 + 0.5) / 1000
+echo source and drain junctions in the isolated wells forward biased by at most $&shown V, at $devices[$d] $corners[$c] $ranges[$r] input $inputs[$i]
+let shown = floor(room * 1000 + 0.5) / 1000
+echo isolated wells at least $&shown V below VDD, their n-well rings
 
 if over > 0
   echo $&over of the 7 comparisons exceed the rating
