@@ -2,7 +2,7 @@
 
 .subckt bootswitch IN OUT CLK CLKB VDD VSS
 
-* main switch, 37 to 40 ohm over 0.3 to 0.9 V at ss_cold; 20u keeps its turn-off charge small
+* main switch, 36 to 40 ohm over 0.3 to 0.9 V at ss_cold; 20u keeps its turn-off charge small
 * Its well is the bottom plate, which is IN in track and VSS in hold, so the
 * boosted gate never sees more than the boost against the bulk.
 XMS OUT gate IN bottom sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
@@ -19,9 +19,9 @@ XMNC bottom CLKB VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd
 * emptied the gate, which put 1.59 V drain to source on XMNP at ss_cold. A wider
 * XMNP and its well take more charge from the gate at the start of track, which
 * pulls the bottom plate and the steering node below VSS and stresses XMPX. 12u
-* against 3u keeps both under 1.4 V.
+* against 2u keeps both under 1.4 V, and the gate turns off 70 ps later.
 XMNP gate VDD pull pull sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XMNO pull CLKB VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNO pull CLKB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * boost: the bottom plate follows IN and the top plate drives the gate
 XMNB bottom gate IN bottom sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u

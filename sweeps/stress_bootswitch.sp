@@ -212,9 +212,9 @@ set r = "$&found"
 let found = forward_input
 set i = "$&found"
 let shown = floor(forward * 1000 + 0.5) / 1000
-echo source and drain junctions in the isolated wells forward biased by at most $&shown V, at $devices[$d] $corners[$c] $ranges[$r] input $inputs[$i]
+echo source and drain junctions in the isolated wells forward biased by at most $&shown V at $devices[$d] $corners[$c] $ranges[$r] input $inputs[$i]
 let shown = floor(room * 1000 + 0.5) / 1000
-echo isolated wells at least $&shown V below VDD, their n-well rings
+echo least reverse bias of the isolated wells against their n-well rings on VDD $&shown V
 
 if over > 0
   echo $&over of the 7 comparisons exceed the rating
