@@ -282,18 +282,18 @@ Each input now samples through a bootstrapped NMOS switch (circuit/bootswitch.sp
 
 | Device | Size | Reason |
 |---|---|---|
-| XMS, main switch | 20u/0.13u, four fingers | flat Ron over the swing; 60u gave the same SFDR within 0.4 dB at bin 27 and three times the turn-off charge on the OTA inputs |
+| XMS, main switch | 20u/0.13u, four fingers, well on the bottom plate | flat Ron over the swing; 60u gave the same SFDR within 0.4 dB at bin 27 and three times the turn-off charge on the OTA inputs |
 | XCB, boost capacitor | cap_cmim 25.75u square, 1 pF | several times the gate node, so the gate sits about one supply above the input |
 | XMPC, precharge of the top plate | PMOS 4u, well on the top plate | recharges 1 pF in the 100 ns off phase; its well follows the top plate above VDD |
 | XMNC, precharge of the bottom plate | NMOS 4u | the same |
-| XMNP and XMNO, gate pull-down | NMOS 4u each, XMNP gate at VDD | split, so that neither sees more than VDD while the gate is boosted |
-| XMNB, bottom plate to the input | NMOS 10u, gate boosted | carries the charge that lifts the bottom plate to the input at the start of track |
+| XMNP and XMNO, gate pull-down | XMNP 12u in two fingers, gate at VDD, well on pull, and XMNO 2u | split, so that neither carries the boosted gate alone, and sized so that XMNP and XMPX stay under 1.4 V drain to source (section "Voltage rating of the bootstrapped switch") |
+| XMNB, bottom plate to the input | NMOS 10u, gate boosted, well on the bottom plate | carries the charge that lifts the bottom plate to the input at the start of track |
 | XMPT, top plate to the gate | PMOS 10u, well on the top plate | drives the gate node at the start of track, wide since it carries the whole gate charge |
-| XMPX, XMNX and XMNG, steering node of XMPT | 2u each | hold XMPT off in the off phase and at the bottom-plate level in track |
+| XMPX, XMNX and XMNG, steering node of XMPT | 2u each, XMNG in the bottom-plate well | hold XMPT off in the off phase and at the bottom-plate level in track |
 
 The Ron and the gate boost of the switch over the input range at three corners are in sweeps/ron_bootswitch.log, written by sweeps/ron_bootswitch.sp.
 
-Note that the switch gate reaches VDD plus the input, about 2.0 V at the top of the swing, so the gate-to-bulk voltage of XMS and XMNB exceeds VDD while the channel is on. The other devices were meant to see no more than VDD. sweeps/stress_bootswitch.sp checks that at ff_hot (1.26 V) over a whole cycle with the input at 0.3 and 0.9 V, and its log shows one device beyond it. XMNP, whose gate sits at VDD, carries the boosted gate on its drain while XMNO holds its source near VDD - Vth, so it sees 1.41 V drain to source with the input at 0.9 V (0.86 V at 0.3 V). Its gate oxide never sees more than 1.27 V, and it conducts only while the gate is pulled down. XMPC, XMPT, XMNX and XMNG reach 1.28 to 1.29 V for a moment at the clock edges, where the boost overshoots. The kit's voltage ratings are in a process document that could not be read on this machine, so these figures are compared with the top of the supply range only, and the case stays listed. The nwells of XMPC and XMPT sit on the boost capacitor's top plate and must be drawn apart from every other well.
+Note that the switch gate reaches VDD plus the input, about 2.0 V at the top of the swing, so the gate-to-bulk voltage of XMS and XMNB exceeds VDD while the channel is on. The other devices were meant to see no more than VDD. sweeps/stress_bootswitch.sp checks that at ff_hot (1.26 V) over a whole cycle with the input at 0.3 and 0.9 V, and its log shows one device beyond it. XMNP, whose gate sits at VDD, carries the boosted gate on its drain while XMNO holds its source near VDD - Vth, so it sees 1.41 V drain to source with the input at 0.9 V (0.86 V at 0.3 V). Its gate oxide never sees more than 1.27 V, and it conducts only while the gate is pulled down. XMPC, XMPT, XMNX and XMNG reach 1.28 to 1.29 V for a moment at the clock edges, where the boost overshoots. These figures are from before the isolated wells. The section "Voltage rating of the bootstrapped switch" below compares every device with the kit's rating. The nwells of XMPC and XMPT sit on the boost capacitor's top plate and must be drawn apart from every other well.
 
 ### Split of the SFDR loss at ss_cold
 The loss was split by changing one cause at a time and by running each variant at two input frequencies, since a tracking error grows with frequency while charge injection and the OTA do not. Every run below is sfdr at ss_cold, 5 MS/s, on the schematic.
@@ -379,6 +379,99 @@ The wider shorts add their junctions to x1, x2 and the outputs, and the bootstra
 The noise row of 300 uV is missed at ff_hot on the schematic with or without this change. The change adds about 4 fF to the Cp that the noise bench reads (240.7 against 237.0 fF) and costs 1.0 uV, which was not traced to a device. startup at ss_cold reads 5 and 4 periods in the two ranges, so the boost capacitors charge within the first periods. The noise at tt and ss_cold, power, settle and the sfdr bench in the slow range were not run again.
 
 The two DR9 cases moved. With the 60u bootstrapped switch its turn-off charge pulled the OTA inputs to -55 mV at tt and -81 mV at tt in the slow range, which is why the switch is now 20u (8.4 and -7.3 mV, and 21.7 mV at ss_cold against -22.4 mV in the first cut). The common mode at the end of track reads higher than in the first cut at tt (22.7 against 16.6 mV) and at ff_hot (37.8 and 50.7 against 34.1 mV), which we have not traced yet. Neither case is a row of the specification, and both stay listed.
+
+### Voltage rating of the bootstrapped switch
+
+The rating is that of the SG13G2 ngspice model library, LV MOS parameters. Its header gives a maximum drain-source voltage of 1.5 V, and every LV model card bounds VGS, VGD, VGB, VDS, VDB and VSB to 1.6 V (its safe-operating-area check). sweeps/stress_bootswitch.sp runs the switch into its hold capacitor at tt, ss_cold, ss_hot and ff_hot, in all three ranges, at 0.25, 0.3, 0.9 and 0.95 V and with two full-scale sines, and takes the largest magnitude of every terminal pair of the ten devices.
+
+The sweep of commit cff2a7b (its log regenerated at 182f8d9) failed three of its seven comparisons.
+
+| Comparison | Figure | Where |
+|---|---|---|
+| drain-source of XMNP, against 1.5 V | 1.592 V | ss_cold, 1.25 MS/s, input 0.95 V |
+| gate-bulk of XMS, XMNB and XMNG, against 1.6 V | 2.091 V | ff_hot, 5 MS/s, input 0.95 V |
+| drain-bulk of XMNP, against 1.6 V | 2.091 V | ff_hot, 5 MS/s, input 0.95 V |
+
+The last two have one cause. The boosted gate rides about one supply above the input, up to 2.09 V above VSS, and the bulk of every NMOS was the p-substrate. XMNP fails at the end of track instead. XMNO pulls the pull node to VSS before XMNP has emptied the gate node, so for a moment XMNP carries nearly the whole boosted gate from drain to source.
+
+#### Isolated wells
+
+XMS, XMNB and XMNG now share one isolated p-well on the bottom plate of the boost capacitor, and XMNP has its own on pull. The bottom plate is IN in track and VSS in hold, so the gate never sees more than the boost against its bulk, and in hold every source and drain junction of the three is reverse biased. Each well is the kit's isolbox, with its n-well ring on VDD and its substrate terminal on VSS.
+
+| Well | Devices | isolbox | Inside the ring |
+|---|---|---|---|
+| bottom plate | XMS, XMNB, XMNG | w = 9 um, l = 8 um | 5.9 by 6.9 um |
+| pull | XMNP | w = 9.5 um, l = 4.5 um | 2.4 by 7.4 um |
+
+The isolbox w and l are the outer edge of the ring. The PCell's ring is 1.05 um wide, so the p-well inside is 2.1 um smaller each way. The bottom-plate well takes the three devices in one row, with XMS and XMNB sharing an IN strip, a p+ tap, and 0.31 um from every n+ source or drain to the ring (rule NW.d). The pull well takes XMNP's two 6u fingers with a tap butted to a source. It is kept narrow because its junction is charged from the gate at the start of track (see below).
+
+We first tied XMS and XMNB to IN, their sources in the netlist. That forward biases the drain junction of XMNB in hold, where the bottom plate sits at VSS while IN does not: by 0.92 V, with 190 uA drawn on average from a 0.95 V input at tt, 5 MS/s (stress deck on an uncommitted copy with XMNP at 16u). XMS on IN would also forward bias its drain junction in hold whenever the held output sits a diode below the input, so both went to the bottom plate.
+
+Note that ngspice does not find the operating point of the isolbox on its own when its well is driven through a resistance (1 kohm to 1 Mohm in a test, or XMNO in the switch). It starts each diode at its critical voltage, tens of volts for the kit's leakage diodes with n = 30 and n = 100, and settles in the breakdown of the well diode with currents that break KCL. In the switch this showed as the gate and pull at -0.5 V and 50 mA from VDD at ss_cold. The subcircuit therefore sets a nodeset of 0 V on both wells, which is the hold state. The sign-off runs below start from an operating point with it and show the same gmin stepping notes as before.
+
+#### Sizes of XMNP and XMNO
+
+A wider XMNP empties the gate faster at the end of track. It and its well are, however, charged from the gate at the start of track, before XMNB has lifted the bottom plate. That charge comes off the top plate, so the bottom plate and, through XMNX, the steering node dip below VSS, and XMPX sees VDD plus the dip (-0.27 V at tt with XMNP at 16u). A narrower XMNO lets pull fall more slowly at the end of track, which relieves XMNP without adding charge at the start.
+
+| XMNP | XMNO | Pull well (w by l) | XMNP drain-source | XMPX drain-source | Run |
+|---|---|---|---|---|---|
+| 4u | 4u | substrate | 1.592 V | 1.422 V | sweep of cff2a7b |
+| 4u | 4u | 5 by 8 um | 1.568 V | not read | every corner, inputs 0.25 and 0.95 V and both sines, uncommitted |
+| 8u | 4u | 5 by 8 um | 1.466 V | not read | ss_cold, input 0.95 V, every range, uncommitted |
+| 16u, four fingers | 4u | 8 by 6 um | 1.377 V | 1.434 V | sweep of 870399e |
+| 14u, two fingers | 4u | 8 by 6 um | 1.377 V | 1.429 V | tt and ss_cold, inputs 0.25 and 0.95 V, uncommitted |
+| 12u, two fingers | 4u | 8 by 6 um | 1.398 V | 1.417 V | the same |
+| 12u, two fingers | 3u | 9.5 by 4.5 um | 1.388 V | 1.408 V | sweep of 968a874 (XMNP from the shorter sweep) |
+| 12u, two fingers | 2u | 9.5 by 4.5 um | 1.394 V | 1.393 V | sweep of 45864e4 |
+
+The last row is the design. With XMNO at 2u the gate falls through 0.3 V above IN about 70 ps later than with the 4u of fec41ba at ss_cold, which is negligible against the master period between phi1e and the opening of the switch.
+
+#### Figures of the design
+
+The sweep of 45864e4 (log committed in ff076d9) meets every bound in all 72 runs.
+
+| Pair | Worst | Device | Where | Margin |
+|---|---|---|---|---|
+| gate-source | 1.416 V | XMNX | tt, 1.25 MS/s, input 0.25 V | 0.184 V to 1.6 V |
+| gate-drain | 1.393 V | XMPX | tt, 1.25 MS/s, input 0.25 V | 0.207 V to 1.6 V |
+| gate-bulk | 1.290 V | XMPC | ff_hot, 5 MS/s, input 0.95 V | 0.310 V to 1.6 V |
+| drain-source | 1.394 V | XMNP | ss_cold, 1.25 MS/s, input 0.95 V | 0.206 V to 1.6 V, 0.106 V to 1.5 V |
+| drain-bulk | 1.394 V | XMNP | ss_cold, 1.25 MS/s, input 0.95 V | 0.206 V to 1.6 V |
+| source-bulk | 1.214 V | XMS | ss_cold, 10 MS/s, sine from 0.35 to 0.95 V | 0.386 V to 1.6 V |
+
+The gate-bulk of XMS, XMNB and XMNG is now at most 1.125 V. The deck also reports two figures that are not MOS pairs. Sources and drains in the isolated wells are forward biased by at most 0.19 V (XMS at ss_cold, 5 MS/s, 0.95 V), at the first start of track, where the well reaches IN before OUT has followed from the operating point. The pull well floats through the long track and rises up to 62 mV above VDD at ff_hot in the 1.25 MS/s range, lifted by the subthreshold current of XMNP from the boosted gate. Neither draws a current that matters. The n-wells of XMPC and XMPT reach 2.058 V above the substrate, as before.
+
+#### Effect on Ron and on the whole circuit
+
+With XMS in a well on its input the body effect is gone. Ron at ss_cold reads 36 to 40 ohm over 0.3 to 0.9 V, against 46 to 56 ohm at fec41ba, and the gate boost at ss_cold 1.028 to 1.044 V against 1.048 to 1.062 V, since the wider XMNP and its well take a little charge from the gate (sweeps/ron_bootswitch.log, tree ff076d9, whose circuit is that of 45864e4).
+
+The whole circuit was run on the schematic before (fec41ba) and after (45864e4) with `signoff sim signoff/sampler.toml B --schematic -j 1 --at slow=0`, for sfdr at tt and ss_cold, function at tt, ss_cold and ff_hot with `--samples 0`, and noise at ff_hot and tt.
+
+| Figure | Limit | Corner | fec41ba | 45864e4 |
+|---|---|---|---|---|
+| sfdr_dbc | at least 68 dBc (design target) | tt | 87.7 | 89.8 |
+| | | ss_cold | 86.0 | 85.3 |
+| error_mv | at most 6 mV | tt | 2.44 | 2.38 |
+| | | ss_cold | 2.44 | 2.39 |
+| | | ff_hot | 2.85 | 2.85 |
+| vocm_err_mv | within 20 mV | tt | 2.68 | 2.93 |
+| | | ss_cold | 3.59 | 5.27 |
+| | | ff_hot | 3.43 | 3.37 |
+| cm_track_mv (DR9) | within 20 mV | tt | 18.1 | 16.9 |
+| | | ss_cold | 25.1 | 14.3 |
+| | | ff_hot | 31.9 | 31.9 |
+| noise_uv | at most 270 uV (design target) | ff_hot | 261.18 | 261.18 |
+| | | tt | 226.95 | 226.95 |
+
+Every row that was met is still met. The output CM error at ss_cold grew by 1.7 mV, which we have not traced, and still leaves 14.7 mV of margin. The noise and its Cp (64.95 fF at ff_hot, 63.21 fF at tt) did not move, because the bench holds the bottom plates at ac ground while it reads Cp and no isolated well sits on the OTA inputs. cm_track_mv at ff_hot stays above 20 mV, as before. The intermediate design 968a874 gave the same figures within 1.3 dB and 0.3 mV. loops, settle, power, startup, ss_hot and the 1.25 MS/s range of sfdr were not run again.
+
+#### Layout of the isolated NMOS
+
+In this kit an isolated NMOS is drawn in the hole of an NWell (31/0) ring over nBuLay (32/0). The isolbox PCell draws the ring 1.05 um wide, nBuLay 0.4 um inside its outer edge, an n+ Activ ring in it, Recog.diode (99/31) over the ring and the text isolbox on TEXT (63/0). The KLayout LVS finds the box from these layers and takes the hole over nBuLay as the isolated p-well. The NMOS goes in the hole with no Recog.diode over it, since Recog.diode removes a transistor from extraction. Its well tie must be a plain p+ tap (Activ with pSD), because a ptap1 PCell adds the Substrate layer (40/0) and extracts as a ptap1 resistor that the schematic would have to carry. The DRC spacings to keep outside the box are 1.0 um from nBuLay to unrelated n+ Activ (NBL.e), 0.5 um to unrelated p+ Activ (NBL.f), and 1.8 um of p-well to the n-wells of XMPC and XMPT, which are on another net (NW.b1).
+
+The LVS names the device isolbox, with prefix D, terminals S (isolated p-well), I (nBuLay tub) and Bn (substrate) in that order, and parameters a and p, the area and perimeter of the box (w times l and 2(w + l) from the schematic). The NMOS extracts as sg13_lv_nmos with its bulk on the well net. The schematic line it reads is `D1 <well> <tub> <substrate> isolbox w=... l=...`, so the LVS netlist needs the D and M prefixes where the simulation netlist has subcircuit calls.
+
+Note that the kit's LVS deck installed here never names the tub. The n+ ring lies under Recog.diode, which the tap derivation subtracts, and nBuLay is joined to no other layer, so the I terminal always extracts as a net of its own. A test cell drawn from the kit's PCells (a 6 by 8 um isolbox holding one 4u NMOS, not kept in the repository) matched a schematic whose tub is a net of its own, and failed against one that puts the tub on a labelled net, both with the contacted ring and with an n-well tapped outside Recog.diode. Our schematic ties the ring to VDD, so LVS of this block will fail on that net until the deck joins the tub to its ring, or the LVS netlist gives each tub a net of its own. The kit's Magic files name isolbox only in a comment, so the Magic and netgen flow of the drawn OTA does not cover it.
 
 ## Noise and CM2 loop
 
