@@ -96,6 +96,7 @@ SFDR_CORNERS ?= tt ss_cold
 SFDR_BINS ?= 3,7,11,19,23,27,31
 # SFDR_FLAGS=--schematic runs the schematic in place of the extracted core
 SFDR_FLAGS ?=
+SFDR_JOBS ?= 2
 # taken before the log is rewritten, which would mark the tree dirty
 TREE := $(shell git describe --always --dirty)
 
@@ -104,7 +105,7 @@ sfdr-sweep: build
 	@{ echo "sfdr at bins $(SFDR_BINS) of 64, 5 MS/s (fast = 0) and 10 MS/s (fast = 1), $(if $(findstring --schematic,$(SFDR_FLAGS)),schematic,core as drawn and extracted), tree $(TREE)"; \
 	  status=0; \
 	  for corner in $(SFDR_CORNERS); do \
-	    $(SIGNOFF) sim signoff/sampler.toml sfdr -j 2 $(SFDR_FLAGS) --corner $$corner --at slow=0 --at fast=0,1 --at fbin=$(SFDR_BINS) \
+	    $(SIGNOFF) sim signoff/sampler.toml sfdr -j $(SFDR_JOBS) $(SFDR_FLAGS) --corner $$corner --at slow=0 --at fast=0,1 --at fbin=$(SFDR_BINS) \
 	      --out $(BUILD)/sfdr_sweep/$$corner || status=1; \
 	  done; \
 	  exit $$status; } 2>&1 | tee sweeps/sfdr_sweep.log; exit $${PIPESTATUS[0]}
