@@ -93,7 +93,7 @@ The first whole circuit (commit 20b3273) was read again as netlists and waveform
      - SFDR fell toward Nyquist at ss_cold (56.9 dBc at bin 27, 64.6 dBc at bin 11), because the sampling TG sat near threshold at mid-scale and its Ron moved with the signal.
      - high
      - Each input samples through a bootstrapped NMOS switch (20u, 1 pF boost capacitor), whose gate rides about 1.1 V above the input, so Ron stays between 37 and 56 ohm over the swing at every corner. phi1e is still the sampling instant.
-     - ``make sfdr-sweep`` (outside CI) at bins 3 to 31: on the schematic of commit 8c42ec1 the worst is 85.2 dBc at tt and 81.3 dBc at ss_cold, both at bin 23, and before the output stage was resized (commit 50e8515) 75.9 dBc at ss_hot was the worst of the four corners. CI holds sfdr at 11/64 fs to the design target of 68 dBc (row sfdr_design_target): 85.2 dBc worst, at ss_cold. The switch's terminal voltages are in sweeps/stress_bootswitch.log, and the one beyond the supply range is listed.
+     - ``make sfdr-sweep`` (outside CI) at bins 3 to 31: on the schematic of commit 8c42ec1 the worst is 85.2 dBc at tt and 81.3 dBc at ss_cold, both at bin 23, and before the output stage was resized (commit 50e8515) 75.9 dBc at ss_hot was the worst of the four corners. CI holds sfdr at 11/64 fs to the design target of 68 dBc (row sfdr_design_target): 85.2 dBc worst, at ss_cold. The switch's terminal voltages are compared with the kit's LV MOS rating in sweeps/stress_bootswitch.log (every pair within it since the boosted devices sit in isolated p-wells, commit ff076d9).
    * - R2
      - The noise figure counted the charge keepers and integrated the input pair's gate-current noise from 1 kHz on nodes that are reset every period, and its real content was stage 2.
      - high
@@ -157,3 +157,31 @@ Review of the plan for the drawn core
      - medium
      - The model takes the OTA's hold noise from .noise as a draw each hold beside the kT/C draw, the switch's Ron as a table over 0.3 to 0.9 V and the open-loop gain as a table over the swing, each from a block run at the corner. The model bench prints the model's SFDR at 11/64 fs on the 64-point record beside the transistors', and the row model_sfdr_excess holds the model to at most 3 dB above them.
      - The model bench at every corner (CI, whole run of ef82afd). The model's SFDR reads 0.3 to 7.7 dB below the transistors', and its SNDR (64.4 dB at worst, ff_hot) is set by its noise part, which adds to the 259 uV of the noise row, while the harmonics alone allow over 81 dB.
+
+Review of the plan for the 10 MS/s range
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Y1
+     - Doubling the OTA current through the bias legs raises VCM1 with the stage-2 density and takes the input pair's headroom at ff_hot (VICM 0.25 V, input common mode 0.65 V), and the tail's at ss_cold (VICM 0.32 V, input common mode 0.55 V).
+     - high
+     - The bias levels stay those of 5 MS/s in the fast range. Switched parts add width instead: a tail part at 1.2 times the tail, stage-1 load halves and stage-2 halves, with the same parts in the bias block's replicas, so every density except the input pair's stays where it is. Doubling every current through four more legs first left 12.6 mV to the pair and 26.0 mV to the tail, confirming the case.
+     - ``make diagnostics`` with fast = 1 (schematic, commit fec41ba with the benches of 65b4bc3): every OTA device keeps at least 54.1 mV at the four corners and the eight crossings, the least on the tail at ss_cold with VICM 0.32 V and input common mode 0.55 V. ``make crossings`` runs loops and function at every crossing in the fast range (doc/crossings.md), and the fast-range rows run at every corner in CI. The sizes tried are in the design notes (section "The 10 MS/s range").
+   * - Y2
+     - The fast hold's settling had no margin, because the tail follows the second pole while every current only doubles.
+     - medium
+     - The stage-2 halves double gm5 at the same density, so the second pole rises with the tail. The loop then has 75 to 78 deg of margin and its tail follows the UGF, which the 2.2 times larger tail sets. The fast range also has its own CMFB starting levels and four lead samples in every bench, without which the output common mode was still 0.45 V when the measured hold began.
+     - settle with fast = 1 on the schematic (commit fec41ba with the benches of 65b4bc3): 28.2 ns at ss_hot and 23.3 ns at ss_cold, 4.3 ns under the 32.5 ns row. The row fast_settle at every corner on the extracted core (CI).
+   * - Y3
+     - The CI budget left out the drawn blocks and the measured parallel efficiency.
+     - medium
+     - Only runs that serve no row were cut: the model bench takes the transistors' 64-point record only at 5 MS/s, and the 1.25 MS/s power run measures one period instead of two. No row was dropped or eased.
+     - The README's CPU table, from the whole run on a clean clone (CPU_TABLE_RUN).

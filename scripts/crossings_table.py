@@ -25,7 +25,9 @@ def read(folder):
             match = FIGURES.match(line)
             if match:
                 bench, corner, fast, slow, text = match.groups()
-                values = dict(item.split("=") for item in text.split(", "))
+                # a run whose post failed prints its reason in place of figures
+                items = [item.split("=", 1) for item in text.split(", ")]
+                values = dict(items) if all(len(item) == 2 for item in items) else {}
                 figures[bench, corner, (float(fast or 0), float(slow))] = values
                 found = True
             elif ROW.match(line):
@@ -51,6 +53,9 @@ def main():
     figures, rows = read(folder)
     tables = [("loops", LOOPS, name) for name in ("5 MS/s", "1.25 MS/s", "10 MS/s")]
     tables += [("function", FUNCTION, name) for name in ("5 MS/s", "10 MS/s")]
+    # make crossings runs every range, and a partial run may hold only some of them
+    tables = [(bench, columns, name) for bench, columns, name in tables
+              if any(key[0] == bench and key[2] == RANGES[name] for key in figures)]
     for index, (bench, columns, name) in enumerate(tables):
         print(("\n" if index else "") + f"#### {bench}, {name}\n")
         print(table(figures, bench, columns, RANGES[name]))

@@ -218,27 +218,29 @@ def plot_spectrum(run, path):
 
 # SFDR against input frequency
 
-SWEEP_HEADER = re.compile(r"^sfdr at bins (\S+) of (\d+), ([0-9.]+) MS/s, (.+), tree (\S+)$")
-SWEEP_RUN = re.compile(r"^sfdr (\w+) fbin=([0-9.]+) slow=0(?:\.0)?: (.*)$")
+SWEEP_HEADER = re.compile(r"^sfdr at bins (\S+) of (\d+), (.+), ([^,]+), tree (\S+)$")
+SWEEP_RATE = re.compile(r"([0-9.]+) MS/s \(fast = ([01])\)")
+SWEEP_RUN = re.compile(r"^sfdr (\w+) fast=([01])(?:\.0)? fbin=([0-9.]+) slow=0(?:\.0)?: (.*)$")
 SWEEP_OTHER = re.compile(r"^(row \w+, .*|Not a sign-off\..*)$")
 
 
 def read_sweep(path):
-    """Header fields and, for each corner, its bins and SFDR, from the log of make sfdr-sweep."""
+    """Header fields and, for each corner and range, its bins and SFDR, from the log of make sfdr-sweep."""
     lines = read_text(path).splitlines()
     if not lines:
         raise MeasurementError(f"{path}: empty")
     header = SWEEP_HEADER.match(lines[0])
-    if not header:
+    rates = {int(fast): float(rate) for rate, fast in SWEEP_RATE.findall(header[3])} if header else {}
+    if not header or not rates:
         raise MeasurementError(f"{path}: unparsed header {lines[0]!r}")
     wanted = [int(item) for item in header[1].split(",")]
-    info = {"length": int(header[2]), "rate_ms": float(header[3]), "netlist": header[4], "tree": header[5]}
+    info = {"length": int(header[2]), "rates_ms": rates, "netlist": header[4], "tree": header[5]}
 
     curves = {}
     for number, line in enumerate(lines[1:], start=2):
         match = SWEEP_RUN.match(line)
         if match:
-            fields = dict(item.split("=", 1) for item in match[3].split(", ") if "=" in item)
+            fields = dict(item.split("=", 1) for item in match[4].split(", ") if "=" in item)
             if "sfdr_dbc" not in fields or "fbin" not in fields:
                 raise MeasurementError(f"{path}:{number}: run without fbin and sfdr_dbc")
             try:
@@ -246,33 +248,35 @@ def read_sweep(path):
                 sfdr = float(fields["sfdr_dbc"])
             except ValueError as error:
                 raise MeasurementError(f"{path}:{number}: garbled figure ({error})") from error
-            if fbin != float(match[2]) or not math.isfinite(sfdr):
+            if fbin != float(match[3]) or not math.isfinite(sfdr):
                 raise MeasurementError(f"{path}:{number}: fbin or sfdr_dbc does not fit the run")
-            curves.setdefault(match[1], {})[fbin] = sfdr
+            if int(match[2]) not in rates:
+                raise MeasurementError(f"{path}:{number}: fast = {match[2]} is no range of the header")
+            curves.setdefault((match[1], rates[int(match[2])]), {})[fbin] = sfdr
         elif line.strip() and not SWEEP_OTHER.match(line):
             raise MeasurementError(f"{path}:{number}: unparsed line {line!r}")
 
     if not curves:
         raise MeasurementError(f"{path}: no sfdr runs")
-    for corner, points in curves.items():
+    for curve, points in curves.items():
         if sorted(points) != sorted(wanted):
-            raise MeasurementError(f"{path}: {corner} has bins {sorted(points)}, the header names {wanted}")
-    return info, {corner: sorted(points.items()) for corner, points in curves.items()}
+            raise MeasurementError(f"{path}: {curve[0]} at {curve[1]:g} MS/s has bins {sorted(points)}, the header names {wanted}")
+    return info, {curve: sorted(points.items()) for curve, points in curves.items()}
 
 
 def plot_sweep(log, path):
     info, curves = read_sweep(log)
     label = f"make sfdr-sweep, {info['netlist']}, tree {info['tree']}"
 
+    # the ranges share one axis in fractions of their own sample rate
     figure, axis = plt.subplots(figsize=SIZE)
-    for corner, points in curves.items():
+    for (corner, rate), points in curves.items():
         bins, sfdr = zip(*points)
-        frequency = np.array(bins) / info["length"] * info["rate_ms"]
-        axis.plot(frequency, sfdr, "o-", label=corner, markersize=4)
+        axis.plot(np.array(bins) / info["length"], sfdr, "o-", label=f"{corner}, {rate:g} MS/s", markersize=4)
     axis.axhline(SFDR_LIMIT_DBC, color="red", linestyle=":", label=f"limit {SFDR_LIMIT_DBC} dBc")
-    axis.set_xlim(0, info["rate_ms"] / 2)
+    axis.set_xlim(0, 0.5)
     axis.set_ylim(min(SFDR_LIMIT_DBC - 5, axis.get_ylim()[0]), None)
-    axis.set_xlabel(f"input frequency (MHz), fs = {info['rate_ms']:g} MS/s")
+    axis.set_xlabel("input frequency / sample rate")
     axis.set_ylabel("SFDR (dBc)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8, loc="lower left")

@@ -8,7 +8,8 @@ from pathlib import Path
 COLUMNS = [("error_mv", "error (mV)"), ("offset_mv", "offset (mV)"), ("gain_error_pct", "gain error (%)"),
            ("rest_mv", "rest (mV)"), ("vocm_err_mv", "output CM (mV)")]
 DIGITS = {"gain_error_pct": 3}
-FOLDER = re.compile(r"^(\w+?)_slow_0\.0_sample_(\d+)$")
+FOLDER = re.compile(r"^(\w+?)(_fast_1\.0)?_slow_0\.0_sample_(\d+)$")
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
 
 def read(path):
@@ -29,14 +30,15 @@ def main():
     for folder in spec.iterdir():
         match = FOLDER.match(folder.name)
         if match:
-            runs[match.group(1), int(match.group(2))] = read(folder / "post.log")
+            corner, fast, seed = match.groups()
+            runs[(corner, bool(fast)), int(seed)] = read(folder / "post.log")
     if not runs:
         sys.exit(f"{spec} holds no mismatch sample")
 
-    corners = sorted({corner for corner, _ in runs}, key=["tt", "ss_cold", "ss_hot", "ff_hot"].index)
+    corners = sorted({corner for corner, _ in runs}, key=lambda corner: (corner[1], CORNERS.index(corner[0])))
     for corner in corners:
         seeds = sorted(seed for name, seed in runs if name == corner)
-        print(f"\n#### {corner}\n")
+        print(f"\n#### {corner[0]}, {'10' if corner[1] else '5'} MS/s\n")
         print("| Seed | " + " | ".join(title for _, title in COLUMNS) + " |")
         print("|---|" + "---|" * len(COLUMNS))
         for seed in seeds:

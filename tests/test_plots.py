@@ -192,13 +192,15 @@ def test_spectrum_plot_fails_against_another_printed_sfdr(tmp_path, monkeypatch)
 
 # SFDR against input frequency
 
-SWEEP = """sfdr at bins 3,11 of 64, 5 MS/s, schematic, tree 8c42ec1
-sfdr tt fbin=3.0 slow=0: fbin=3, sfdr_dbc=99.837, sndr_db=93.374
-sfdr tt fbin=11.0 slow=0: fbin=11, sfdr_dbc=91.676, sndr_db=86.584
-row sfdr, met on the schematic: 91.676 dBc (at least 62) at tt fbin=11.0 slow=0; 2 values from 91.676 to 99.837
+SWEEP = """sfdr at bins 3,11 of 64, 5 MS/s (fast = 0) and 10 MS/s (fast = 1), schematic, tree 8c42ec1
+sfdr tt fast=0.0 fbin=3.0 slow=0.0: fbin=3, sfdr_dbc=99.837, sndr_db=93.374
+sfdr tt fast=0.0 fbin=11.0 slow=0.0: fbin=11, sfdr_dbc=91.676, sndr_db=86.584
+sfdr tt fast=1.0 fbin=3.0 slow=0.0: fbin=3, sfdr_dbc=82.31, sndr_db=82.024
+sfdr tt fast=1.0 fbin=11.0 slow=0.0: fbin=11, sfdr_dbc=82.021, sndr_db=79.334
+row sfdr, met on the schematic: 82.021 dBc (at least 62) at tt fast=1.0 fbin=11.0 slow=0.0; 4 values from 82.021 to 99.837
 Not a sign-off. Schematic of load; runs in build/sfdr_sweep/tt/spec
-sfdr ss_cold fbin=11.0 slow=0: fbin=11, sfdr_dbc=86.339, sndr_db=82.219
-sfdr ss_cold fbin=3.0 slow=0: fbin=3, sfdr_dbc=85.741, sndr_db=85.539
+sfdr ss_cold fast=0.0 fbin=11.0 slow=0.0: fbin=11, sfdr_dbc=86.339, sndr_db=82.219
+sfdr ss_cold fast=0.0 fbin=3.0 slow=0.0: fbin=3, sfdr_dbc=85.741, sndr_db=85.539
 """
 
 
@@ -206,8 +208,9 @@ def test_sweep_known_answer(tmp_path):
     path = tmp_path / "sweep.log"
     path.write_text(SWEEP)
     info, curves = plots.read_sweep(path)
-    assert info == {"length": 64, "rate_ms": 5.0, "netlist": "schematic", "tree": "8c42ec1"}
-    assert curves == {"tt": [(3, 99.837), (11, 91.676)], "ss_cold": [(3, 85.741), (11, 86.339)]}
+    assert info == {"length": 64, "rates_ms": {0: 5.0, 1: 10.0}, "netlist": "schematic", "tree": "8c42ec1"}
+    assert curves == {("tt", 5.0): [(3, 99.837), (11, 91.676)], ("tt", 10.0): [(3, 82.31), (11, 82.021)],
+                      ("ss_cold", 5.0): [(3, 85.741), (11, 86.339)]}
     assert plots.main(["--run", "unused", "--sweep", str(path), "--out", str(tmp_path)]) == 0
 
 
@@ -215,9 +218,11 @@ def test_sweep_known_answer(tmp_path):
     ("sfdr_dbc=91.676", "sfdr_dbc=9l.676"),
     ("sfdr_dbc=91.676", "sndr=91.676"),
     ("fbin=11, sfdr", "fbin=13, sfdr"),
-    ("sfdr ss_cold fbin=3.0 slow=0: fbin=3, sfdr_dbc=85.741, sndr_db=85.539\n", ""),
+    ("sfdr ss_cold fast=0.0 fbin=3.0 slow=0.0: fbin=3, sfdr_dbc=85.741, sndr_db=85.539\n", ""),
     ("Not a sign-off.", "ngspice stopped."),
     ("sfdr at bins", "sfdr on bins"),
+    ("(fast = 1)", "(fast = 2)"),
+    ("sfdr tt fast=1.0 fbin=3.0", "sfdr tt fast=1.0 fbin=5.0"),
 ])
 def test_sweep_refuses_a_garbled_log(tmp_path, change):
     path = tmp_path / "sweep.log"

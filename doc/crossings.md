@@ -2,7 +2,7 @@
 
 The four corners of the sign-off (tt, ss_cold, ss_hot and ff_hot) fix supply, temperature and passives together. The specification's ranges also allow their crossings, so we run the shortest bench of each block once at each of them, outside CI. loops exercises the OTA, both SC-CMFB networks and the bias servos in the frozen hold, and function exercises the switches, the phase generator and the whole sampler over eight held samples.
 
-The crossings are corners of sweeps/crossings.toml, which includes signoff/sampler.toml and adds its own corners. It sits outside signoff/ because CI runs every configuration there whole. `make crossings` runs loops in both ranges and function at 5 MS/s at every crossing, two runs at a time with one thread each and no mismatch samples, and `python3 scripts/crossings_table.py` writes the tables below from its runs.
+The crossings are corners of sweeps/crossings.toml, which includes signoff/sampler.toml and adds its own corners. It sits outside signoff/ because CI runs every configuration there whole. `make crossings` runs loops in the three ranges and function at 5 and 10 MS/s at every crossing, two runs at a time with one thread each and no mismatch samples, and `python3 scripts/crossings_table.py` writes the tables below from its runs.
 
 | Crossing | Devices | Supply | Temperature | Passives | VICM | Input CM |
 |---|---|---|---|---|---|---|
@@ -85,6 +85,50 @@ Run with `make crossings` on commit d18ffff, with the OTA core extracted from it
 270 row judgements, 0 not met.
 
 The differential phase margin is lowest at the fast crossings (63.5 deg at ff_hot_high_cm), 8.5 deg over the 55 deg row. The CM2 loop gain stays at 26.0 dB or more, 3 dB over the design target and 6 dB over the row. The open-loop gain is least at ff_hot_low_cm (49.8 dB), where the input pair has its least headroom, and the held-sample error there is 3.61 mV against the 6 mV row.
+
+## 10 MS/s range
+
+The 5 and 1.25 MS/s tables above were not run again after the fast-range parts of the OTA and the isolated wells of the input switch were added. Run on commit 16a81c7 with the OTA core extracted, the fast-range part of `make crossings` alone (loops and function with fast = 1 at every crossing, two runs at a time), with the tables written by `python3 scripts/crossings_table.py`. Every row holds at the eight ff_hot crossings. At three ss_cold crossings, where the OTA input common mode in hold lies above 0.31 V, loops gives no figure, because the stage-1 common-mode loop's return ratio is not positive at 10 kHz (design notes, section "Crossings of the fast range"). At every ss_cold crossing the output difference at the end of track reads 19.3 to 22.5 mV, against the 20 mV of a row that only the 5 MS/s range has. The function rows hold at every crossing.
+
+### loops, 10 MS/s
+
+| Corner | DM PM (deg) | CM1 PM (deg) | CM2 PM (deg) | servo PM (deg) | CM2 gain (dB) | open-loop gain (dB) |
+|---|---|---|---|---|---|---|
+| ff_hot_high_cm | 73.40 | 96.54 | 129.70 | 64.52 | 26.08 | 51.15 |
+| ff_hot_low | 74.14 | 96.03 | 128.76 | 64.57 | 25.48 | 49.93 |
+| ff_hot_low_cm | 74.44 | 97.17 | 130.31 | 64.51 | 24.64 | 48.93 |
+| ff_hot_vicm025 | 74.05 | 97.01 | 130.14 | 64.51 | 24.95 | 49.87 |
+| ff_hot_vicm032 | 73.69 | 96.76 | 129.93 | 64.51 | 25.50 | 50.72 |
+| ff_hot_vincm055 | 73.49 | 96.64 | 129.79 | 64.52 | 25.82 | 50.98 |
+| ff_hot_vincm065 | 74.11 | 97.01 | 130.18 | 64.51 | 24.95 | 49.88 |
+| ff_hot_wcs | 75.32 | 97.69 | 130.96 | 67.71 | 25.38 | 50.52 |
+| ss_cold_bcs | 74.13 | 84.61 | 103.90 | 59.77 | 30.35 | 52.39 |
+| ss_cold_high_cm | not printed | not printed | not printed | not printed | not printed | not printed |
+| ss_cold_low_cm | 76.82 | 87.02 | 106.34 | 61.09 | 26.24 | 51.23 |
+| ss_cold_vicm025 | 76.37 | 86.73 | 106.14 | 61.09 | 27.45 | 51.87 |
+| ss_cold_vicm032 | not printed | not printed | not printed | not printed | not printed | not printed |
+| ss_cold_vincm055 | not printed | not printed | not printed | not printed | not printed | not printed |
+| ss_cold_vincm065 | 76.51 | 86.68 | 106.08 | 61.09 | 27.46 | 51.88 |
+
+### function, 10 MS/s
+
+| Corner | error (mV) | output CM (mV) | track vod (mV) | track vx (mV) | CM in track (mV) | lowest OTA input (mV) |
+|---|---|---|---|---|---|---|
+| ff_hot_high_cm | 2.99 | 5.49 | 0.21 | 2.19 | 12.77 | 53.71 |
+| ff_hot_low | 3.60 | 4.99 | 0.40 | 2.51 | 6.00 | 11.94 |
+| ff_hot_low_cm | 3.74 | 1.34 | 0.17 | 1.77 | 4.64 | -75.38 |
+| ff_hot_vicm025 | 3.40 | 2.87 | 0.18 | 1.86 | 7.83 | -36.25 |
+| ff_hot_vicm032 | 3.08 | 3.77 | 0.20 | 2.11 | 9.30 | 29.21 |
+| ff_hot_vincm055 | 3.03 | 5.19 | 0.20 | 2.13 | 12.40 | 36.15 |
+| ff_hot_vincm065 | 3.32 | 1.90 | 0.19 | 1.97 | 5.74 | -29.60 |
+| ff_hot_wcs | 3.02 | 3.38 | 0.20 | 2.08 | 6.98 | 9.01 |
+| ss_cold_bcs | 3.02 | 7.66 | 21.57 | 9.60 | 10.63 | 17.73 |
+| ss_cold_high_cm | 3.18 | 10.03 | 22.50 | 10.36 | 18.72 | 66.62 |
+| ss_cold_low_cm | 3.10 | 3.58 | 19.30 | 8.84 | 5.45 | -70.77 |
+| ss_cold_vicm025 | 2.95 | 5.52 | 20.75 | 9.28 | 8.25 | -32.32 |
+| ss_cold_vicm032 | 3.23 | 7.38 | 21.84 | 9.84 | 9.14 | 35.45 |
+| ss_cold_vincm055 | 3.02 | 9.23 | 22.39 | 10.24 | 17.78 | 47.36 |
+| ss_cold_vincm065 | 3.24 | 4.66 | 20.24 | 9.31 | 5.12 | -23.29 |
 
 ## Schematic
 

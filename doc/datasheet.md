@@ -51,6 +51,7 @@ Every figure below says whether it comes from the schematic, from the extracted 
 | Temperature | -40 to 85 C | corners below |
 | VCM | 0.6 V | 1 kohm source, 10 pF decoupling on chip |
 | VICM | 0.30 V, 0.25 to 0.32 V | 1 kohm source, 10 pF decoupling on chip |
+| VICM at 10 MS/s | 0.25 V, up to 0.30 V while the input common mode is 0.58 V or more | as above |
 | Input common mode | 0.6 V, 0.55 to 0.65 V | 50 ohm source on each input |
 | IBIAS | 10 uA | current source with 10 Mohm |
 | CLK | 80 MHz (12.5 ns) | 50 ohm source, 100 ps edges |
@@ -66,7 +67,7 @@ The sign-off runs its rows at four corners, with the kit's worst-case passives a
 | ss_hot | slow | 1.14 V | 85 C | worst case |
 | ff_hot | fast | 1.26 V | 85 C | best case |
 
-The ends of the VICM and input common-mode ranges and the crossings of process, supply, temperature and passives were run once outside CI on loops and function, and every row of the sign-off configuration held there (Crossings, section "Core as drawn and extracted", commit d18ffff).
+The ends of the VICM and input common-mode ranges and the crossings of process, supply, temperature and passives were run once outside CI on loops and function, and every row of the sign-off configuration held there (Crossings, section "Core as drawn and extracted", commit d18ffff). At 10 MS/s the OTA input common mode in hold, which is VICM plus 0.88 times the amount by which the input common mode lies below 0.6 V, must stay at or below 0.30 V. Above about 0.31 V the tail of the OTA comes within 60 mV of its edge at ss_cold, and the frozen-hold analysis of the stage-1 common-mode loop gives no phase margin (Crossings, section "10 MS/s range", commit 16a81c7). VICM at 0.25 V allows the whole input common-mode range in every range.
 
 ## Timing
 
@@ -157,19 +158,22 @@ The output noise in hold is a .noise estimate, because ngspice has no periodic n
 
 ### Unmet rows and open cases
 
-Every row of the specification is met. The cases below come from the design review or from the design itself, no row judges them, and they stand as open items of the sign-off. Each is given with its best figure so far.
+The model's settling agreement at 1.25 MS/s misses the specification's 15%, and the model does not cover the 10 MS/s range yet. Every other row is met. The other cases below come from the design review or from the design itself, no row judges them, and they stand as open items of the sign-off. Each is given with its best figure so far.
 
 | Item | Wanted | Best figure | Run |
 |---|---|---|---|
-| Stage-2 NMOS current against the PMOS load at VB2, frozen hold | within 3% | 3.51% (ss_cold, 5 MS/s) | `make diagnostics`, schematic, 6197e0f |
+| Model 0.05% settling time against the extracted transistors at 1.25 MS/s | within 15% | 26.2 to 43.1% (81.1 against 142.5 ns at ss_cold) | model bench at slow = 1, 16a81c7 |
+| Stage-2 NMOS current against the PMOS load at VB2, frozen hold | within 3% | 3.27% (ss_cold, 5 MS/s), 4.67% (ff_hot, 1.25 MS/s), 8.22% (ss_cold, VICM 0.32 V, input CM 0.55 V, 10 MS/s) | `make diagnostics`, schematic, fec41ba |
+| Stage-1 CM loop at 10 MS/s with the OTA input common mode above 0.31 V | a phase margin | none (ss_cold, VICM 0.32 V or input CM 0.55 V) | `make crossings`, extracted, 16a81c7 |
 | Output common mode at the end of track | within 20 mV | 25.6 mV (ff_hot, ten seeds) | `make seeds`, extracted, d18ffff |
 | Lowest OTA input in the first 10 ns of hold | above 50 mV | -71.9 mV (ss_cold, VICM 0.25 V, input CM 0.65 V) | `make crossings`, extracted, d18ffff |
 | Open-loop gain at mid-swing | 60 dB | 49.8 to 55.9 dB over corners and crossings | `make crossings`, extracted, d18ffff |
 | Phase margins of the two ranges within 3 deg | 3 deg | 3.6 deg apart at ff_hot (63.8 and 67.4 deg) | whole run of ef82afd, extracted |
 | Held-sample error with mismatch | 6 mV | 6.25 mV (ff_hot, seed 7) | `make seeds`, extracted, d18ffff |
-| Drain-to-source voltage in the bootstrapped switch | at most 1.26 V | 1.41 V drain to source on XMNP at ff_hot, input at 0.9 V | stress sweep of the switch, schematic, log of commit 336d566 |
 
-The last is compared with the top of the supply range only, because the kit's voltage rating could not be read, so it stays open.
+### Voltage stress of the input switch
+
+The gate of each bootstrapped input switch rides about 1.1 V above its input, so every transistor of the switch is checked against the rating in the SG13G2 ngspice model library, LV MOS parameters: at most 1.5 V drain to source (the header) and 1.6 V on every terminal pair (the safe-operating-area bounds of each model card). The devices that carry the boosted gate sit in isolated p-wells (the kit's isolbox), the main switch and its boost devices on the bottom plate and the gate pull-down on its own source, so their gate-bulk voltage is their gate-source voltage. Over the four corners, the three ranges and inputs from 0.25 to 0.95 V (a side reaches 0.95 V at an input common mode of 0.65 V), the worst figures are 1.394 V drain to source on the pull-down XMNP and 1.416 V on any other pair (stress sweep of the switch on the schematic, log of commit ff076d9).
 
 ## Model
 

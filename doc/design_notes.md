@@ -759,6 +759,12 @@ The differential loop keeps over 75 deg in the fast range, so it is overdamped a
 
 `make diagnostics` (schematic, commit fec41ba with the benches of 65b4bc3) gives the least headroom of each range: 125.1 mV at 5 MS/s over the corners (stage-1 loads, ff_hot) and 64.6 mV over the crossings (input pair, ff_hot, VICM 0.25 V, input CM 0.65 V), 69.2 mV at 1.25 MS/s (stage-1 loads, ff_hot), and 113.8 mV at 10 MS/s over the corners and 54.1 mV over the crossings. The stage-2 gap of the fast range reaches 8.22% at the ss_cold crossing with VICM 0.32 V and input CM 0.55 V (6.05% at VICM 0.25 V), where the tail sits nearest its edge, and 5.53% at ss_cold itself.
 
+### Crossings of the fast range
+
+`make crossings` ran loops and function with fast = 1 at every crossing on the extracted core (commit 16a81c7, the fast-range runs only, into build/crossings; doc/crossings.md). Every row holds at the eight ff_hot crossings and at four of the seven ss_cold ones. At ss_cold_high_cm (VICM 0.32 V, input CM 0.55 V), ss_cold_vicm032 (0.32 V, 0.60 V) and ss_cold_vincm055 (0.30 V, 0.55 V) loops gives no figure, because the stage-1 CM loop's return ratio is not positive at 10 kHz: its gain there is 53 dB with two poles under 10 kHz. The CM1 loop gain at 10 kHz grows as the OTA input common mode in hold (VICM + 0.88 (0.6 V - input CM)) rises, from 40 dB at 0.27 V to 48.5 dB at 0.29 V and over 60 dB at 0.32 V (`signoff sim sweeps/crossings.toml loops --corner ss_cold --at vicm=0.25,0.28 --at vincm=0.55,0.58`, same commit), and the runs at 0.32 V and above fail. The tail then sits within about 60 mV of its edge, and its output conductance, which rises fast there, lets the output common mode reach stage 1 through CH, the input pair and the tail, which opposes the stage-1 loads' own conductance. On the schematic the tail part at 40u and 50u (1.8 and 2.0 times the tail) failed at ss_cold_high_cm the same way, so the fast range's VICM is limited in the datasheet instead (at most 0.30 V, and 0.25 V where the input common mode falls below 0.58 V). The function runs at the same crossings hold every row (held error at most 3.23 mV, output common mode at most 10.0 mV), and the case is listed.
+
+At ss_cold the fast range also leaves 19.3 to 22.5 mV of output difference at the end of track at every crossing (track_vod_mv, a row of the 5 MS/s range only), where the shorts are on for the 50 ns of counts 7 to 2 against 112.5 ns at 5 MS/s, with twice the stage-2 current behind the residue. The cause was not split further.
+
 ## Phase generator flow
 
 flow/run.sh takes rtl/phase_gen.sv through the kit's stock OpenROAD flow (platform ihp-sg13g2) to detailed routing, then times the routed block at the slow and the fast corner. The flow's own folders (logs, objects, reports, results) go to the run folder, which is $SIGNOFF_DIR when signoff runs the flow bench and build/flow otherwise (`make flow`), and every run starts them afresh. The script prints three figures:
