@@ -15,8 +15,8 @@ XMS2 BP wide leg2 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 XMS3 BP wide leg3 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XINV wide SLOW VDD VSS sg13g2_inv_1
 
-* Fast range enable, FAST unless SLOW. The fast range keeps these currents
-* and doubles the width of every stage of the OTA and of both replicas.
+* Fast range enable, FAST unless SLOW. The fast range keeps these currents and
+* switches in extra width in the OTA's stages and in both replicas.
 XFON FASTON SLOW FAST VDD VSS sg13g2_nor2b_1
 XFONB FASTONB FASTON VDD VSS sg13g2_inv_1
 
@@ -49,7 +49,7 @@ XCB2 VB2 VDD cap_cmim w=36.5u l=36.5u
 
 * stage-1 load replica at half size; its drain d1 is held at VCM1
 XMR1P d1 BP VDD VDD sg13_lv_pmos w=12.5u l=1u ng=3 as=3p ad=3p ps=18.1u pd=18.1u
-* its fast-range part, twice XMR1P, for the OTA's switched tail
+* its fast-range part, 1.2 times XMR1P like the OTA's switched tail
 XMR1F d1 g1f VDD VDD sg13_lv_pmos w=15u l=1u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
 XGR1 BP g1f FASTON FASTONB VDD VSS tgate wn=1u wp=1u
 XMR1O g1f FASTON VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -5,9 +5,9 @@
 * tail, 5 x the 10 uA bias diode
 XMT tail BP VDD VDD sg13_lv_pmos w=50u l=1u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
 
-* Fast-range tail, twice XMT with its gate switched to BP. It triples the tail
-* at the same density, so the tail keeps its 5 MS/s headroom at ss_cold, and the
-* loop's UGF rises with the stage-2 halves' second pole.
+* Fast-range tail, 1.2 times XMT with its gate switched to BP, so the tail carries
+* 2.2 times its current at the same density. More would speed settling, but the
+* input pair's larger Vsg then takes the tail's headroom at ss_cold with VICM 0.32 V.
 XMTF tail gtf VDD VDD sg13_lv_pmos w=60u l=1u ng=12 as=13.2p ad=11.4p ps=76.8u pd=64.5u
 XGT BP gtf FASTON FASTONB VDD VSS tgate wn=1u wp=1u
 XMTO gtf FASTON VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -22,8 +22,8 @@ XM2B x2 INN tail tail sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.4u 
 XM3 x1 ctrl1 VSS VSS sg13_lv_nmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
 XM4 x2 ctrl1 VSS VSS sg13_lv_nmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
 
-* fast-range load halves, gates switched to CTRL1, so the loads run at 1.25
-* times their 5 MS/s density under 2.5 times the tail
+* fast-range load halves, gates switched to CTRL1, so the loads run at 1.1
+* times their 5 MS/s density under 2.2 times the tail
 XM3F x1 g3f VSS VSS sg13_lv_nmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
 XM4F x2 g3f VSS VSS sg13_lv_nmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
 XG3 ctrl1 g3f FASTON FASTONB VDD VSS tgate wn=1u wp=1u

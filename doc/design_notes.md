@@ -187,6 +187,21 @@ CTRL2 came down in two steps, each extracted the same way:
 
 Swapping the rows took 16.6 um off each CTRL2 column, and moving the CTRL1 columns away halved the coupling between the two networks. The largest part left on CTRL2 is 8.0 fF to VDD, around the loads' gate bar in the VDD well. The coupling between x1 and x2 grew from under 5.4 fF to 14.8 fF with the four-finger stage-1 short, whose x1 and x2 jumpers alternate at the finger pitch over 11.5 um.
 
+### Fast-range devices
+
+The fast-range parts of the OTA (section "The 10 MS/s range") were added to the same outline, which stays 73.0 um by 154.8 um. MTF is drawn as two halves, one each side of MT in the VDD well, with its gate bar on its own net gtf. M5F and M6F take the ends of the M5 and M6 row, and M3F and M4F sit on either side of the M3 and M4 group. The pull devices sit beside MZ1 and MZ2 on the VSS track, and the transmission gates XG5, XG6 and XG3 in the gaps beside the stage-1 short. FASTON and FASTONB run as columns between the CMFB switch columns, clear of the input quad. LVS matches 92 devices, 37 nets and 18 ports, DRC has no error, `make rules` finds no violation, and quad_finger_input is still caught by LVS (`signoff run signoff/ota.toml`, commit e9a36b7).
+
+| Net | Wiring before | Wiring after | Main addition |
+|---|---|---|---|
+| x1 | 60.7 fF | 67.6 fF | 3.2 fF to g5f inside XG5, 1.0 fF to VSS at the M3F drain |
+| x2 | 55.5 fF | 62.0 fF | 3.1 fF to g6f, 1.2 fF to VSS |
+| ctrl1 | 27.2 fF | 30.1 fF | 2.0 fF to g3f, where the two strips of XG3 run side by side |
+| ctrl2 | 34.7 fF | 35.6 fF | 0.3 fF each to g5f and g6f |
+| INP, INN | 6.2, 6.5 fF | 6.2, 6.5 fF | none |
+| g5f, g6f | | 14.5, 14.9 fF | |
+
+The figures are sums of the extracted capacitors on each net, from `signoff extract signoff/ota.toml ota` on commit 65b4bc3 (before) and e9a36b7 (after). The whole core's wiring went from 397.6 to 486.5 fF.
+
 ### Schematic against extracted
 
 Figures from `signoff sim -j 1 signoff/sampler.toml BENCH --corner C` (extracted, ota's layout key set) at commit bd29c7a and the same with `--schematic` at commit 605ecd6, whose circuit files are those of bd29c7a. The noise and Cp rows were run again after the bench's fix for the bootstrapped switch (section "Cp lost its bottom plates with the bootstrapped switch"): extracted in the whole run of b44dea0, and on the schematic at commit 60e87cc. The power, start-up and ss_hot sfdr rows are from the whole run of b44dea0 (extracted) and from `signoff sim -j 1 --schematic` at commit b44dea0. Each run is one bench at one corner, with `--at slow=S` for loops and settle, `--at slow=0` for noise and `--samples 0` for function, which runs both ranges.
