@@ -32,12 +32,13 @@ XMV2 VCM1 VCM1 VSS VSS sg13_lv_nmos w=5.5u l=1u as=1.87p ad=1.87p ps=11.68u pd=1
 XCV1 VCM1 VSS cap_cmim w=18.26u l=18.26u
 
 * stage-2 half replica at half size; its drain d2 is held at VCM
-XMR2P d2 VB2 VDD VDD sg13_lv_pmos w=19.3u l=0.3u ng=5 as=4.246p ad=4.246p ps=25.36u pd=25.36u
+* The fast range doubles stage 2 at the same density while M7 and M8 stay, so
+* the PMOS half of the replica is split and one part is turned off there. A
+* switched NMOS part on d2 instead cost servo 2 about 5 deg in the slow range.
+XMR2P d2 VB2 VDD VDD sg13_lv_pmos w=9.65u l=0.3u ng=5 as=2.123p ad=2.123p ps=15.71u pd=15.71u
+XMR2Q d2 VB2 s2q VDD sg13_lv_pmos w=9.65u l=0.3u ng=5 as=2.123p ad=2.123p ps=15.71u pd=15.71u
+XMR2S s2q FASTON VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XMR2N d2 VCM1 VSS VSS sg13_lv_nmos w=15u l=1u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-* its fast-range half, like the OTA's switched stage-2 halves
-XMR2F d2 g2f VSS VSS sg13_lv_nmos w=15u l=1u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-XGR2 VCM1 g2f FASTON FASTONB VDD VSS tgate wn=1u wp=1u
-XMR2O g2f FASTONB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * servo 2: NMOS pair, output VB2; d2 on the diode side so a high d2 raises VB2
 XMA2T s2t IBIAS VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -49,14 +50,12 @@ XCB2 VB2 VDD cap_cmim w=36.5u l=36.5u
 
 * stage-1 load replica at half size; its drain d1 is held at VCM1
 XMR1P d1 BP VDD VDD sg13_lv_pmos w=12.5u l=1u ng=3 as=3p ad=3p ps=18.1u pd=18.1u
-* its fast-range part, 1.2 times XMR1P like the OTA's switched tail
-XMR1F d1 g1f VDD VDD sg13_lv_pmos w=15u l=1u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+* Fast-range part. The OTA's loads double and carry 2.2 times the current, so
+* the replica needs only a tenth more; a small part keeps d1 light for servo 1.
+XMR1F d1 g1f VDD VDD sg13_lv_pmos w=1.25u l=1u as=0.425p ad=0.425p ps=3.18u pd=3.18u
 XGR1 BP g1f FASTON FASTONB VDD VSS tgate wn=1u wp=1u
 XMR1O g1f FASTON VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMR1N d1 VB1 VSS VSS sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMR1M d1 g1m VSS VSS sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XGR1M VB1 g1m FASTON FASTONB VDD VSS tgate wn=1u wp=1u
-XMR1Q g1m FASTONB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * servo 1: PMOS pair, output VB1; d1 on the diode side so a high d1 raises VB1
 XMA1T s1t BP VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -774,6 +774,10 @@ The differential loop keeps over 75 deg in the fast range, so it is overdamped a
 
 `make diagnostics` (schematic, commit fec41ba with the benches of 65b4bc3) gives the least headroom of each range: 125.1 mV at 5 MS/s over the corners (stage-1 loads, ff_hot) and 64.6 mV over the crossings (input pair, ff_hot, VICM 0.25 V, input CM 0.65 V), 69.2 mV at 1.25 MS/s (stage-1 loads, ff_hot), and 113.8 mV at 10 MS/s over the corners and 54.1 mV over the crossings. The stage-2 gap of the fast range reaches 8.22% at the ss_cold crossing with VICM 0.32 V and input CM 0.55 V (6.05% at VICM 0.25 V), where the tail sits nearest its edge, and 5.53% at ss_cold itself.
 
+### Replica parts and the servo margins
+
+The first whole run with the fast-range parts (commit 46b6c0a, clean clone) met every row, but the bias servos had lost margin in the other two ranges: servo 2 read 46.9 deg at ff_hot and 48.0 deg at ss_cold in the slow range, and servo 1 48.8 deg at ss_cold at 5 MS/s, against 51.9 deg at worst before. The switched replica parts hung their drains on the servos' sense nodes, XMR2F (15u) on d2 and XMR1F (15u) with XMR1M (3u) on d1, and those nodes set each servo's second pole. The stage-1 replica now takes a 1.25u PMOS part alone, since its NMOS load at 3u needs only a tenth more current once the OTA's loads double. The stage-2 replica keeps d2 as it was by splitting XMR2P into two 9.65u halves and turning one off in the fast range. With that half's gate behind a transmission gate the slow range at ss_cold read 38.6 deg (1u gate), 47.8 deg (4u) and 50.7 deg (10u), because the gate's resistance sits in the servo loop. With the gate on VB2 and a 20u PMOS switch in the half's source instead, servo 2 reads 52.8 deg at ss_cold and 51.6 deg at ff_hot in the slow range, against 53.1 and 51.9 deg at commit c9a23bf, and servo 1 56.3 deg at ss_cold at 5 MS/s against 57.1 deg (`signoff sim signoff/sampler.toml loops`, extracted core, working tree on 46b6c0a). The output common mode at ss_cold reads 4.97 mV at 5 MS/s and 5.51 mV at 10 MS/s with the new replica (function, same tree).
+
 ### Crossings of the fast range
 
 `make crossings` ran loops and function with fast = 1 at every crossing on the extracted core (commit 16a81c7, the fast-range runs only, into build/crossings; doc/crossings.md). Every row holds at the eight ff_hot crossings and at four of the seven ss_cold ones. At ss_cold_high_cm (VICM 0.32 V, input CM 0.55 V), ss_cold_vicm032 (0.32 V, 0.60 V) and ss_cold_vincm055 (0.30 V, 0.55 V) loops gives no figure, because the stage-1 CM loop's return ratio is not positive at 10 kHz: its gain there is 53 dB with two poles under 10 kHz. The CM1 loop gain at 10 kHz grows as the OTA input common mode in hold (VICM + 0.88 (0.6 V - input CM)) rises, from 40 dB at 0.27 V to 48.5 dB at 0.29 V and over 60 dB at 0.32 V (`signoff sim sweeps/crossings.toml loops --corner ss_cold --at vicm=0.25,0.28 --at vincm=0.55,0.58`, same commit), and the runs at 0.32 V and above fail. The tail then sits within about 60 mV of its edge, and its output conductance, which rises fast there, lets the output common mode reach stage 1 through CH, the input pair and the tail, which opposes the stage-1 loads' own conductance. On the schematic the tail part at 40u and 50u (1.8 and 2.0 times the tail) failed at ss_cold_high_cm the same way, so the fast range's VICM is limited in the datasheet instead (at most 0.30 V, and 0.25 V where the input common mode falls below 0.58 V). The function runs at the same crossings hold every row (held error at most 3.23 mV, output common mode at most 10.0 mV), and the case is listed.
