@@ -23,12 +23,12 @@ Each row gives the failing case, its severity, the fix, and the test or run that
      - A fixed Rz leaves a right-half-plane zero at a quarter of the current.
      - high
      - Rz is a triode NMOS whose gate VRZ comes from a diode stack at the Rz and stage-2 densities.
-     - loops at ``slow`` = 0 and 1 at every corner (CI). The two ranges lie within 3 deg of each other at tt (2.3), ss_cold (0.3) and ss_hot (1.4) but not at ff_hot (63.8 and 67.4 deg, 3.6 apart), which is listed; every margin is above 63 deg. settle_slow at ss_hot reads 150.7 ns.
+     - loops at ``slow`` = 0 and 1 at every corner (CI). In the whole run of bc14da9 the two ranges lie within 3 deg of each other at tt (2.3), ss_cold (0.3) and ss_hot (1.4) but not at ff_hot (64.4 and 68.6 deg, 4.1 apart), which is listed; every margin is above 64 deg. settle_slow at ss_hot reads 152.1 ns.
    * - DR3
      - A diode replica sets VCM1 at the wrong drain voltage, so the output common mode moves with the gap.
      - high
      - A half replica of stage 2 has its drain held at VCM by a servo that drives VB2; the stage-1 load replica is held at VCM1 the same way.
-     - ``make diagnostics`` (schematic, outside CI, since the extracted core renumbers devices) prints the stage-2 gap in the frozen hold: 3.51% worst, at ss_cold 5 MS/s (commit 6197e0f), so the 3% of the case is missed and listed. function prints ``vocm_err_mv`` and loops ``servo_pm_deg`` (CI), and the output common-mode rows are met.
+     - ``make diagnostics`` (schematic, outside CI, since the extracted core renumbers devices) prints the stage-2 gap in the frozen hold: 5.56% at ff_hot at 5 MS/s, 8.93% at ff_hot at 1.25 MS/s and 7.01% at the ss_cold crossing at 10 MS/s (commit bc14da9), so the 3% of the case is missed and listed. function prints ``vocm_err_mv`` and loops ``servo_pm_deg`` (CI), and the output common-mode rows are met.
    * - DR4
      - The stage-2 CM loop gain falls under 20 dB with long PMOS loads.
      - medium
@@ -174,7 +174,7 @@ Review of the plan for the 10 MS/s range
      - Doubling the OTA current through the bias legs raises VCM1 with the stage-2 density and takes the input pair's headroom at ff_hot (VICM 0.25 V, input common mode 0.65 V), and the tail's at ss_cold (VICM 0.32 V, input common mode 0.55 V).
      - high
      - The bias levels stay those of 5 MS/s in the fast range. Switched parts add width instead: a tail part at 1.2 times the tail, stage-1 load halves and stage-2 halves, with the same parts in the bias block's replicas, so every density except the input pair's stays where it is. Doubling every current through four more legs first left 12.6 mV to the pair and 26.0 mV to the tail, confirming the case.
-     - ``make diagnostics`` with fast = 1 (schematic, commit fec41ba with the benches of 65b4bc3): every OTA device keeps at least 54.1 mV at the four corners and the eight crossings, the least on the tail at ss_cold with VICM 0.32 V and input common mode 0.55 V. ``make crossings`` runs loops and function at every crossing in the fast range (doc/crossings.md), and the fast-range rows run at every corner in CI. The sizes tried are in the design notes (section "The 10 MS/s range").
+     - ``make diagnostics`` with fast = 1 (schematic, commit bc14da9): every OTA device keeps at least 55.4 mV at the four corners and the eight crossings, the least on the tail at ss_cold with VICM 0.32 V and input common mode 0.55 V. At that end the stage-1 CM loop of the frozen hold gives no margin at ss_cold, so the datasheet limits VICM in the fast range and the case is listed (fast_crossing_cm1). ``make crossings`` runs loops and function at every crossing in the fast range (doc/crossings.md), and the fast-range rows run at every corner in CI. The sizes tried are in the design notes (section "The 10 MS/s range").
    * - Y2
      - The fast hold's settling had no margin, because the tail follows the second pole while every current only doubles.
      - medium
@@ -184,4 +184,4 @@ Review of the plan for the 10 MS/s range
      - The CI budget left out the drawn blocks and the measured parallel efficiency.
      - medium
      - Only runs that serve no row were cut: the model bench takes the transistors' 64-point record only at 5 MS/s, and the 1.25 MS/s power run measures one period instead of two. No row was dropped or eased.
-     - The README's CPU table, from the whole run on a clean clone (CPU_TABLE_RUN).
+     - The README's CPU table, from the whole run of commit bc14da9 on a clean clone: 177.1 CPU minutes of spans and 32.9 minutes on 8 cores against 26.5 minutes before the third range, so the run exceeds the 30-minute aim, and the README says so.

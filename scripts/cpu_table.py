@@ -17,7 +17,8 @@ def spans(spec):
         if not netlist.exists():
             continue
         start = netlist.stat().st_mtime
-        end = max(path.stat().st_mtime for path in folder.rglob("*"))
+        # lstat, since a co-simulation run links to the build folder, which a later build touches
+        end = max(path.lstat().st_mtime for path in folder.rglob("*"))
         runs[folder.parent.name].append(end - start)
     if not runs:
         sys.exit(f"{spec} holds no run folder with a run.sp or header.spice")

@@ -23,44 +23,56 @@ richold_sampler is a fully differential flip-around sample-and-hold for IHP SG13
 
 ## Results
 
-The limits are the specification's, in signoff/sampler.limits.toml and signoff/ota.limits.toml, and signoff/pending lists every case that is still open. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot (and both ranges where the row has them), from the whole run of commit ef82afd on a clean clone (`.ci/run`, 26.5 minutes on 8 cores, SIGNOFF PASS for signoff/ota.toml and for signoff/sampler.toml). The whole run of commit bb27583, which only reorganised the measurement code, read the same figure on every row and fault (24.0 minutes, SIGNOFF PASS for both). "Extracted" means that the OTA core with both SC-CMFB networks was simulated as extracted from its layout (capacitance only), while the switches, the bias block, the loads and the phase generator are their schematics. The sign-off command calls such a row "met on the schematic", because some cells are not drawn. "Model" rows are judged on the real-number model, with its parameters from block runs on the extracted core at the same corner.
+The limits are the specification's, in signoff/sampler.limits.toml and signoff/ota.limits.toml, and the rows of the 10 MS/s range are the project's own, in signoff/sampler.toml. signoff/pending lists every case that is still open. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot (and the ranges that the row has) from the whole run of commit bc14da9 on a clean clone (`.ci/run`, 32.9 minutes on 8 cores, which is over the 30 minutes that CI aims at). It ended SIGNOFF PASS for signoff/ota.toml and SIGNOFF OPEN for signoff/sampler.toml, whose only failing row is the model's settling agreement at 1.25 MS/s, which is listed. "Extracted" means that the OTA core with both SC-CMFB networks was simulated as extracted from its layout (capacitance only), while the switches, the bias block, the loads and the phase generator are their schematics. The sign-off command calls such a row "met on the schematic", because some cells are not drawn. "Model" rows are judged on the real-number model, with its parameters from block runs on the extracted core at the same corner.
 
 | Row | Limit | Worst | Where | Figure from |
 |---|---|---|---|---|
-| Differential loop phase margin in hold | at least 55 deg | 63.8 deg | ff_hot, 5 MS/s | extracted |
-| The same, on signoff/ota.toml | at least 55 deg | 63.8 deg | ff_hot, 5 MS/s | extracted |
+| Differential loop phase margin in hold | at least 55 deg | 64.4 deg | ff_hot, 5 MS/s | extracted |
+| The same, on signoff/ota.toml | at least 55 deg | 64.4 deg | ff_hot, 5 MS/s | extracted |
 | Stage-1 CM loop phase margin | at least 45 deg | 92.5 deg | ss_cold, 5 MS/s | extracted |
-| Stage-2 CM loop phase margin | at least 45 deg | 116.8 deg | ss_cold, 5 MS/s | extracted |
-| Bias servo phase margin | at least 45 deg | 51.9 deg | ff_hot, 1.25 MS/s | extracted |
+| Stage-2 CM loop phase margin | at least 45 deg | 117.1 deg | ss_cold, 5 MS/s | extracted |
+| Bias servo phase margin | at least 45 deg | 51.6 deg | ff_hot, 1.25 MS/s | extracted |
 | Stage-2 CM loop gain at dc | at least 20 dB | 26.3 dB | ff_hot, 5 MS/s | extracted |
-| Settling to 0.05%, 5 MS/s | at most 70 ns | 50.9 ns | ss_hot | extracted |
-| Settling to 0.05%, 1.25 MS/s | at most 300 ns | 150.7 ns | ss_hot | extracted |
-| SFDR, 64 points, 11/64 fs, full scale | at least 62 dBc | 85.2 dBc | ss_cold | extracted |
-| Output common mode, corners | within 20 mV | 5.7 mV | ss_cold | extracted |
-| Output common mode, ten mismatch seeds | within 20 mV | 8.7 mV | tt, seed 4 | extracted |
-| Output noise in hold (.noise estimate plus kT/C) | at most 300 uV | 259.2 uV | ff_hot | extracted |
+| Settling to 0.05%, 5 MS/s | at most 70 ns | 51.1 ns | ss_hot | extracted |
+| Settling to 0.05%, 1.25 MS/s | at most 300 ns | 152.1 ns | ss_hot | extracted |
+| SFDR, 64 points, 11/64 fs, full scale | at least 62 dBc | 85.1 dBc | ss_cold | extracted |
+| Output common mode, corners | within 20 mV | 5.0 mV | ss_cold | extracted |
+| Output common mode, ten mismatch seeds | within 20 mV | 10.6 mV | tt, seed 1 | extracted |
+| Output noise in hold (.noise estimate plus kT/C) | at most 300 uV | 258.8 uV | ff_hot | extracted |
 | Supply power at 5 MS/s, logic included | at most 1.4 mW | 0.63 mW | tt | extracted |
-| Held-sample error, both ranges | at most 6 mV | 2.4 mV | tt, 5 MS/s | extracted |
+| Held-sample error, both ranges | at most 6 mV | 2.3 mV | tt, 5 MS/s | extracted |
 | Held-sample error, corners | at most 6 mV | 2.7 mV | ff_hot | extracted |
 | Start-up | at most 20 periods | 5 periods | ss_cold, 5 MS/s | extracted |
-| Supply power at 1.25 MS/s (stretch) | below 0.4 mW | 0.20 mW | tt | extracted |
-| HOLD falls ahead of phi2 (a row of the project's configuration) | at least 10 ns | 12.5 ns | tt, both ranges | extracted |
-| SFDR design target (project) | at least 68 dBc | 85.2 dBc | ss_cold | extracted |
-| Noise design target (project) | at most 270 uV | 259.2 uV | ff_hot | extracted |
-| CM2 loop gain design target (project) | at least 23 dB | 26.3 dB | ff_hot, 5 MS/s | extracted |
-| Output and stage-1 differences at the end of track (project) | within 20 mV | 4.1 and 3.9 mV | ss_cold | extracted |
-| Model 0.05% settling time against the transistors | within 15% | 12.3% | ss_cold, 5 MS/s | model and extracted |
+| Supply power at 1.25 MS/s (stretch) | below 0.4 mW | 0.19 mW | tt | extracted |
+| Model 0.05% settling time against the transistors | within 15% | 11.9% at 5 MS/s; 43.1% at 1.25 MS/s, missed and listed | ss_cold | model and extracted |
 | SNDR over 4096 points (stretch) | at least 62 dB | 64.4 dB | ff_hot | model |
-| Model settling time (project) | at most 70 ns | 49.4 ns | ss_hot | model |
-| Model SFDR at 11/64 fs over the transistors' (project) | at most 3 dB | -0.3 dB | ss_cold | model and extracted |
-| Phase generator testbench failures | 0 | 0 | | RTL and model, Icarus |
-| Unknown outputs after reset | 0 | 0 | | RTL, Icarus |
+| Phase generator testbench failures | 0 | 0 | three ranges | RTL and model, Icarus |
+| Unknown outputs after reset | 0 | 0 | three ranges | RTL, Icarus |
 | Routing violations of the phase generator | 0 | 0 | | OpenROAD flow |
-| Worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 9.17 and 0.18 ns | | OpenROAD flow |
+| Worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 8.74 and 0.26 ns | | OpenROAD flow |
+| HOLD falls ahead of phi2 (project) | at least 10 ns | 12.5 ns | tt, three ranges | extracted |
+| SFDR design target (project) | at least 68 dBc | 85.1 dBc | ss_cold | extracted |
+| Noise design target (project) | at most 270 uV | 258.8 uV | ff_hot | extracted |
+| CM2 loop gain design target (project) | at least 23 dB | 26.3 dB | ff_hot, 5 MS/s | extracted |
+| Output and stage-1 differences at the end of track (project) | within 20 mV | 4.6 and 4.3 mV | ss_cold | extracted |
+| Model settling time (project) | at most 70 ns | 49.7 ns | ss_hot | model |
+| Model SFDR at 11/64 fs over the transistors' (project) | at most 3 dB | -0.1 dB | ss_cold | model and extracted |
+| Differential loop phase margin, 10 MS/s (project) | at least 55 deg | 73.3 deg | ff_hot | extracted |
+| CM1, CM2 and servo phase margins, 10 MS/s (project) | at least 45 deg | 86.1, 105.4 and 57.1 deg | ss_cold | extracted |
+| CM2 loop gain at dc, 10 MS/s (project) | at least 20 dB | 25.3 dB | ff_hot | extracted |
+| Settling to 0.05%, 10 MS/s (project) | at most 32.5 ns | 26.4 ns | ss_hot | extracted |
+| SFDR at 11/64 fs, 10 MS/s (project) | at least 62 dBc, target 68 | 75.2 dBc | ss_hot | extracted |
+| Output common mode, 10 MS/s (project) | within 20 mV | 5.5 mV | ss_cold | extracted |
+| Output noise in hold, 10 MS/s (project) | at most 300 uV | 266.1 uV | ff_hot | extracted |
+| Held-sample error, 10 MS/s (project) | at most 6 mV | 3.6 mV | ss_hot | extracted |
+| Start-up, 10 MS/s (project) | at most 20 periods | 9 periods | ss_cold | extracted |
+| Supply power at 10 MS/s, logic included (project) | at most 1.4 mW | 1.05 mW | tt | extracted |
 
-The drawn core passes the kit's DRC with no error and LVS matches (signoff/ota.toml), and the rule script finds no LU.b or wide-line spacing violation. Four planted faults are caught: a quad finger strapped to the wrong input by LVS, the stage-2 network taking VCM1 as its reference by output_cm, the bias diode drawn at twice its width by the model's settling time, and phi1e ending with phi1 by the logic testbench. The model, its block runs and its agreement with the transistors are in doc/datasheet.md and in the design notes (section "Model"). Noise is a .noise estimate of the frozen hold plus the sampled kT/C term, since ngspice has no periodic noise analysis. doc/design_notes.md gives each row's schematic figure beside the extracted one, except the mismatch seeds, which were run extracted only.
+The drawn core passes the kit's DRC with no error and LVS matches (signoff/ota.toml), and the rule script finds no LU.b or wide-line spacing violation. Four planted faults are caught: a quad finger strapped to the wrong input by LVS, the stage-2 network taking VCM1 as its reference by output_cm (144.4 to 248.8 mV), the bias diode drawn at twice its width by the model's settling time (76.3 ns at ss_hot), and phi1e ending with phi1 by the logic testbench (378 failures). The model covers the 5 and 1.25 MS/s ranges, and its agreement at 1.25 MS/s and its row for the 10 MS/s range are open. Noise is a .noise estimate of the frozen hold plus the sampled kT/C term, since ngspice has no periodic noise analysis. The design notes (sections "Schematic against extracted" and "The 10 MS/s range") give the schematic figures.
 
-The flip-around stage cancels no offset, so the input pair's offset reaches the output. Over the ten mismatch seeds its spread is 1.9 to 2.0 mV (one sigma) at tt, ss_cold and ff_hot, and the worst seed reads -3.8 mV (`make seeds`, commit d18ffff). With it the held-sample error reaches 6.25 mV at ff_hot, over the 6 mV that the error rows hold without mismatch, which is listed. Across the first Nyquist zone the SFDR stays above 81 dBc at tt and ss_cold on the schematic (`make sfdr-sweep`, sweeps/sfdr_sweep.log), and the crossings of the ranges are in doc/crossings.md.
+In the 10 MS/s range VICM must stay at or below 0.30 V, and at 0.25 V where the input common mode falls below 0.58 V, because at higher OTA input common modes the frozen-hold analysis of the stage-1 common-mode loop gives no margin at ss_cold (`make crossings`, doc/crossings.md). The bootstrapped input switches keep every transistor within the kit's LV MOS rating, with their boosted devices in isolated p-wells (sweeps/stress_bootswitch.log).
+
+The flip-around stage cancels no offset, so the input pair's offset reaches the output. Over the ten mismatch seeds its spread was 1.9 to 2.0 mV (one sigma) at tt, ss_cold and ff_hot, and the worst seed read -3.8 mV (`make seeds`, commit d18ffff, before the fast-range parts). With it the held-sample error reaches 6.25 mV at ff_hot, over the 6 mV that the error rows hold without mismatch, which is listed. At 10 MS/s and tt the ten seeds give at most 5.18 mV of held-sample error and 12.8 mV of output common mode (`make seeds`, commit 16a81c7). Across the first Nyquist zone the SFDR stays above 83.1 dBc at 5 MS/s and 80.0 dBc at 10 MS/s at tt and ss_cold (`make sfdr-sweep`, extracted, commit 16a81c7).
 
 ![Drawn OTA core](doc/ota_layout.png)
 
@@ -126,21 +138,21 @@ CI runs only `make test`. The sweeps, the crossings, the seeds at ss_cold and ff
 
 ## CPU time
 
-Run times per bench, one thread each, from the whole run of commit ef82afd on a clean clone (`.ci/run`), tabulated by scripts/cpu_table.py. The run took 26.5 minutes on 8 cores: 1.1 minutes for signoff/ota.toml, 19.4 minutes for the spec check of signoff/sampler.toml and 5.7 minutes for its three planted faults, whose runs are not in the table. The model bench makes its own block runs and the transistors' step and record inside each of its runs.
+Run times per bench, one thread each, from the whole run of commit bc14da9 on a clean clone (`.ci/run`), tabulated by scripts/cpu_table.py. The run took 32.9 minutes on 8 cores, over the 30 minutes that CI aims at: 0.9 minutes for signoff/ota.toml, 25.2 minutes for the spec check of signoff/sampler.toml and 6.5 minutes for its three planted faults, whose runs are not in the table. The model bench makes its own block runs and the transistors' step (and at 5 MS/s their record) inside each of its runs.
 
 | Configuration | Bench | Runs | Total CPU | Longest run |
 |---|---|---|---|---|
-| ota | loops | 8 | 5.5 min | 0.9 min |
-| sampler | flow | 1 | 0.8 min | 0.8 min |
-| sampler | function | 15 | 10.0 min | 1.4 min |
-| sampler | logic | 1 | 0.0 min | 0.0 min |
-| sampler | loops | 8 | 2.5 min | 0.4 min |
-| sampler | model | 8 | 34.5 min | 5.7 min |
-| sampler | noise | 4 | 0.9 min | 0.2 min |
-| sampler | power | 2 | 11.6 min | 9.1 min |
-| sampler | settle | 8 | 2.8 min | 0.5 min |
-| sampler | sfdr | 4 | 15.4 min | 4.0 min |
-| sampler | startup | 8 | 19.8 min | 3.5 min |
-| all | | 67 | 103.8 min | |
+| ota | loops | 8 | 5.8 min | 0.8 min |
+| sampler | flow | 1 | 1.1 min | 1.1 min |
+| sampler | function | 19 | 16.7 min | 1.8 min |
+| sampler | logic | 1 | 0.1 min | 0.1 min |
+| sampler | loops | 12 | 4.9 min | 0.6 min |
+| sampler | model | 12 | 53.9 min | 7.2 min |
+| sampler | noise | 8 | 2.8 min | 0.4 min |
+| sampler | power | 3 | 18.2 min | 10.7 min |
+| sampler | settle | 12 | 5.0 min | 0.6 min |
+| sampler | sfdr | 8 | 37.6 min | 5.1 min |
+| sampler | startup | 12 | 31.1 min | 4.2 min |
+| all | | 96 | 177.1 min | |
 
-The run times are the spans from each run's netlist (or a command's header) to its last file, so they include the post scripts, and they stretch where runs share the cores.
+The run times are the spans from each run's netlist (or a command's header) to its last file, so they include the post scripts, and they stretch where runs share the cores. The 1.25 MS/s power run, which serves only the stretch row, is the longest single run even with one measured period.

@@ -88,43 +88,53 @@ In reset the generator holds the track state (phi1 and phi1e high) and counts fr
 
 ## Results
 
-The limits are the specification's. Each figure is the worst over tt, ss_cold, ss_hot and ff_hot (and both ranges where the row has them) from the whole sign-off run of commit ef82afd on a clean clone, with the OTA core extracted, which ended SIGNOFF PASS. The rows marked "project" are the project's own rows, kept as margin on the specification's or as checks of the model. The model rows take the model's parameters from block runs on the extracted core at the same corner.
+The limits are the specification's, and the rows of the 10 MS/s range are the project's own. Each figure is the worst over tt, ss_cold, ss_hot and ff_hot (and the ranges that the row has) from the whole sign-off run of commit bc14da9 on a clean clone, with the OTA core extracted, which ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the whole IP, whose only failing row (the model's agreement at 1.25 MS/s) is listed. The rows marked "project" are the project's own rows, kept as margin on the specification's, as checks of the model, or for the 10 MS/s range. The model rows take the model's parameters from block runs on the extracted core at the same corner.
 
 | Row | Limit | Worst | Where | Figure from |
 |---|---|---|---|---|
-| Differential loop phase margin in hold | at least 55 deg | 63.8 deg | ff_hot, 5 MS/s | extracted, ef82afd |
-| The same, on the drawn core's own configuration | at least 55 deg | 63.8 deg | ff_hot, 5 MS/s | extracted, ef82afd |
-| Stage-1 CM loop phase margin | at least 45 deg | 92.5 deg | ss_cold, 5 MS/s | extracted, ef82afd |
-| Stage-2 CM loop phase margin | at least 45 deg | 116.8 deg | ss_cold, 5 MS/s | extracted, ef82afd |
-| Bias servo phase margin | at least 45 deg | 51.9 deg | ff_hot, 1.25 MS/s | extracted, ef82afd |
-| Stage-2 CM loop gain at dc | at least 20 dB | 26.3 dB | ff_hot, 5 MS/s | extracted, ef82afd |
-| Settling to 0.05%, 5 MS/s | at most 70 ns | 50.9 ns | ss_hot | extracted, ef82afd |
-| Settling to 0.05%, 1.25 MS/s | at most 300 ns | 150.7 ns | ss_hot | extracted, ef82afd |
-| SFDR, 64 points, 11/64 fs, full scale | at least 62 dBc | 85.2 dBc | ss_cold | extracted, ef82afd |
-| Output common mode, corners | within 20 mV | 5.7 mV | ss_cold | extracted, ef82afd |
-| Output common mode, ten mismatch seeds | within 20 mV | 8.7 mV | tt, seed 4 | extracted, ef82afd |
-| Output noise in hold (.noise estimate plus kT/C) | at most 300 uV | 259.2 uV | ff_hot | extracted, ef82afd |
-| Supply power at 5 MS/s, logic included | at most 1.4 mW | 0.63 mW | tt | extracted, ef82afd |
-| Held-sample error, both ranges | at most 6 mV | 2.4 mV | tt, 5 MS/s | extracted, ef82afd |
-| Held-sample error, corners | at most 6 mV | 2.7 mV | ff_hot | extracted, ef82afd |
-| Start-up | at most 20 periods | 5 periods | ss_cold, 5 MS/s | extracted, ef82afd |
-| Supply power at 1.25 MS/s (stretch) | below 0.4 mW | 0.20 mW | tt | extracted, ef82afd |
-| HOLD falls ahead of phi2 (project) | at least 10 ns | 12.5 ns | tt, both ranges | extracted, ef82afd |
-| SFDR design target (project) | at least 68 dBc | 85.2 dBc | ss_cold | extracted, ef82afd |
-| Noise design target (project) | at most 270 uV | 259.2 uV | ff_hot | extracted, ef82afd |
-| CM2 loop gain design target (project) | at least 23 dB | 26.3 dB | ff_hot, 5 MS/s | extracted, ef82afd |
-| Output and stage-1 differences at the end of track (project) | within 20 mV | 4.1 and 3.9 mV | ss_cold | extracted, ef82afd |
-| Model 0.05% settling time against the extracted transistors | within 15% | 12.3% (43.5 against 49.6 ns) | ss_cold, 5 MS/s | model and extracted, ef82afd |
-| SNDR over a 4096-point record (stretch) | at least 62 dB | 64.4 dB | ff_hot, 5 MS/s | model, ef82afd |
-| Model settling time (project) | at most 70 ns | 49.4 ns | ss_hot, 5 MS/s | model, ef82afd |
-| Model SFDR at 11/64 fs over the transistors' (project) | at most 3 dB | -0.3 dB (84.8 against 85.2 dBc) | ss_cold, 5 MS/s | model and extracted, ef82afd |
-| Phase generator testbench failures | 0 | 0 of 24754 checks | both ranges | RTL and model in Icarus, ef82afd |
-| Unknown outputs after reset | 0 | 0 of 790 clock edges | both ranges | RTL in Icarus, ef82afd |
-| Routing violations of the phase generator | 0 | 0 | | OpenROAD flow, ef82afd |
-| Worst setup slack, slow and fast, 5% derate | at least 0 ns | 9.17 ns | | OpenROAD flow, ef82afd |
-| Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.18 ns | | OpenROAD flow, ef82afd |
+| Differential loop phase margin in hold | at least 55 deg | 64.4 deg | ff_hot, 5 MS/s | extracted, bc14da9 |
+| The same, on the drawn core's own configuration | at least 55 deg | 64.4 deg | ff_hot, 5 MS/s | extracted, bc14da9 |
+| Stage-1 CM loop phase margin | at least 45 deg | 92.5 deg | ss_cold, 5 MS/s | extracted, bc14da9 |
+| Stage-2 CM loop phase margin | at least 45 deg | 117.1 deg | ss_cold, 5 MS/s | extracted, bc14da9 |
+| Bias servo phase margin | at least 45 deg | 51.6 deg | ff_hot, 1.25 MS/s | extracted, bc14da9 |
+| Stage-2 CM loop gain at dc | at least 20 dB | 26.3 dB | ff_hot, 5 MS/s | extracted, bc14da9 |
+| Settling to 0.05%, 5 MS/s | at most 70 ns | 51.1 ns | ss_hot | extracted, bc14da9 |
+| Settling to 0.05%, 1.25 MS/s | at most 300 ns | 152.1 ns | ss_hot | extracted, bc14da9 |
+| SFDR, 64 points, 11/64 fs, full scale | at least 62 dBc | 85.1 dBc | ss_cold | extracted, bc14da9 |
+| Output common mode, corners | within 20 mV | 5.0 mV | ss_cold | extracted, bc14da9 |
+| Output common mode, ten mismatch seeds | within 20 mV | 10.6 mV | tt, seed 1 | extracted, bc14da9 |
+| Output noise in hold (.noise estimate plus kT/C) | at most 300 uV | 258.8 uV | ff_hot | extracted, bc14da9 |
+| Supply power at 5 MS/s, logic included | at most 1.4 mW | 0.63 mW | tt | extracted, bc14da9 |
+| Held-sample error, both ranges | at most 6 mV | 2.3 mV | tt, 5 MS/s | extracted, bc14da9 |
+| Held-sample error, corners | at most 6 mV | 2.7 mV | ff_hot | extracted, bc14da9 |
+| Start-up | at most 20 periods | 5 periods | ss_cold, 5 MS/s | extracted, bc14da9 |
+| Supply power at 1.25 MS/s (stretch) | below 0.4 mW | 0.19 mW | tt | extracted, bc14da9 |
+| Model 0.05% settling time against the extracted transistors | within 15% | 11.9% at 5 MS/s (ss_cold); 43.1% at 1.25 MS/s (ss_cold, 81.1 against 142.5 ns), missed | ss_cold | model and extracted, bc14da9 |
+| SNDR over a 4096-point record (stretch) | at least 62 dB | 64.4 dB | ff_hot, 5 MS/s | model, bc14da9 |
+| Phase generator testbench failures | 0 | 0 of 45647 checks | three ranges | RTL and model in Icarus, bc14da9 |
+| Unknown outputs after reset | 0 | 0 of 1454 clock edges | three ranges | RTL in Icarus, bc14da9 |
+| Routing violations of the phase generator | 0 | 0 | | OpenROAD flow, bc14da9 |
+| Worst setup slack, slow and fast, 5% derate | at least 0 ns | 8.74 ns | | OpenROAD flow, bc14da9 |
+| Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.26 ns | | OpenROAD flow, bc14da9 |
+| HOLD falls ahead of phi2 (project) | at least 10 ns | 12.5 ns | tt, three ranges | extracted, bc14da9 |
+| SFDR design target (project) | at least 68 dBc | 85.1 dBc | ss_cold | extracted, bc14da9 |
+| Noise design target (project) | at most 270 uV | 258.8 uV | ff_hot | extracted, bc14da9 |
+| CM2 loop gain design target (project) | at least 23 dB | 26.3 dB | ff_hot, 5 MS/s | extracted, bc14da9 |
+| Output and stage-1 differences at the end of track (project) | within 20 mV | 4.6 and 4.3 mV | ss_cold | extracted, bc14da9 |
+| Model settling time (project) | at most 70 ns | 49.7 ns | ss_hot, 5 MS/s | model, bc14da9 |
+| Model SFDR at 11/64 fs over the transistors' (project) | at most 3 dB | -0.1 dB | ss_cold, 5 MS/s | model and extracted, bc14da9 |
+| Differential loop phase margin, 10 MS/s (project) | at least 55 deg | 73.3 deg | ff_hot | extracted, bc14da9 |
+| CM1, CM2 and servo phase margins, 10 MS/s (project) | at least 45 deg | 86.1, 105.4 and 57.1 deg | ss_cold | extracted, bc14da9 |
+| CM2 loop gain at dc, 10 MS/s (project) | at least 20 dB | 25.3 dB | ff_hot | extracted, bc14da9 |
+| Settling to 0.05%, 10 MS/s (project) | at most 32.5 ns | 26.4 ns | ss_hot | extracted, bc14da9 |
+| SFDR at 11/64 fs, 10 MS/s (project) | at least 62 dBc, target 68 | 75.2 dBc | ss_hot | extracted, bc14da9 |
+| Output common mode, 10 MS/s (project) | within 20 mV | 5.5 mV | ss_cold | extracted, bc14da9 |
+| Output noise in hold, 10 MS/s (project) | at most 300 uV | 266.1 uV | ff_hot | extracted, bc14da9 |
+| Held-sample error, 10 MS/s (project) | at most 6 mV | 3.6 mV | ss_hot | extracted, bc14da9 |
+| Start-up, 10 MS/s (project) | at most 20 periods | 9 periods | ss_cold | extracted, bc14da9 |
+| Supply power at 10 MS/s, logic included (project) | at most 1.4 mW | 1.05 mW | tt | extracted, bc14da9 |
 
-The drawn core has no DRC error in the kit's deck and matches its schematic in LVS. The four planted faults of the sign-off (a quad finger on the wrong input, the stage-2 network's reference, the bias diode at twice its width and phi1e ending with phi1) are each caught. The design notes (section "Schematic against extracted") give each row's schematic figure beside the extracted one. Extraction costs the differential loop 1.2 to 1.8 deg of phase margin and slows settling by up to 6.4 ns.
+The drawn core has no DRC error in the kit's deck and matches its schematic in LVS. The four planted faults of the sign-off (a quad finger on the wrong input, the stage-2 network's reference, the bias diode at twice its width and phi1e ending with phi1) are each caught (whole run of bc14da9). The design notes (section "Schematic against extracted") give each row's schematic figure beside the extracted one. Extraction costs the differential loop 1.2 to 1.8 deg of phase margin and slows settling by up to 6.4 ns.
 
 ### Offset and mismatch
 
@@ -136,21 +146,24 @@ With the offset included the held-sample error reaches 6.25 mV at ff_hot and 6.0
 
 | Range | Schematic | Extracted |
 |---|---|---|
-| 5 MS/s | 0.657 mW | 0.629 mW |
-| 1.25 MS/s | 0.210 mW | 0.196 mW |
+| 5 MS/s | 0.657 mW | 0.635 mW |
+| 1.25 MS/s | 0.210 mW | 0.193 mW |
+| 10 MS/s | 1.206 mW | 1.050 mW |
 
-Both are the mean supply power at tt over whole sample periods after start-up, with the phase generator simulated as its synthesised gates on sg13g2_stdcell. The extracted figures are from the whole run of ef82afd (the same as that of b44dea0, since the circuit has not changed) and the schematic ones from the power bench on commit b44dea0. Power was not run at the other corners.
+Each is the mean supply power at tt over whole sample periods after start-up, with the phase generator simulated as its synthesised gates on sg13g2_stdcell. The extracted figures are from the whole run of bc14da9. The schematic ones are from the power bench on commit b44dea0 for the two ranges of the specification and on commit fec41ba for 10 MS/s, whose stage-2 replica then drew more current than the one of bc14da9. Power was not run at the other corners.
 
 ### SFDR across the Nyquist zone
 
-SFDR stays above 81 dBc across the first Nyquist zone at tt and ss_cold, with a full-scale input at bins 3 to 31 of the 64-point record (0.23 to 2.42 MHz at 5 MS/s). The worst figure is 81.3 dBc at ss_cold, bin 23 (1.80 MHz).
+With the OTA core extracted, SFDR stays above 83.1 dBc at 5 MS/s and above 80.0 dBc at 10 MS/s across the first Nyquist zone at tt and ss_cold, with a full-scale input at bins 3 to 31 of the 64-point record (0.23 to 2.42 MHz at 5 MS/s, twice that at 10 MS/s).
 
-| Corner | bin 3 | bin 7 | bin 11 | bin 19 | bin 23 | bin 27 | bin 31 |
+| Corner, range | bin 3 | bin 7 | bin 11 | bin 19 | bin 23 | bin 27 | bin 31 |
 |---|---|---|---|---|---|---|---|
-| tt | 99.8 | 92.9 | 91.7 | 88.5 | 85.2 | 87.0 | 89.8 |
-| ss_cold | 85.7 | 88.6 | 86.3 | 82.1 | 81.3 | 83.0 | 85.6 |
+| tt, 5 MS/s | 88.9 | 90.8 | 90.6 | 87.6 | 85.0 | 85.8 | 88.9 |
+| ss_cold, 5 MS/s | 84.8 | 86.1 | 85.1 | 84.0 | 83.1 | 83.8 | 86.9 |
+| tt, 10 MS/s | 82.3 | 82.3 | 82.0 | 81.1 | 83.1 | 80.8 | 85.7 |
+| ss_cold, 10 MS/s | 81.8 | 81.7 | 81.6 | 80.8 | 82.6 | 80.1 | 84.3 |
 
-These figures are in dBc from `make sfdr-sweep SFDR_FLAGS=--schematic` on commit 8c42ec1, on the schematic. The log's header reads the tree as dirty because the log itself was being rewritten. ss_hot and ff_hot were swept on an earlier sizing of the output stage only (worst 75.9 dBc at ss_hot, bin 23, commit 50e8515), and the sweep has not been run on the extracted core.
+These figures are in dBc from `make sfdr-sweep` on commit 16a81c7 (sweeps/sfdr_sweep.log), whose circuit differs from that of bc14da9 only in the bias block's replica parts. ss_hot and ff_hot were not swept.
 
 ### Noise
 
@@ -163,12 +176,12 @@ The model's settling agreement at 1.25 MS/s misses the specification's 15%, and 
 | Item | Wanted | Best figure | Run |
 |---|---|---|---|
 | Model 0.05% settling time against the extracted transistors at 1.25 MS/s | within 15% | 26.2 to 43.1% (81.1 against 142.5 ns at ss_cold) | model bench at slow = 1, 16a81c7 |
-| Stage-2 NMOS current against the PMOS load at VB2, frozen hold | within 3% | 3.27% (ss_cold, 5 MS/s), 4.67% (ff_hot, 1.25 MS/s), 8.22% (ss_cold, VICM 0.32 V, input CM 0.55 V, 10 MS/s) | `make diagnostics`, schematic, fec41ba |
+| Stage-2 NMOS current against the PMOS load at VB2, frozen hold | within 3% | 5.56% (ff_hot, 5 MS/s), 8.93% (ff_hot, 1.25 MS/s), 7.01% (ss_cold, VICM 0.32 V, input CM 0.55 V, 10 MS/s) | `make diagnostics`, schematic, bc14da9 |
 | Stage-1 CM loop at 10 MS/s with the OTA input common mode above 0.31 V | a phase margin | none (ss_cold, VICM 0.32 V or input CM 0.55 V) | `make crossings`, extracted, 16a81c7 |
 | Output common mode at the end of track | within 20 mV | 25.6 mV (ff_hot, ten seeds) | `make seeds`, extracted, d18ffff |
 | Lowest OTA input in the first 10 ns of hold | above 50 mV | -71.9 mV (ss_cold, VICM 0.25 V, input CM 0.65 V) | `make crossings`, extracted, d18ffff |
 | Open-loop gain at mid-swing | 60 dB | 49.8 to 55.9 dB over corners and crossings | `make crossings`, extracted, d18ffff |
-| Phase margins of the two ranges within 3 deg | 3 deg | 3.6 deg apart at ff_hot (63.8 and 67.4 deg) | whole run of ef82afd, extracted |
+| Phase margins of the two ranges within 3 deg | 3 deg | 4.1 deg apart at ff_hot (64.4 and 68.6 deg) | whole run of bc14da9, extracted |
 | Held-sample error with mismatch | 6 mV | 6.25 mV (ff_hot, seed 7) | `make seeds`, extracted, d18ffff |
 
 ### Voltage stress of the input switch
@@ -179,7 +192,7 @@ The gate of each bootstrapped input switch rides about 1.1 V above its input, so
 
 model/sampler_model.sv is a real-number SystemVerilog model of the whole IP for system simulation in Icarus. In track each bottom plate follows its input through the switch's resistance, taken from a table over 0.3 to 0.9 V. When phi1e falls it keeps the sample with a seeded kT/C draw of sqrt(2kT(CH + Cp))/CH. In hold a two-stage Miller OTA with beta = CH/(CH + Cp) slews through its input pair's tanh at SR and then settles with its GBW, second pole and dc gain, the gain being a table over the output swing. Each hold adds a seeded draw of the OTA's own noise from .noise. Both common-mode loops are first order. Its parameters come from block runs on the extracted core at each corner (the model bench), and model/tt.params holds those of the tt run.
 
-The model settles within 0.3 to 12.3% of the transistors over the corners, faster at three of them. Its SFDR at 11/64 fs reads 0.3 to 7.7 dB below the transistors', and its SNDR over 4096 points is 64.4 dB at worst (ff_hot), set by noise, with 64.4 dB of SNR and 85.5 dB of SDR there (whole run of ef82afd).
+At 5 MS/s the model settles within 0.3 to 11.9% of the transistors over the corners. At 1.25 MS/s it settles 26 to 43% fast, against the 15% of the specification, and it does not cover the 10 MS/s range yet. Its SFDR at 11/64 fs reads 0.1 to 5.5 dB below the transistors', and its SNDR over 4096 points is 64.4 dB at worst (ff_hot), set by noise, with 64.4 dB of SNR and 85.6 dB of SDR there (whole run of bc14da9).
 
 ### What the model leaves out
 

@@ -776,7 +776,7 @@ The differential loop keeps over 75 deg in the fast range, so it is overdamped a
 
 ### Replica parts and the servo margins
 
-The first whole run with the fast-range parts (commit 46b6c0a, clean clone) met every row, but the bias servos had lost margin in the other two ranges: servo 2 read 46.9 deg at ff_hot and 48.0 deg at ss_cold in the slow range, and servo 1 48.8 deg at ss_cold at 5 MS/s, against 51.9 deg at worst before. The switched replica parts hung their drains on the servos' sense nodes, XMR2F (15u) on d2 and XMR1F (15u) with XMR1M (3u) on d1, and those nodes set each servo's second pole. The stage-1 replica now takes a 1.25u PMOS part alone, since its NMOS load at 3u needs only a tenth more current once the OTA's loads double. The stage-2 replica keeps d2 as it was by splitting XMR2P into two 9.65u halves and turning one off in the fast range. With that half's gate behind a transmission gate the slow range at ss_cold read 38.6 deg (1u gate), 47.8 deg (4u) and 50.7 deg (10u), because the gate's resistance sits in the servo loop. With the gate on VB2 and a 20u PMOS switch in the half's source instead, servo 2 reads 52.8 deg at ss_cold and 51.6 deg at ff_hot in the slow range, against 53.1 and 51.9 deg at commit c9a23bf, and servo 1 56.3 deg at ss_cold at 5 MS/s against 57.1 deg (`signoff sim signoff/sampler.toml loops`, extracted core, working tree on 46b6c0a). The output common mode at ss_cold reads 4.97 mV at 5 MS/s and 5.51 mV at 10 MS/s with the new replica (function, same tree).
+The first whole run with the fast-range parts (commit 46b6c0a, clean clone) met every row, but the bias servos had lost margin in the other two ranges: servo 2 read 46.9 deg at ff_hot and 48.0 deg at ss_cold in the slow range, and servo 1 48.8 deg at ss_cold at 5 MS/s, against 51.9 deg at worst before. The switched replica parts hung their drains on the servos' sense nodes, XMR2F (15u) on d2 and XMR1F (15u) with XMR1M (3u) on d1, and those nodes set each servo's second pole. The stage-1 replica now takes a 1.25u PMOS part alone, since its NMOS load at 3u needs only a tenth more current once the OTA's loads double. The stage-2 replica keeps d2 as it was by splitting XMR2P into two 9.65u halves and turning one off in the fast range. With that half's gate behind a transmission gate the slow range at ss_cold read 38.6 deg (1u gate), 47.8 deg (4u) and 50.7 deg (10u), because the gate's resistance sits in the servo loop. With the gate on VB2 and a 20u PMOS switch in the half's source instead, servo 2 reads 52.8 deg at ss_cold and 51.6 deg at ff_hot in the slow range, against 53.1 and 51.9 deg at commit c9a23bf, and servo 1 56.3 deg at ss_cold at 5 MS/s against 57.1 deg (`signoff sim signoff/sampler.toml loops`, extracted core, working tree on 46b6c0a). The output common mode at ss_cold reads 4.97 mV at 5 MS/s and 5.51 mV at 10 MS/s with the new replica (function, same tree). The stage-2 gap of the frozen hold moved the other way: `make diagnostics` at commit bc14da9 reads -5.56% at ff_hot at 5 MS/s and -8.93% at ff_hot at 1.25 MS/s, against -3.23% and -4.67% at fec41ba, while at ss_cold it reads 3.59% (3.27% before). Each half of the split PMOS has fingers of 1.93 um against the 3.86 um of M7 and of the whole XMR2P before, and the 20u switch drops a few millivolts in the half's source, but which of the two moves the gap was not tried. The function bench's output common mode at ff_hot reads 1.07 mV at 5 MS/s, and the least headroom is unchanged within 1.3 mV (55.4 mV at the ss_cold crossing at 10 MS/s, 69.2 mV at ff_hot at 1.25 MS/s). The case stays listed with these figures.
 
 ### Crossings of the fast range
 
