@@ -140,7 +140,7 @@ The drawn core has no DRC error in the kit's deck and matches its schematic in L
 
 The flip-around stage cancels no offset, so the input pair's offset reaches the output unchanged. Over ten fixed mismatch seeds its spread is 1.9 to 2.0 mV (one sigma) at tt, ss_cold and ff_hot, and the worst seed reads -3.8 mV. The gain error is -0.33 to -0.44% and hardly moves with the seed. The output common mode stays within 10.8 mV of 0.6 V over the seeds at the three corners (ss_cold, seed 4). These figures are from `make seeds` on commit d18ffff, with the core extracted and 5 MS/s (design notes, section "Mismatch").
 
-With the offset included the held-sample error reaches 6.25 mV at ff_hot and 6.07 mV at ss_cold (seed 7), over the 6 mV that the error rows hold without mismatch. An application that needs an offset well under 4 mV must calibrate it.
+With the offset included the held-sample error reaches 6.25 mV at ff_hot and 6.07 mV at ss_cold (seed 7), over the 6 mV that the error rows hold without mismatch. An application that needs an offset well under 4 mV must calibrate it. At 10 MS/s and tt the same ten seeds give a spread of 1.6 mV (one sigma), at most 5.18 mV of held-sample error and at most 12.8 mV of output common mode (`make seeds`, commit 16a81c7). The seeds at 5 MS/s were not run again after the fast-range parts and the isolated wells of the input switch were added.
 
 ### Power
 
