@@ -33,7 +33,7 @@ Each row gives the failing case, its severity, the fix, and the test or run that
      - The stage-2 CM loop gain falls under 20 dB with long PMOS loads.
      - medium
      - PMOS loads at 0.35 um, C2 48 fF, C1 240 fF, and the CMFB drives the whole load pair.
-     - loops ``cm2_gain_db`` at every corner and both ranges (CI): 26.3 dB worst. The load lengths tried are in the design notes (section "Noise and CM2 loop").
+     - loops ``cm2_gain_db`` at every corner and both ranges (CI): 26.3 dB worst, with a zero held sample. The load lengths tried are in the design notes (section "Noise and CM2 loop").
    * - DR5
      - The sampling TG is near threshold at ss_cold.
      - medium
@@ -43,7 +43,7 @@ Each row gives the failing case, its severity, the fix, and the test or run that
      - The open-loop gain falls at the swing peaks.
      - medium
      - Budget of 60 dB at mid-swing.
-     - loops prints ``ol_gain_db`` (CI): 51.9 to 55.5 dB, and 49.8 dB at the ff_hot_low_cm crossing, under the budget and listed. The dc sweep over the swing is not run yet. SFDR is met at every corner (85.2 dBc worst).
+     - loops prints ``ol_gain_db`` (CI): 51.9 to 55.5 dB, and 49.8 dB at the ff_hot_low_cm crossing, under the budget and listed. The dc sweep over the swing is not run yet. SFDR is met at every corner (85.2 dBc worst, 0.5 ns maximum step).
    * - DR7
      - Stage-1 loads leave saturation at ff_hot in the slow range.
      - medium
@@ -93,7 +93,7 @@ The first whole circuit (commit 20b3273) was read again as netlists and waveform
      - SFDR fell toward Nyquist at ss_cold (56.9 dBc at bin 27, 64.6 dBc at bin 11), because the sampling TG sat near threshold at mid-scale and its Ron moved with the signal.
      - high
      - Each input samples through a bootstrapped NMOS switch (20u, 1 pF boost capacitor), whose gate rides about 1.1 V above the input, so Ron stays between 37 and 56 ohm over the swing at every corner. phi1e is still the sampling instant.
-     - ``make sfdr-sweep`` (outside CI) at bins 3 to 31: on the schematic of commit 8c42ec1 the worst is 85.2 dBc at tt and 81.3 dBc at ss_cold, both at bin 23, and before the output stage was resized (commit 50e8515) 75.9 dBc at ss_hot was the worst of the four corners. CI holds sfdr at 11/64 fs to the design target of 68 dBc (row sfdr_design_target): 85.2 dBc worst, at ss_cold. The switch's terminal voltages are compared with the kit's LV MOS rating in sweeps/stress_bootswitch.log (every pair within it since the boosted devices sit in isolated p-wells, commit ff076d9).
+     - ``make sfdr-sweep`` (outside CI) at bins 3 to 31: on the schematic of commit 8c42ec1 the worst is 85.2 dBc at tt and 81.3 dBc at ss_cold, both at bin 23, and before the output stage was resized (commit 50e8515) 75.9 dBc at ss_hot was the worst of the four corners. CI holds sfdr at 11/64 fs to the design target of 68 dBc (row sfdr_design_target): 85.2 dBc worst, at ss_cold. Every figure here is from a 0.5 ns maximum step, and a finer step reads lower. The switch's terminal voltages are compared with the kit's LV MOS rating in sweeps/stress_bootswitch.log (every pair within it since the boosted devices sit in isolated p-wells, commit ff076d9).
    * - R2
      - The noise figure counted the charge keepers and integrated the input pair's gate-current noise from 1 kHz on nodes that are reset every period, and its real content was stage 2.
      - high
@@ -118,7 +118,12 @@ The first whole circuit (commit 20b3273) was read again as netlists and waveform
      - The CM2 loop gain had 3 dB of margin before extraction, and the drawn CTRL2 would lower it.
      - medium
      - M5 is 1 um long and M7 0.3 um, which raises the stage-2 output resistance against the load on CTRL2, and CTRL2 was shortened by moving the stage-2 network to the lower MIM row, nearer the stage-2 loads (40.1 fF extracted before, 34.7 fF after).
-     - loops ``cm2_gain_db`` on the extracted core at every corner and both ranges, held to 23 dB by the row cm2_dc_gain_design_target (CI): 26.3 dB worst, at ff_hot in the fast range.
+     - loops ``cm2_gain_db`` on the extracted core at every corner and both ranges, held to 23 dB by the row cm2_dc_gain_design_target (CI): 26.3 dB worst, at ff_hot at 5 MS/s, with a zero held sample.
+   * - R7
+     - The CM2 loop gain was stated for every held sample, though loops holds a zero one, and SFDR from a 0.5 ns step reads high.
+     - medium
+     - The documents name both conditions.
+     - signoff/pending lists the full-scale CM2 misses.
 
 Review of the plan for the drawn core
 -------------------------------------
@@ -156,7 +161,7 @@ Review of the plan for the drawn core
      - A model with only kT/C noise, a constant Ron and a constant A0 would read an SNDR 6 to 8 dB above what the transistors point to, and settling agreement cannot see it.
      - medium
      - The model takes the OTA's hold noise from .noise as a draw each hold beside the kT/C draw, the switch's Ron as a table over 0.3 to 0.9 V and the open-loop gain as a table over the swing, each from a block run at the corner. The model bench prints the model's SFDR at 11/64 fs on the 64-point record beside the transistors', and the row model_sfdr_excess holds the model to at most 3 dB above them.
-     - The model bench at every corner (CI, whole run of ef82afd). The model's SFDR reads 0.3 to 7.7 dB below the transistors', and its SNDR (64.4 dB at worst, ff_hot) is set by its noise part, which adds to the 259 uV of the noise row, while the harmonics alone allow over 81 dB.
+     - The model bench at every corner (CI, whole run of ef82afd). The model's SFDR reads 0.3 to 7.7 dB below the transistors', whose record takes a 0.5 ns maximum step, and its SNDR (64.4 dB at worst, ff_hot) is set by its noise part, which adds to the 259 uV of the noise row, while the harmonics alone allow over 81 dB.
 
 Review of the plan for the 10 MS/s range
 ----------------------------------------

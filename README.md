@@ -1,6 +1,6 @@
 # richold_sampler
 
-richold_sampler is a fully differential flip-around sample-and-hold for IHP SG13G2 at 1.2 V. It takes a 1.2 Vpp differential input and hands a settled sample to the ADC of a mixed-signal chip at 5 MS/s, at 1.25 MS/s with a quarter of the OTA current when SLOW is high, or at 10 MS/s when FAST is high. In the 10 MS/s range switched halves of the tail, the stage-1 loads and stage 2 double the OTA's widths at their 5 MS/s densities, so the bias levels and the headroom stay those of 5 MS/s. The ADC samples the output on the falling edge of HOLD. Each input is sampled through a bootstrapped NMOS switch, so its on-resistance hardly moves with the signal. Both OTA stages have their own switched-capacitor common-mode feedback, and the second-stage network drives the whole PMOS load pair, so that loop has real gain (26 dB or more) where the usual two-stage design leaves it about 4 dB. The OTA with both networks is drawn (layout/ota.py) and every whole-circuit bench simulates it as extracted from its layout.
+richold_sampler is a fully differential flip-around sample-and-hold for IHP SG13G2 at 1.2 V. It takes a 1.2 Vpp differential input and hands a settled sample to the ADC of a mixed-signal chip at 5 MS/s, at 1.25 MS/s with a quarter of the OTA current when SLOW is high, or at 10 MS/s when FAST is high. In the 10 MS/s range switched halves of the tail, the stage-1 loads and stage 2 double the OTA's widths at their 5 MS/s densities, so the bias levels and the headroom stay those of 5 MS/s. The ADC samples the output on the falling edge of HOLD. Each input is sampled through a bootstrapped NMOS switch, so its on-resistance hardly moves with the signal. Both OTA stages have their own switched-capacitor common-mode feedback, and the second-stage network drives the whole PMOS load pair, so that loop has real gain where the usual two-stage design leaves it about 4 dB. The OTA with both networks is drawn (layout/ota.py) and every whole-circuit bench simulates it as extracted from its layout.
 
 ```
  SLOW FAST  RST_N  CLK 80 MHz
@@ -32,10 +32,10 @@ The limits are the specification's, in signoff/sampler.limits.toml and signoff/o
 | Stage-1 CM loop phase margin | at least 45 deg | 92.5 deg | ss_cold, 5 MS/s | extracted |
 | Stage-2 CM loop phase margin | at least 45 deg | 117.1 deg | ss_cold, 5 MS/s | extracted |
 | Bias servo phase margin | at least 45 deg | 51.6 deg | ff_hot, 1.25 MS/s | extracted |
-| Stage-2 CM loop gain at dc | at least 20 dB | 26.3 dB | ff_hot, 5 MS/s | extracted |
+| Stage-2 CM loop gain at dc, zero held sample | at least 20 dB | 26.3 dB | ff_hot, 5 MS/s | extracted |
 | Settling to 0.05%, 5 MS/s | at most 70 ns | 51.1 ns | ss_hot | extracted |
 | Settling to 0.05%, 1.25 MS/s | at most 300 ns | 152.1 ns | ss_hot | extracted |
-| SFDR, 64 points, 11/64 fs, full scale | at least 62 dBc | 85.1 dBc | ss_cold | extracted |
+| SFDR, 64 points, 11/64 fs, full scale | at least 62 dBc | 85.1 dBc | ss_cold | extracted, 0.5 ns step |
 | Output common mode, corners | within 20 mV | 5.0 mV | ss_cold | extracted |
 | Output common mode, ten mismatch seeds | within 20 mV | 10.6 mV | tt, seed 1 | extracted |
 | Output noise in hold (.noise estimate plus kT/C) | at most 300 uV | 258.8 uV | ff_hot | extracted |
@@ -51,28 +51,32 @@ The limits are the specification's, in signoff/sampler.limits.toml and signoff/o
 | Routing violations of the phase generator | 0 | 0 | | OpenROAD flow |
 | Worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 8.74 and 0.26 ns | | OpenROAD flow |
 | HOLD falls ahead of phi2 (project) | at least 10 ns | 12.5 ns | tt, three ranges | extracted |
-| SFDR design target (project) | at least 68 dBc | 85.1 dBc | ss_cold | extracted |
+| SFDR design target (project) | at least 68 dBc | 85.1 dBc | ss_cold | extracted, 0.5 ns step |
 | Noise design target (project) | at most 270 uV | 258.8 uV | ff_hot | extracted |
-| CM2 loop gain design target (project) | at least 23 dB | 26.3 dB | ff_hot, 5 MS/s | extracted |
+| CM2 loop gain design target, zero held sample (project) | at least 23 dB | 26.3 dB | ff_hot, 5 MS/s | extracted |
 | Output and stage-1 differences at the end of track (project) | within 20 mV | 4.6 and 4.3 mV | ss_cold | extracted |
 | Model settling time (project) | at most 70 ns | 49.7 ns | ss_hot | model |
-| Model SFDR at 11/64 fs over the transistors' (project) | at most 3 dB | -0.1 dB | ss_cold | model and extracted |
+| Model SFDR at 11/64 fs over the transistors' (project) | at most 3 dB | -0.1 dB | ss_cold | model and extracted, 0.5 ns step |
 | Differential loop phase margin, 10 MS/s (project) | at least 55 deg | 73.3 deg | ff_hot | extracted |
 | CM1, CM2 and servo phase margins, 10 MS/s (project) | at least 45 deg | 86.1, 105.4 and 57.1 deg | ss_cold | extracted |
-| CM2 loop gain at dc, 10 MS/s (project) | at least 20 dB | 25.3 dB | ff_hot | extracted |
+| CM2 loop gain at dc, zero held sample, 10 MS/s (project) | at least 20 dB | 25.3 dB | ff_hot | extracted |
 | Settling to 0.05%, 10 MS/s (project) | at most 32.5 ns | 26.4 ns | ss_hot | extracted |
-| SFDR at 11/64 fs, 10 MS/s (project) | at least 62 dBc, target 68 | 75.2 dBc | ss_hot | extracted |
+| SFDR at 11/64 fs, 10 MS/s (project) | at least 62 dBc, target 68 | 75.2 dBc | ss_hot | extracted, 0.5 ns step |
 | Output common mode, 10 MS/s (project) | within 20 mV | 5.5 mV | ss_cold | extracted |
 | Output noise in hold, 10 MS/s (project) | at most 300 uV | 266.1 uV | ff_hot | extracted |
 | Held-sample error, 10 MS/s (project) | at most 6 mV | 3.6 mV | ss_hot | extracted |
 | Start-up, 10 MS/s (project) | at most 20 periods | 9 periods | ss_cold | extracted |
 | Supply power at 10 MS/s, logic included (project) | at most 1.4 mW | 1.05 mW | tt | extracted |
 
+The loops bench runs the frozen hold with a zero held sample, and every stage-2 CM loop gain figure holds there. Toward the ends of the swing the stage-2 NMOS on the low output and the PMOS load on the high output lose output resistance, so the loop gain falls. With a full-scale held sample at ss_hot (VICM 0.25 V, input common mode 0.65 V, the loop broken as loops breaks it) the 23 dB design target is missed at 5 MS/s and the 20 dB row of the 10 MS/s range is missed, while the specification's 20 dB row holds in its two ranges. Neither loops nor CI runs that case, and both misses are listed in signoff/pending.
+
+Every SFDR figure here comes from the sfdr bench's transient with a 0.5 ns maximum time step, which is too coarse for a spur near -80 dBc. A finer step reads lower, and at 5 MS/s lowest at ss_hot rather than at ss_cold, so these figures overstate the SFDR. The rows are judged on the figures as printed. The transistors' record of the model comparison uses the same step, and that comparison was not run with a finer one.
+
 The drawn core passes the kit's DRC with no error and LVS matches (signoff/ota.toml), and the rule script finds no LU.b or wide-line spacing violation. Four planted faults are caught: a quad finger strapped to the wrong input by LVS, the stage-2 network taking VCM1 as its reference by output_cm (144.4 to 248.8 mV), the bias diode drawn at twice its width by the model's settling time (76.3 ns at ss_hot), and phi1e ending with phi1 by the logic testbench (378 failures). The model covers the 5 and 1.25 MS/s ranges, and its agreement at 1.25 MS/s and its row for the 10 MS/s range are open. Noise is a .noise estimate of the frozen hold plus the sampled kT/C term, since ngspice has no periodic noise analysis. The design notes (sections "Schematic against extracted" and "The 10 MS/s range") give the schematic figures.
 
 In the 10 MS/s range VICM must stay at or below 0.30 V, and at 0.25 V where the input common mode falls below 0.58 V, because at higher OTA input common modes the frozen-hold analysis of the stage-1 common-mode loop gives no margin at ss_cold (`make crossings`, doc/crossings.md). The bootstrapped input switches keep every transistor within the kit's LV MOS rating, with their boosted devices in isolated p-wells (sweeps/stress_bootswitch.log).
 
-The flip-around stage cancels no offset, so the input pair's offset reaches the output. Over the ten mismatch seeds its spread was 1.9 to 2.0 mV (one sigma) at tt, ss_cold and ff_hot, and the worst seed read -3.8 mV (`make seeds`, commit d18ffff, before the fast-range parts). With it the held-sample error reaches 6.25 mV at ff_hot, over the 6 mV that the error rows hold without mismatch, which is listed. At 10 MS/s and tt the ten seeds give at most 5.18 mV of held-sample error and 12.8 mV of output common mode (`make seeds`, commit 16a81c7). Across the first Nyquist zone the SFDR stays above 83.1 dBc at 5 MS/s and 80.0 dBc at 10 MS/s at tt and ss_cold (`make sfdr-sweep`, extracted, commit 16a81c7).
+The flip-around stage cancels no offset, so the input pair's offset reaches the output. Over the ten mismatch seeds its spread was 1.9 to 2.0 mV (one sigma) at tt, ss_cold and ff_hot, and the worst seed read -3.8 mV (`make seeds`, commit d18ffff, before the fast-range parts). With it the held-sample error reaches 6.25 mV at ff_hot, over the 6 mV that the error rows hold without mismatch, which is listed. At 10 MS/s and tt the ten seeds give at most 5.18 mV of held-sample error and 12.8 mV of output common mode (`make seeds`, commit 16a81c7). Across the first Nyquist zone the SFDR stays above 83.1 dBc at 5 MS/s and 80.0 dBc at 10 MS/s at tt and ss_cold (`make sfdr-sweep`, extracted, 0.5 ns step, commit 16a81c7).
 
 ![Drawn OTA core](doc/ota_layout.png)
 

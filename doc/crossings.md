@@ -16,7 +16,7 @@ The crossings are corners of sweeps/crossings.toml, which includes signoff/sampl
 | ss_cold_low_cm, ff_hot_low_cm | ss_cold, ff_hot | | | | 0.25 V | 0.65 V |
 | ss_cold_high_cm, ff_hot_high_cm | ss_cold, ff_hot | | | | 0.32 V | 0.55 V |
 
-Slow and cold is the sign-off corner ss_cold itself, so it is not repeated here. In hold the OTA inputs sit at VICM plus the output common mode minus the input common mode, so a high input common mode moves them down as a low VICM does, and the low_cm and high_cm crossings take both ends together.
+Slow and cold is the sign-off corner ss_cold itself, so it is not repeated here. loops runs the frozen hold with a zero held sample, so every CM2 gain in the tables below holds at a zero held sample. In hold the OTA inputs sit at VICM plus the output common mode minus the input common mode, so a high input common mode moves them down as a low VICM does, and the low_cm and high_cm crossings take both ends together.
 
 ## Core as drawn and extracted
 
@@ -84,7 +84,7 @@ Run with `make crossings` on commit d18ffff, with the OTA core extracted from it
 
 270 row judgements, 0 not met.
 
-The differential phase margin is lowest at the fast crossings (63.5 deg at ff_hot_high_cm), 8.5 deg over the 55 deg row. The CM2 loop gain stays at 26.0 dB or more, 3 dB over the design target and 6 dB over the row. The open-loop gain is least at ff_hot_low_cm (49.8 dB), where the input pair has its least headroom, and the held-sample error there is 3.61 mV against the 6 mV row.
+The differential phase margin is lowest at the fast crossings (63.5 deg at ff_hot_high_cm), 8.5 deg over the 55 deg row. With a zero held sample the CM2 loop gain stays at 26.0 dB or more, 3 dB over the design target and 6 dB over the row. A full-scale held sample lowers it, because the stage-2 NMOS on the low output and the PMOS load on the high output lose output resistance, and at ss_hot the 23 dB design target is then missed at 5 MS/s and the 20 dB row at 10 MS/s (signoff/pending). No crossing was run with a full-scale held sample. The open-loop gain is least at ff_hot_low_cm (49.8 dB), where the input pair has its least headroom, and the held-sample error there is 3.61 mV against the 6 mV row.
 
 ## 10 MS/s range
 

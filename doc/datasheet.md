@@ -2,7 +2,7 @@
 
 richold_sampler is a fully differential flip-around sample-and-hold for IHP SG13G2 at 1.2 V. It samples a 1.2 Vpp differential input and hands the held value to the ADC of a mixed-signal chip at 5 MS/s, at 1.25 MS/s with a quarter of the OTA current when SLOW is high, or at 10 MS/s when FAST is high. The ADC samples OUTP and OUTN on the falling edge of HOLD, which the IP drives. Its main figure is SFDR at full scale.
 
-Each input is sampled through a bootstrapped NMOS switch onto a 0.5 pF hold capacitor, whose OTA side sits at VICM during track. In hold the capacitor is flipped across a two-stage Miller OTA, which drives the next stage (0.5 pF a side) to the sampled value. Both OTA stages have their own switched-capacitor common-mode feedback. The second-stage network drives the whole PMOS load pair, so that loop has 26 dB of gain or more where the usual two-stage design leaves it about 4 dB. A synchronous phase generator on sg13g2_stdcell divides the 80 MHz master clock into the switch phases and HOLD, and a bias block makes every OTA bias from IBIAS and VCM. In the 10 MS/s range the bias levels stay those of 5 MS/s, and switched halves of the tail, the stage-1 loads and stage 2 raise the OTA's currents (2.2 times the tail, twice stage 2) at the same densities, so the OTA keeps its 5 MS/s headroom.
+Each input is sampled through a bootstrapped NMOS switch onto a 0.5 pF hold capacitor, whose OTA side sits at VICM during track. In hold the capacitor is flipped across a two-stage Miller OTA, which drives the next stage (0.5 pF a side) to the sampled value. Both OTA stages have their own switched-capacitor common-mode feedback. The second-stage network drives the whole PMOS load pair, so that loop has real gain where the usual two-stage design leaves it about 4 dB. A synchronous phase generator on sg13g2_stdcell divides the 80 MHz master clock into the switch phases and HOLD, and a bias block makes every OTA bias from IBIAS and VCM. In the 10 MS/s range the bias levels stay those of 5 MS/s, and switched halves of the tail, the stage-1 loads and stage 2 raise the OTA's currents (2.2 times the tail, twice stage 2) at the same densities, so the OTA keeps its 5 MS/s headroom.
 
 Every figure below says whether it comes from the schematic, from the extracted core or from the model, and names the run that made it. "Extracted" means that the OTA with both SC-CMFB networks was simulated as extracted from its layout (capacitance only), while the switches, the bias block, the loads and the phase generator were simulated as schematics.
 
@@ -97,10 +97,10 @@ The limits are the specification's, and the rows of the 10 MS/s range are the pr
 | Stage-1 CM loop phase margin | at least 45 deg | 92.5 deg | ss_cold, 5 MS/s | extracted, bc14da9 |
 | Stage-2 CM loop phase margin | at least 45 deg | 117.1 deg | ss_cold, 5 MS/s | extracted, bc14da9 |
 | Bias servo phase margin | at least 45 deg | 51.6 deg | ff_hot, 1.25 MS/s | extracted, bc14da9 |
-| Stage-2 CM loop gain at dc | at least 20 dB | 26.3 dB | ff_hot, 5 MS/s | extracted, bc14da9 |
+| Stage-2 CM loop gain at dc, zero held sample | at least 20 dB | 26.3 dB | ff_hot, 5 MS/s | extracted, bc14da9 |
 | Settling to 0.05%, 5 MS/s | at most 70 ns | 51.1 ns | ss_hot | extracted, bc14da9 |
 | Settling to 0.05%, 1.25 MS/s | at most 300 ns | 152.1 ns | ss_hot | extracted, bc14da9 |
-| SFDR, 64 points, 11/64 fs, full scale | at least 62 dBc | 85.1 dBc | ss_cold | extracted, bc14da9 |
+| SFDR, 64 points, 11/64 fs, full scale | at least 62 dBc | 85.1 dBc | ss_cold | extracted, 0.5 ns step, bc14da9 |
 | Output common mode, corners | within 20 mV | 5.0 mV | ss_cold | extracted, bc14da9 |
 | Output common mode, ten mismatch seeds | within 20 mV | 10.6 mV | tt, seed 1 | extracted, bc14da9 |
 | Output noise in hold (.noise estimate plus kT/C) | at most 300 uV | 258.8 uV | ff_hot | extracted, bc14da9 |
@@ -117,22 +117,26 @@ The limits are the specification's, and the rows of the 10 MS/s range are the pr
 | Worst setup slack, slow and fast, 5% derate | at least 0 ns | 8.74 ns | | OpenROAD flow, bc14da9 |
 | Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.26 ns | | OpenROAD flow, bc14da9 |
 | HOLD falls ahead of phi2 (project) | at least 10 ns | 12.5 ns | tt, three ranges | extracted, bc14da9 |
-| SFDR design target (project) | at least 68 dBc | 85.1 dBc | ss_cold | extracted, bc14da9 |
+| SFDR design target (project) | at least 68 dBc | 85.1 dBc | ss_cold | extracted, 0.5 ns step, bc14da9 |
 | Noise design target (project) | at most 270 uV | 258.8 uV | ff_hot | extracted, bc14da9 |
-| CM2 loop gain design target (project) | at least 23 dB | 26.3 dB | ff_hot, 5 MS/s | extracted, bc14da9 |
+| CM2 loop gain design target, zero held sample (project) | at least 23 dB | 26.3 dB | ff_hot, 5 MS/s | extracted, bc14da9 |
 | Output and stage-1 differences at the end of track (project) | within 20 mV | 4.6 and 4.3 mV | ss_cold | extracted, bc14da9 |
 | Model settling time (project) | at most 70 ns | 49.7 ns | ss_hot, 5 MS/s | model, bc14da9 |
-| Model SFDR at 11/64 fs over the transistors' (project) | at most 3 dB | -0.1 dB | ss_cold, 5 MS/s | model and extracted, bc14da9 |
+| Model SFDR at 11/64 fs over the transistors' (project) | at most 3 dB | -0.1 dB | ss_cold, 5 MS/s | model and extracted, 0.5 ns step, bc14da9 |
 | Differential loop phase margin, 10 MS/s (project) | at least 55 deg | 73.3 deg | ff_hot | extracted, bc14da9 |
 | CM1, CM2 and servo phase margins, 10 MS/s (project) | at least 45 deg | 86.1, 105.4 and 57.1 deg | ss_cold | extracted, bc14da9 |
-| CM2 loop gain at dc, 10 MS/s (project) | at least 20 dB | 25.3 dB | ff_hot | extracted, bc14da9 |
+| CM2 loop gain at dc, zero held sample, 10 MS/s (project) | at least 20 dB | 25.3 dB | ff_hot | extracted, bc14da9 |
 | Settling to 0.05%, 10 MS/s (project) | at most 32.5 ns | 26.4 ns | ss_hot | extracted, bc14da9 |
-| SFDR at 11/64 fs, 10 MS/s (project) | at least 62 dBc, target 68 | 75.2 dBc | ss_hot | extracted, bc14da9 |
+| SFDR at 11/64 fs, 10 MS/s (project) | at least 62 dBc, target 68 | 75.2 dBc | ss_hot | extracted, 0.5 ns step, bc14da9 |
 | Output common mode, 10 MS/s (project) | within 20 mV | 5.5 mV | ss_cold | extracted, bc14da9 |
 | Output noise in hold, 10 MS/s (project) | at most 300 uV | 266.1 uV | ff_hot | extracted, bc14da9 |
 | Held-sample error, 10 MS/s (project) | at most 6 mV | 3.6 mV | ss_hot | extracted, bc14da9 |
 | Start-up, 10 MS/s (project) | at most 20 periods | 9 periods | ss_cold | extracted, bc14da9 |
 | Supply power at 10 MS/s, logic included (project) | at most 1.4 mW | 1.05 mW | tt | extracted, bc14da9 |
+
+The loops bench runs the frozen hold with a zero held sample, so the stage-2 CM loop gain figures above hold at a zero held sample. Toward the ends of the swing the stage-2 NMOS on the low output and the PMOS load on the high output lose output resistance, so the common-mode output resistance and the loop gain fall. With a full-scale held sample at ss_hot (+0.6 V differential, VICM 0.25 V, input common mode 0.65 V, the loop broken as described under Plots) the 23 dB design target is missed at 5 MS/s and the 20 dB row of the 10 MS/s range is missed. The specification's 20 dB row holds there in the 5 and 1.25 MS/s ranges. Neither loops nor CI runs a full-scale held sample, and both misses are listed below.
+
+The SFDR figures of this datasheet come from the sfdr bench's transient with a 0.5 ns maximum time step, which is too coarse for a spur near -80 dBc. A finer step reads lower, and at 5 MS/s lowest at ss_hot rather than at ss_cold, so these figures overstate the SFDR. The rows are judged on the figures as printed. The transistors' record of the model comparison uses the same step, and that comparison was not run with a finer one.
 
 The drawn core has no DRC error in the kit's deck and matches its schematic in LVS. The four planted faults of the sign-off (a quad finger on the wrong input, the stage-2 network's reference, the bias diode at twice its width and phi1e ending with phi1) are each caught (whole run of bc14da9). The design notes (section "Schematic against extracted") give each row's schematic figure beside the extracted one. Extraction costs the differential loop 1.2 to 1.8 deg of phase margin and slows settling by up to 6.4 ns.
 
@@ -154,7 +158,7 @@ Each is the mean supply power at tt over whole sample periods after start-up, wi
 
 ### SFDR across the Nyquist zone
 
-With the OTA core extracted, SFDR stays above 83.1 dBc at 5 MS/s and above 80.0 dBc at 10 MS/s across the first Nyquist zone at tt and ss_cold, with a full-scale input at bins 3 to 31 of the 64-point record (0.23 to 2.42 MHz at 5 MS/s, twice that at 10 MS/s).
+With the OTA core extracted and a 0.5 ns maximum time step, SFDR stays above 83.1 dBc at 5 MS/s and above 80.0 dBc at 10 MS/s across the first Nyquist zone at tt and ss_cold, with a full-scale input at bins 3 to 31 of the 64-point record (0.23 to 2.42 MHz at 5 MS/s, twice that at 10 MS/s).
 
 | Corner, range | bin 3 | bin 7 | bin 11 | bin 19 | bin 23 | bin 27 | bin 31 |
 |---|---|---|---|---|---|---|---|
@@ -163,19 +167,21 @@ With the OTA core extracted, SFDR stays above 83.1 dBc at 5 MS/s and above 80.0 
 | tt, 10 MS/s | 82.3 | 82.3 | 82.0 | 81.1 | 83.1 | 80.8 | 85.7 |
 | ss_cold, 10 MS/s | 81.8 | 81.7 | 81.6 | 80.8 | 82.6 | 80.1 | 84.3 |
 
-These figures are in dBc from `make sfdr-sweep` on commit 16a81c7 (sweeps/sfdr_sweep.log), whose circuit differs from that of bc14da9 only in the bias block's replica parts. ss_hot and ff_hot were not swept.
+These figures are in dBc from `make sfdr-sweep` on commit 16a81c7 (sweeps/sfdr_sweep.log), whose circuit differs from that of bc14da9 only in the bias block's replica parts. ss_hot and ff_hot were not swept, and neither was a finer time step, which reads lower.
 
 ### Noise
 
-The output noise in hold is a .noise estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench freezes the hold state, runs .noise on the differential output and adds the sampled kT/C term 2kT(CH + Cp)/CH^2, with Cp the OTA input capacitance at the sampling instant. The worst figure is 259.2 uV rms at ff_hot (extracted, ef82afd), where the fast passives make CH the smallest. On the schematic at ff_hot the kT/C term is 159.3 uV and the OTA in hold gives 206.2 uV (noise, commit 6197e0f). Against a full-scale sine (424 mV rms) the worst estimate corresponds to an SNR of about 64 dB.
+The output noise in hold is a .noise estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench freezes the hold state, runs .noise on the differential output, integrates it from 1 kHz to 10 GHz and adds the sampled kT/C term 2kT(CH + Cp)/CH^2, with Cp the OTA input capacitance at the sampling instant. Gate and junction leakage into the floating OTA inputs gives a 1/f^2 spectrum in a hold that never ends, and below 1 kHz it dominates the integral. The bench therefore counts that leakage as the charge that it moves onto each input over the floating time, sqrt(q I T)/CH a side, and leaves it out of the band. The worst figure is 259.2 uV rms at ff_hot (extracted, ef82afd), where the fast passives make CH the smallest. On the schematic at ff_hot the kT/C term is 159.3 uV and the OTA in hold gives 206.2 uV (noise, commit 6197e0f). Against a full-scale sine (424 mV rms) the worst estimate corresponds to an SNR of about 64 dB.
 
 ### Unmet rows and open cases
 
-The model's settling agreement at 1.25 MS/s misses the specification's 15%, and the model does not cover the 10 MS/s range yet. Every other row is met. The other cases below come from the design review or from the design itself, no row judges them, and they stand as open items of the sign-off. Each is given with its best figure so far.
+The model's settling agreement at 1.25 MS/s misses the specification's 15%, and the model does not cover the 10 MS/s range yet. Every other row is met as its bench runs it. With a full-scale held sample at ss_hot the stage-2 CM loop gain misses the 23 dB design target at 5 MS/s and the 20 dB row of the 10 MS/s range, which the loops bench cannot see, since it holds a zero sample. The other cases below come from the design review or from the design itself, no row judges them, and they stand as open items of the sign-off. Each is given with its best figure so far.
 
 | Item | Wanted | Best figure | Run |
 |---|---|---|---|
 | Model 0.05% settling time against the extracted transistors at 1.25 MS/s | within 15% | 26.2 to 43.1% (81.1 against 142.5 ns at ss_cold) | model bench at slow = 1, 16a81c7 |
+| Stage-2 CM loop gain at dc with a full-scale held sample, ss_hot, 5 MS/s | 23 dB (design target) | missed, no figure from a bench of the project | none, loops holds a zero sample |
+| Stage-2 CM loop gain at dc with a full-scale held sample, ss_hot, 10 MS/s | 20 dB (10 MS/s row) | missed, no figure from a bench of the project | none, loops holds a zero sample |
 | Stage-2 NMOS current against the PMOS load at VB2, frozen hold | within 3% | 5.56% (ff_hot, 5 MS/s), 8.93% (ff_hot, 1.25 MS/s), 7.01% (ss_cold, VICM 0.32 V, input CM 0.55 V, 10 MS/s) | `make diagnostics`, schematic, bc14da9 |
 | Stage-1 CM loop at 10 MS/s with the OTA input common mode above 0.31 V | a phase margin | none (ss_cold, VICM 0.32 V or input CM 0.55 V) | `make crossings`, extracted, 16a81c7 |
 | Output common mode at the end of track | within 20 mV | 25.6 mV (ff_hot, ten seeds) | `make seeds`, extracted, d18ffff |
@@ -192,7 +198,7 @@ The gate of each bootstrapped input switch rides about 1.1 V above its input, so
 
 model/sampler_model.sv is a real-number SystemVerilog model of the whole IP for system simulation in Icarus. In track each bottom plate follows its input through the switch's resistance, taken from a table over 0.3 to 0.9 V. When phi1e falls it keeps the sample with a seeded kT/C draw of sqrt(2kT(CH + Cp))/CH. In hold a two-stage Miller OTA with beta = CH/(CH + Cp) slews through its input pair's tanh at SR and then settles with its GBW, second pole and dc gain, the gain being a table over the output swing. Each hold adds a seeded draw of the OTA's own noise from .noise. Both common-mode loops are first order. Its parameters come from block runs on the extracted core at each corner (the model bench), and model/tt.params holds those of the tt run.
 
-At 5 MS/s the model settles within 0.3 to 11.9% of the transistors over the corners. At 1.25 MS/s it settles 26 to 43% fast, against the 15% of the specification, and it does not cover the 10 MS/s range yet. Its SFDR at 11/64 fs reads 0.1 to 5.5 dB below the transistors', and its SNDR over 4096 points is 64.4 dB at worst (ff_hot), set by noise, with 64.4 dB of SNR and 85.6 dB of SDR there (whole run of bc14da9).
+At 5 MS/s the model settles within 0.3 to 11.9% of the transistors over the corners. At 1.25 MS/s it settles 26 to 43% fast, against the 15% of the specification, and it does not cover the 10 MS/s range yet. Its SFDR at 11/64 fs reads 0.1 to 5.5 dB below the transistors', whose record takes a 0.5 ns maximum step, and its SNDR over 4096 points is 64.4 dB at worst (ff_hot), set by noise, with 64.4 dB of SNR and 85.6 dB of SDR there (whole run of bc14da9).
 
 ### What the model leaves out
 
@@ -214,15 +220,15 @@ The settle bench steps the input between -0.6 and +0.6 V differential and stops 
 
 ![Spectrum of the held output at 11/64 fs](plot_spectrum.png)
 
-The 64 held samples of the sfdr bench, read at the falling edges of HOLD, in dB against a full-scale sine. The largest spur is the third harmonic, which folds to bin 31, and the SFDR at tt is 89.5 dBc (sfdr, tt, 5 MS/s, core extracted, whole run of ef82afd).
+The 64 held samples of the sfdr bench, read at the falling edges of HOLD, in dB against a full-scale sine. The largest spur is the third harmonic, which folds to bin 31, and the SFDR at tt is 89.5 dBc (sfdr, tt, 5 MS/s, core extracted, 0.5 ns maximum time step, whole run of ef82afd). A finer step reads lower.
 
 ![SFDR against input frequency](plot_sfdr_sweep.png)
 
-SFDR against input frequency at tt and ss_cold, on the schematic (`make sfdr-sweep`, commit 8c42ec1), with the specification's 62 dBc.
+SFDR against input frequency at tt and ss_cold in the 5 and 10 MS/s ranges, with the core extracted and a 0.5 ns maximum time step (`make sfdr-sweep`, commit 16a81c7), with the specification's 62 dBc.
 
 ![Loop gains in hold](plot_loops.png)
 
-Return ratio of the differential loop and both common-mode loops in the frozen hold. At tt the differential loop has 65.2 deg of phase margin at 31.6 MHz and the stage-2 CM loop 26.8 dB of gain at dc (loops, tt, 5 MS/s, core extracted, whole run of ef82afd).
+Return ratio of the differential loop and both common-mode loops in the frozen hold with a zero held sample. At tt the differential loop has 65.2 deg of phase margin at 31.6 MHz and the stage-2 CM loop 26.8 dB of gain at dc (loops, tt, 5 MS/s, core extracted, whole run of ef82afd). The stage-2 CM loop gain is the return ratio with CTRL2 forced as one node (the network's output and the PMOS load gates together) in the frozen hold, read at 10 kHz. A probe in the wire between the network and the load gates leaves the gates' Cgd on the gate side, where the stage-2 gain multiplies it, and reads lower.
 
 ![Drawn OTA core](ota_layout.png)
 
